@@ -1,0 +1,59 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := data_driver tail_mirror osc_core boost tank_switch cap_bank varactor
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG := signoff/outrun_tank.toml
+BENCH ?= prbs
+CORNER ?= tt
+PYTHON ?= python3
+PRBS_RUN := build/signoff/outrun_tank.sim.prbs/spec/prbs/tt
+
+.PHONY: all setup netlists schematics stimulus bench demo test signoff check clean
+
+all: netlists stimulus
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# leaf schematics are typed out by xschem/draw.py, netlists come from xschem
+schematics: $(CELLS:%=xschem/%.sch)
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+xschem/%.sch: xschem/cells/%.py xschem/draw.py
+	$(PYTHON) xschem/draw.py $*
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+stimulus: benches/prbs7_data.spice
+
+benches/prbs7_data.spice: benches/prbs7_stimulus.py outrun_tank/prbs.py
+	$(PYTHON) benches/prbs7_stimulus.py
+
+# one bench at one corner while designing: make bench BENCH=edges CORNER=ss_cold
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the main job: one PRBS7 period at typical, decoded from the antenna envelope
+demo: setup all
+	signoff sim $(CONFIG) prbs --corner tt --samples 0
+	$(PYTHON) -m outrun_tank.post prbs --dir $(PRBS_RUN) --start-ns 1000 --bit-ns 62.5 --plot build/prbs_envelope.png
+	@echo "envelope plot: build/prbs_envelope.png"
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+check: test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+.PRECIOUS: xschem/%.sch

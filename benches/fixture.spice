@@ -1,0 +1,41 @@
+* common bench fixture: antenna, pads, bias, tuning and band sources
+
+.param fcarrier=416e6 lantenna=20n qantenna=30
+.param rantenna={2*3.14159265*fcarrier*lantenna/qantenna}
+.param bit0={band-2*floor(band/2)}
+.param bit1={floor(band/2)-2*floor(band/4)}
+.param bit2={floor(band/4)-2*floor(band/8)}
+.param bit3={floor(band/8)-2*floor(band/16)}
+
+* macro under test
+xdut vdd 0 data ibias vtune band0 band1 band2 band3 antp antn ook_tx
+
+* macro supply and the digital core's own
+vsupply vdd 0 {vdd}
+vcore vcore 0 {vdd}
+
+* antenna loop and pads
+lantenna antp antenna_mid {lantenna}
+rantenna antenna_mid antn {rantenna}
+cpadp antp 0 0.3p
+cpadn antn 0 0.3p
+
+* bias source of the chip: 20 uA mirrored out of the ibias pin
+ireference vcore bias_ref 20u
+xmbias_ref bias_ref bias_ref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+xmbias_out ibias bias_ref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+
+* tuning voltage through 10 kOhm, band bits from the rails through 1 kOhm
+vtune_source vtune_src 0 {vtune_v}
+rtune vtune_src vtune 10k
+vband0 band0_src 0 {bit0*vdd}
+vband1 band1_src 0 {bit1*vdd}
+vband2 band2_src 0 {bit2*vdd}
+vband3 band3_src 0 {bit3*vdd}
+rband0 band0_src band0 1k
+rband1 band1_src band1 1k
+rband2 band2_src band2 1k
+rband3 band3_src band3 1k
+
+* data from a standard cell of the digital core
+xdata_buffer data data_pwl vcore 0 sg13g2_buf_2

@@ -1,0 +1,15 @@
+* prbs: one PRBS7 period at 16 Mb/s, decoded from the antenna envelope
+.include spice/ook_tx.spice
+.include benches/fixture.spice
+.include benches/prbs7_data.spice
+.param band=7 vtune_v={vdd/2}
+
+.save v(antp) v(antn) v(data) v(vdd) i(vsupply)
+.tran 60p 9100n 0 60p
+
+.control
+set filetype=binary
+run
+write prbs.raw v(antp) v(antn) v(data) v(vdd) i(vsupply)
+.endc
+.end

@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """Raised when a record cannot give the figure asked of it."""

@@ -1,0 +1,212 @@
+import argparse
+import os
+import re
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+
+from .envelope import differential_envelope
+from .netlist import transistors
+from .oxide import worst_oxide
+from .errors import MeasurementError
+from .plot import write_plot
+from .prbs import prbs7
+from .rawfile import RawFileError, read_raw
+from .slicer import slice_pattern
+from .supply import delivered_power, energy
+from .timing import data_pulses, data_rate, edge_times, longest_pulse, steady_amplitude
+from .tuning import band_interval, continuous_range, oscillation_frequency, tail_amplitude
+
+EDGES_BANDS = (0, 15)
+TUNING_BANDS = range(16)
+TUNING_POINTS = range(3)
+TUNING_NAME = re.compile(r"tuning_band(\d+)_vt(\d+)\.raw")
+
+
+@contextmanager
+def about(path):
+    try:
+        yield
+    except RawFileError:
+        raise
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def antenna_envelope(record):
+    return differential_envelope(record.time, record.vector("v(antp)"), record.vector("v(antn)"))
+
+
+def edges(folder, options):
+    figures = []
+    for band in EDGES_BANDS:
+        path = folder / f"edges_band{band}.raw"
+        record = read_raw(path)
+        data = record.vector("v(data)")
+        supply = record.vector("v(vdd)")
+        with about(path):
+            grid, envelope = antenna_envelope(record)
+            pulses = data_pulses(record.time, data, supply)
+            amplitude = steady_amplitude(grid, envelope, longest_pulse(pulses))
+            rises, falls = edge_times(grid, envelope, pulses, amplitude)
+            rate = data_rate(rises, falls)
+
+        figures += [("rise_ns", rise * 1e9) for rise in rises]
+        figures += [("fall_ns", fall * 1e9) for fall in falls]
+        figures.append(("rate_mbps", rate / 1e6))
+        figures.append((f"steady_mv_band{band}", amplitude * 1e3))
+    return figures
+
+
+def prbs(folder, options):
+    path = folder / "prbs.raw"
+    record = read_raw(path)
+    data = record.vector("v(data)")
+    supply = record.vector("v(vdd)")
+    current = record.vector("i(vsupply)")
+    if not options.bit_ns > 0:
+        raise MeasurementError(f"bit period {options.bit_ns} ns is not positive")
+    reference = prbs7()
+    start = options.start_ns * 1e-9
+    bit_period = options.bit_ns * 1e-9
+    stop = start + len(reference) * bit_period
+
+    with about(path):
+        grid, envelope = antenna_envelope(record)
+        amplitude = steady_amplitude(grid, envelope, longest_pulse(data_pulses(record.time, data, supply)))
+        sliced = slice_pattern(grid, envelope, start, bit_period, reference, amplitude)
+        bit_energy = energy(record.time, delivered_power(supply, current), start, stop) / len(reference)
+    if options.plot:
+        write_plot(options.plot, grid, envelope, record.time, data, start, stop)
+
+    print(f"decoded:  {sliced.text()}", file=sys.stderr)
+    print(f"expected: {''.join(map(str, reference))}", file=sys.stderr)
+    print(f"sampling {sliced.offset * 1e9:.1f} ns after each bit start", file=sys.stderr)
+    return [
+        ("bit_errors", sliced.errors),
+        ("eye_height_pct", 100 * sliced.opening / amplitude),
+        ("energy_pj_per_bit", bit_energy * 1e12),
+    ]
+
+
+def tuning_records(folder):
+    found = {}
+    for path in folder.glob("tuning_band*_vt*.raw"):
+        match = TUNING_NAME.fullmatch(path.name)
+        if match:
+            found[int(match[1]), int(match[2])] = path
+
+    expected = {(band, point) for band in TUNING_BANDS for point in TUNING_POINTS}
+    missing = sorted(expected - found.keys())
+    unexpected = sorted(found.keys() - expected)
+    if missing:
+        names = ", ".join(f"tuning_band{band}_vt{point}.raw" for band, point in missing)
+        raise MeasurementError(f"{folder}: {len(missing)} of {len(expected)} tuning records missing: {names}")
+    if unexpected:
+        names = ", ".join(found[setting].name for setting in unexpected)
+        raise MeasurementError(f"{folder}: tuning records for settings that do not exist: {names}")
+    return {setting: found[setting] for setting in sorted(expected)}
+
+
+def tuning(folder, options):
+    figures = []
+    frequencies = {}
+    for (band, point), path in tuning_records(folder).items():
+        record = read_raw(path)
+        positive = record.vector("v(antp)")
+        negative = record.vector("v(antn)")
+        with about(path):
+            frequency = oscillation_frequency(record.time, positive - negative)
+            amplitude = tail_amplitude(*antenna_envelope(record))
+        frequencies.setdefault(band, []).append(frequency)
+        figures.append(("amplitude_mv", amplitude * 1e3))
+        figures.append((f"f_band{band}_vt{point}_mhz", frequency / 1e6))
+
+    low, high = continuous_range([band_interval(values) for values in frequencies.values()])
+    figures.append(("f_low_mhz", low / 1e6))
+    figures.append(("f_high_mhz", high / 1e6))
+    return figures
+
+
+def netlist_text(paths):
+    texts = []
+    for path in paths:
+        files = sorted(path.glob("*.spice")) if path.is_dir() else [path]
+        if not files:
+            raise MeasurementError(f"{path}: no netlist found")
+        for file in files:
+            try:
+                texts.append(file.read_text())
+            except OSError as error:
+                raise MeasurementError(f"{file}: {error.strerror}") from None
+    return "\n".join(texts)
+
+
+def stress(folder, options):
+    devices = transistors(netlist_text(options.netlist), options.instance)
+    figures = []
+    for band in EDGES_BANDS:
+        path = folder / f"stress_band{band}.raw"
+        record = read_raw(path)
+        with about(path):
+            worst = worst_oxide(record, devices)
+        print(f"band {band}: {worst.volts:.3f} V, gate to {worst.terminal} of {worst.device}", file=sys.stderr)
+        figures.append(("oxide_v", worst.volts))
+    return figures
+
+
+BENCHES = {"edges": edges, "prbs": prbs, "tuning": tuning, "stress": stress}
+
+
+def parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", type=Path, help="record folder when SIGNOFF_DIR is not set")
+
+    main_parser = argparse.ArgumentParser(prog="python3 -m outrun_tank.post")
+    benches = main_parser.add_subparsers(dest="bench", required=True)
+    benches.add_parser("edges", parents=[common], help="envelope rise and fall times")
+    pattern = benches.add_parser("prbs", parents=[common], help="PRBS7 slicer, eye and energy per bit")
+    pattern.add_argument("--start-ns", type=float, required=True, help="start of the first PRBS bit")
+    pattern.add_argument("--bit-ns", type=float, required=True, help="bit period")
+    pattern.add_argument("--plot", type=Path, help="write the envelope and data to this PNG")
+    benches.add_parser("tuning", parents=[common], help="tuning range and amplitude")
+    oxide = benches.add_parser("stress", parents=[common], help="worst gate-oxide voltage")
+    oxide.add_argument("--netlist", type=Path, nargs="+", required=True,
+                       help="netlist files, or folders of *.spice, that hold the top instance and its cells")
+    oxide.add_argument("--instance", default="xdut", help="top-level instance of the macro")
+    return main_parser
+
+
+def record_folder(options):
+    folder = os.environ.get("SIGNOFF_DIR") or options.dir
+    if not folder:
+        raise MeasurementError("no record folder, set SIGNOFF_DIR or pass --dir")
+    return Path(folder)
+
+
+def format_figure(name, value):
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {value}"
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} came out as {value}")
+    return f"{name} = {value:.6g}"
+
+
+def main(arguments=None):
+    options = parser().parse_args(arguments)
+    try:
+        figures = BENCHES[options.bench](record_folder(options), options)
+        lines = [format_figure(name, value) for name, value in figures]
+    except MeasurementError as error:
+        print(f"post {options.bench}: error: {error}", file=sys.stderr)
+        return 1
+
+    # figures are printed only once every one of them is known
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

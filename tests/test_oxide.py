@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+from outrun_tank import post
+from outrun_tank.errors import MeasurementError
+from outrun_tank.netlist import transistors
+from outrun_tank.oxide import worst_oxide
+from outrun_tank.rawfile import read_raw
+from tests.cases import records
+
+DECK = """* two levels under one top instance
+xdut vdd 0 hot cold macro
+.subckt macro vdd vss hot cold
+xpull inner hot vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xleaf vdd vss inner cold leaf
+.ends macro
+.subckt leaf vdd vss a y
+xp y a vdd vdd sg13_lv_pmos
++ w=2u l=0.13u ng=1 m=1
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xc y vss cap_cmim w=5u l=5u m=1
+.ends leaf
+"""
+
+
+def stress_record(tmp_path, name, inner_peak, hot_peak):
+    time = np.linspace(0, 10e-9, 201)
+    pulse = np.sin(np.pi * time / 10e-9)
+    vectors = {
+        "time": time,
+        "v(vdd)": np.full_like(time, 1.2),
+        "v(hot)": hot_peak * pulse,
+        "v(cold)": np.full_like(time, 0.6),
+        "v(xdut.inner)": inner_peak * pulse,
+    }
+    return records.write_raw(tmp_path / name, vectors)
+
+
+def test_flattening_names_nets_through_both_levels():
+    devices = {device.name: device for device in transistors(DECK, "xdut")}
+    assert sorted(devices) == ["xdut.xleaf.xn", "xdut.xleaf.xp", "xdut.xpull"]
+    assert devices["xdut.xleaf.xp"].gate == "xdut.inner"
+    assert devices["xdut.xleaf.xp"].source == "vdd"
+    assert devices["xdut.xleaf.xn"].body == "0"
+    assert devices["xdut.xpull"].gate == "hot"
+
+
+@pytest.mark.parametrize("inner_peak, hot_peak, device, terminal, volts", [
+    (1.7, 0.5, "xdut.xleaf.xn", "source", 1.7),
+    (0.3, 1.9, "xdut.xpull", "source", 1.9),
+])
+def test_worst_oxide_in_either_order(tmp_path, inner_peak, hot_peak, device, terminal, volts):
+    record = read_raw(stress_record(tmp_path, "stress.raw", inner_peak, hot_peak))
+    worst = worst_oxide(record, transistors(DECK, "xdut"))
+    assert worst.volts == pytest.approx(volts, abs=1e-3)
+    assert worst.device == device
+
+
+def test_gate_below_the_rail_counts_against_the_source(tmp_path):
+    # the pmos sees vdd minus its gate, so a gate at 0 V gives the full supply
+    record = read_raw(stress_record(tmp_path, "stress.raw", 0.0, 0.1))
+    worst = worst_oxide(record, transistors(DECK, "xdut"))
+    assert worst.volts == pytest.approx(1.2, abs=1e-9)
+    assert worst.device == "xdut.xleaf.xp"
+
+
+def test_missing_node_fails(tmp_path):
+    path = stress_record(tmp_path, "stress.raw", 0.5, 0.5)
+    record = read_raw(path)
+    del record.vectors["v(xdut.inner)"]
+    with pytest.raises(MeasurementError, match="xdut.inner"):
+        worst_oxide(record, transistors(DECK, "xdut"))
+
+
+def test_missing_instance_and_cell_fail():
+    with pytest.raises(MeasurementError, match="no instance"):
+        transistors(DECK, "xother")
+    with pytest.raises(MeasurementError, match="no definition"):
+        transistors(DECK.replace(".subckt leaf", ".subckt twig"), "xdut")
+
+
+def test_stress_post_prints_one_figure_a_band(tmp_path, monkeypatch, capsys):
+    stress_record(tmp_path, "stress_band0.raw", 1.0, 0.2)
+    stress_record(tmp_path, "stress_band15.raw", 0.2, 1.4)
+    netlist = tmp_path / "deck.spice"
+    netlist.write_text(DECK)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["stress", "--netlist", str(netlist)])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert out.splitlines() == ["oxide_v = 1.2", "oxide_v = 1.4"]
+
+
+def test_stress_post_fails_without_a_band(tmp_path, monkeypatch, capsys):
+    stress_record(tmp_path, "stress_band0.raw", 1.0, 0.2)
+    netlist = tmp_path / "deck.spice"
+    netlist.write_text(DECK)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["stress", "--netlist", str(netlist)])
+    captured = capsys.readouterr()
+    assert code != 0
+    assert captured.out == ""
