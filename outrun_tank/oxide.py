@@ -22,16 +22,22 @@ def node_voltage(record, node):
         raise MeasurementError(f"node {node} was not saved") from None
 
 
+TERMINALS = ("drain", "source", "body")
+
+
+def gate_peaks(record, device):
+    """Peak of |v(gate) - v(x)| for each of drain, source and body."""
+    gate = node_voltage(record, device.gate)
+    return {terminal: float(np.max(np.abs(gate - node_voltage(record, getattr(device, terminal)))))
+            for terminal in TERMINALS}
+
+
 def worst_oxide(record, devices):
-    """Peak of |v(gate) - v(x)| over drain, source and body of every device."""
     if not devices:
         raise MeasurementError("no transistor to judge")
     worst = None
     for device in devices:
-        gate = node_voltage(record, device.gate)
-        for terminal in ("drain", "source", "body"):
-            other = node_voltage(record, getattr(device, terminal))
-            volts = float(np.max(np.abs(gate - other)))
+        for terminal, volts in gate_peaks(record, device).items():
             if worst is None or volts > worst.volts:
                 worst = OxideStress(volts, device.name, terminal)
     return worst

@@ -9,7 +9,7 @@ import numpy as np
 
 from .envelope import differential_envelope
 from .netlist import transistors
-from .oxide import worst_oxide
+from .oxide import gate_peaks, worst_oxide
 from .errors import MeasurementError
 from .plot import write_plot
 from .prbs import prbs7
@@ -146,14 +146,20 @@ def netlist_text(paths):
 
 def stress(folder, options):
     devices = transistors(netlist_text(options.netlist), options.instance)
+    boost = [device for device in devices if device.name == options.boost.lower()]
+    if options.boost and not boost:
+        raise MeasurementError(f"no transistor {options.boost} in the netlist")
     figures = []
     for band in EDGES_BANDS:
         path = folder / f"stress_band{band}.raw"
         record = read_raw(path)
         with about(path):
             worst = worst_oxide(record, devices)
+            peaks = gate_peaks(record, boost[0]) if boost else {}
         print(f"band {band}: {worst.volts:.3f} V, gate to {worst.terminal} of {worst.device}", file=sys.stderr)
         figures.append(("oxide_v", worst.volts))
+        if peaks:
+            figures += [("boost_vgd_v", peaks["drain"]), ("boost_vgs_v", peaks["source"])]
     return figures
 
 
@@ -176,6 +182,7 @@ def parser():
     oxide.add_argument("--netlist", type=Path, nargs="+", required=True,
                        help="netlist files, or folders of *.spice, that hold the top instance and its cells")
     oxide.add_argument("--instance", default="xdut", help="top-level instance of the macro")
+    oxide.add_argument("--boost", default="", help="transistor whose gate-drain and gate-source peaks are printed")
     return main_parser
 
 

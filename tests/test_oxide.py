@@ -100,3 +100,28 @@ def test_stress_post_fails_without_a_band(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert code != 0
     assert captured.out == ""
+
+
+def test_stress_post_prints_the_named_device(tmp_path, monkeypatch, capsys):
+    stress_record(tmp_path, "stress_band0.raw", 1.0, 0.2)
+    stress_record(tmp_path, "stress_band15.raw", 0.2, 1.4)
+    netlist = tmp_path / "deck.spice"
+    netlist.write_text(DECK)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["stress", "--netlist", str(netlist), "--boost", "xdut.xpull"])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0
+    # xpull: gate on hot, drain on the inner node, source on ground
+    assert lines[:3] == ["oxide_v = 1.2", "boost_vgd_v = 0.8", "boost_vgs_v = 0.2"]
+    assert lines[3:] == ["oxide_v = 1.4", "boost_vgd_v = 1.2", "boost_vgs_v = 1.4"]
+
+
+def test_stress_post_fails_on_an_unknown_device(tmp_path, monkeypatch, capsys):
+    stress_record(tmp_path, "stress_band0.raw", 1.0, 0.2)
+    stress_record(tmp_path, "stress_band15.raw", 0.2, 1.4)
+    netlist = tmp_path / "deck.spice"
+    netlist.write_text(DECK)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["stress", "--netlist", str(netlist), "--boost", "xdut.xnone"])
+    assert code != 0
+    assert capsys.readouterr().out == ""

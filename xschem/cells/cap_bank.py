@@ -12,8 +12,8 @@ UNITS = [
 
 # the fixed pair is the trim point for the band centre
 DEVICES = [
-    cmim("Cfp", "antp", "antn", "38.6u", "38.6u", note="2.24 pF, trim this pair to centre the band"),
-    cmim("Cfn", "antn", "antp", "38.6u", "38.6u", note="2.24 pF, mirrored so each pin carries one bottom plate"),
+    cmim("Cfp", "antp", "antn", "40u", "40u", note="2.4 pF, trimmed to centre 404 to 428 MHz between ff_hot and ss_cold"),
+    cmim("Cfn", "antn", "antp", "40u", "40u", note="2.4 pF, mirrored so each pin carries one bottom plate"),
 ]
 
 for bit, (side, series_w, series_ng, pull_w, pull_ng) in enumerate(UNITS):

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding below was checked by recomputing its numbers, and the plan was changed as its fix says. The status column says which run covers the finding, whether that run has been made, and what it gave. Figures are from the schematic. A run named ``signoff sim`` was made with ``signoff sim signoff/outrun_tank.toml BENCH --corner CORNER`` on 2026-12-24; a run named CI is the whole ``signoff run signoff/outrun_tank.toml`` of 2026-12-24 whose figures stand in the README.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 28 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - With R_tank of 1.1 kOhm and 7.32 pF the envelope can move no faster than (A_ss - A) / (2 R_tank C), so 10% to 90% takes at least 35 ns from the tail alone, and the first rise budget (28.5 ns) was out of reach.
+     - serious
+     - The rise rests on the boost, which adds (2/pi) I_b to the drive limit while it lasts. The NMOS pair was widened to 200 um so the boost current does not starve the PMOS pair at ss_cold (see the design failures).
+     - rise_time row on the edges bench at every corner, band 0 and band 15, first edge after 2 us of idle. Made in CI: RISE_STATUS
+   * - At cap bcs the largest capacitance was about 7.4 pF (414 MHz), so 404 MHz was missed.
+     - serious
+     - Range sized at the binding corners: fixed cap_cmim, a four-bit bank of 0.18 pF steps and the varactor. The fixed pair was trimmed to 4.8 pF to share the margin between ff_hot and ss_cold.
+     - tuning_low and tuning_high rows at every corner. Made in CI: TUNING_STATUS
+   * - With the varactor gates on the tank common mode, the inversion step needs vtune near 1.0 V at ss_cold, above the 0.98 V that vtune may reach, and the swing halves.
+     - serious
+     - Gates coupled through cap_cmim and biased from vss through rppd, so the step sits near the PMOS threshold at every corner.
+     - tuning rows at ss_cold and ff_hot with vtune at both ends and the midpoint of every band. Made in CI. Varactor swing, from the frequencies of band 7 at the vtune ends: VARACTOR_STATUS
+   * - On a falling data edge kick rises by vdd and lifts the boost gate to about 2.4 V at ff_hot while its drain sits near the tank common mode.
+     - serious
+     - Clamp PMOS from vdd to the gate, driven by hold; hold falls before kick rises and rises before kick falls, because kick is driven from hold. kick's pull-up is weak, so its rising edge is slow (5.8 ns at ss_cold) and the gate overshoots vdd by about 0.1 V.
+     - stress bench at ff_hot, bands 0 and 15, printing the boost PMOS's largest gate-to-drain and gate-to-source voltage over both data edges (boost_vgd_v, boost_vgs_v). Made in CI: BOOST_STATUS
+   * - Bank switch nodes tied to vss through large resistors follow the common mode step after idle, so the MSB switch loses gate drive and the envelope stalls near 87%; off nodes at ff_hot swing below vss.
+     - serious
+     - Each unit has a series NMOS between its two cap_cmim plus NMOS pull-downs to vss, so an on unit keeps its gate drive whatever the common mode does. An off node is held on its own pin through 200 kOhm rppd and follows it, so it never goes below vss by more than the swing allows.
+     - edges bench at band 15 after 2 us of idle at ss_cold, and the tuning amplitude at band 0 at ff_hot. Made in CI: BANK_STATUS
+   * - A current step into one node gives only half of it as a differential step, so 1.5 mA rings the tank at about 39 mV.
+     - moderate
+     - Boost peak of 2 mA or more at ss_cold.
+     - boost block bench (outside CI): 2.73 mA peak at ss_cold into antp held at 0.4 V, 14.3 pC; 4.99 mA and 28.9 pC at tt; 8.10 mA and 48.9 pC at ff_hot. The 15 pC budget is missed at tt and ff_hot (see the design failures); no binding row depends on it.
+   * - 20 uA must pull the mirror gate down by 0.55 to 0.62 V, and a wide tail at a long gate gives 3 to 4.5 ns or more.
+     - moderate
+     - Reference 2 um / 0.3 um, tail 13 fingers of the same, so the gate node stays under 100 fF.
+     - tail mirror bench (outside CI, a first sizing of 18 fingers): tail current at 90% 3.6 ns after en at ss_cold, 3.4 ns at tt. Not rerun at 13 fingers, which has less gate capacitance.
+   * - With data low the tail PMOS, the boost PMOS and the drivers' output devices hold the full 1.32 V, about 1.0 to 2.5 uA against 2 uA.
+     - moderate
+     - Budget moved to those blocks and the drivers' off output devices stacked.
+     - standby_current row at ff_hot. Made in CI: STANDBY_STATUS
+   * - The whole sign-off run is about 14 times the PRBS7 run, and a later machine may have two cores.
+     - moderate
+     - A whole CI run stays within 60 core-minutes.
+     - CI log; the CPU time of each bench is in the README. CI_STATUS
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 28 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - No configuration judges the extracted layout, so the rows that bind on the extracted netlist (rise, fall, rate, amplitude, tuning range, and the model's rise against the extracted transistors) could pass on schematics alone, and a DRC or LVS error in a drawn cell would not fail CI.
+     - serious
+     - A configuration of kind analog for the drawn cells, with the rise, fall, rate, amplitude, tuning and model-agreement rows on the extracted netlist at every corner.
+     - Not built yet: there is no layout in this release. Listed in signoff/pending (extracted_configuration). Every figure here says that it is from the schematic.
+   * - The capacitor bank and varactor were not to be drawn, so about 6 to 8 pF of the tank and its wiring would stay schematic, and the top of the tuning range (and the 5 Ohm MSB path's effect on amplitude and rise) could not be shown extracted.
+     - serious
+     - cap_bank and varactor join the drawn cells, with their extracted netlists in the tuning, amplitude and timing rows.
+     - Not built yet. Listed in signoff/pending (layout_cap_bank, layout_varactor).
+   * - Off bank nodes held from the complement of the band bit would reach vdd plus the swing, about 1.7 V against an off switch's gate at 0 V, and an unordered clamp would let the boost gate rise far above vdd on falling edges; no row measured oxide voltage.
+     - serious
+     - Off nodes follow their pin through rppd, so they stay near the tank common mode. hold switches before kick on both data edges by construction. A worst gate-oxide figure is measured on every transistor of the macro.
+     - gate_oxide row of the project's own configuration: stress bench at ff_hot, bands 0 and 15, vtune high, over both data edges after 2 us of idle, limit 1.65 V. Made in CI: OXIDE_STATUS
+
+Findings met while building
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 28 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - The varactor gate sits behind its coupling capacitor with a time constant of several hundred ns to its bias resistor (0.8 us with the first cut's 3.75 pF), so the tank common-mode step after a long idle lifts the gate by about 0.3 V and the varactor gives less capacitance for the first 100 ns (about +6 MHz at tt at mid vtune). With random data the gate wanders with the recent duty cycle.
+     - moderate
+     - None yet. A smaller bias resistor (6 kOhm) shortens the recovery to about 30 ns but adds 68 uS of loss; a well bias that tracks the common mode is the candidate. No row of the specification measures frequency during data.
+     - varactor block bench (outside CI, with the 3.75 pF coupling capacitor of the first cut). Open.
+   * - The default models of sg13_lv_pmos carry no channel or well resistance, so the varactor's loss reads 2.6 to 3.5 uS, while the kit's rfmode=1 models give 139 to 204 uS, above the 50 uS budget.
+     - moderate
+     - None yet. The layout must tap the well at every finger; the drawn varactor's extraction will decide.
+     - varactor block bench with an rfmode=1 copy (outside CI). Open, with layout_varactor.
+   * - The band pins leak 270 nA at ff_hot with all bands on, through the gates of the bank switches.
+     - minor
+     - None needed for the macro's standby row, which counts the vdd supply only; the current is drawn from the band drivers of the chip.
+     - varactor and bank block bench (outside CI). Open as a note to the integrator.
+   * - Common-mode steps on data edges push the vtune pin to about vtune + 0.4 V through its 10 kOhm source, 1.62 V at ff_hot.
+     - minor
+     - None yet; the stress bench includes the vtune pin in every varactor's gate-oxide figure.
+     - stress bench, covered by the gate_oxide row.
+
+Rules measured by the project's own script
+------------------------------------------
+
+The specification asks for two of the kit's layout rules (LU.b and the wide-line spacing on Metal1 to Metal5 and TopMetal2) to be measured by a script of the project's own. There is no layout in this release, so no such script has been written or run. It is listed in signoff/pending (kit_rule_scripts).
