@@ -17,39 +17,39 @@ Findings on the plan
    * - With R_tank of 1.1 kOhm and 7.32 pF the envelope can move no faster than (A_ss - A) / (2 R_tank C), so 10% to 90% takes at least 35 ns from the tail alone, and the first rise budget (28.5 ns) was out of reach.
      - serious
      - The rise rests on the boost, which adds (2/pi) I_b to the drive limit while it lasts. The NMOS pair was widened to 200 um so the boost current does not starve the PMOS pair at ss_cold (see the design failures).
-     - rise_time row on the edges bench at every corner, band 0 and band 15, first edge after 2 us of idle. Made in CI: RISE_STATUS
+     - rise_time row on the edges bench at every corner, band 0 and band 15, first edge after 2 us of idle. Made in CI: met at every corner. Worst 14.0 ns at ss_cold on band 15 after idle, 4.2 ns at tt, 1.7 ns at ff_hot, and 4.4 ns over the 20 mismatch samples at tt.
    * - At cap bcs the largest capacitance was about 7.4 pF (414 MHz), so 404 MHz was missed.
      - serious
      - Range sized at the binding corners: fixed cap_cmim, a four-bit bank of 0.18 pF steps and the varactor. The fixed pair was trimmed to 4.8 pF to share the margin between ff_hot and ss_cold.
-     - tuning_low and tuning_high rows at every corner. Made in CI: TUNING_STATUS
+     - tuning_low and tuning_high rows at every corner. Made in CI: met at every corner. The range holding 416 MHz reaches down to 389.8 MHz at ff_hot and up to 444.8 MHz at ss_cold.
    * - With the varactor gates on the tank common mode, the inversion step needs vtune near 1.0 V at ss_cold, above the 0.98 V that vtune may reach, and the swing halves.
      - serious
      - Gates coupled through cap_cmim and biased from vss through rppd, so the step sits near the PMOS threshold at every corner.
-     - tuning rows at ss_cold and ff_hot with vtune at both ends and the midpoint of every band. Made in CI. Varactor swing, from the frequencies of band 7 at the vtune ends: VARACTOR_STATUS
+     - tuning rows at ss_cold and ff_hot with vtune at both ends and the midpoint of every band. Made in CI. Varactor swing, from the frequencies of band 7 at the vtune ends: 0.33 pF at tt, 0.34 pF at ss_cold and 0.31 pF at ff_hot (0.30 pF the least over all bands), against 0.26 pF, so neighbouring bands overlap at every corner.
    * - On a falling data edge kick rises by vdd and lifts the boost gate to about 2.4 V at ff_hot while its drain sits near the tank common mode.
      - serious
      - Clamp PMOS from vdd to the gate, driven by hold; hold falls before kick rises and rises before kick falls, because kick is driven from hold. kick's pull-up is weak, so its rising edge is slow (5.8 ns at ss_cold) and the gate overshoots vdd by about 0.1 V.
-     - stress bench at ff_hot, bands 0 and 15, printing the boost PMOS's largest gate-to-drain and gate-to-source voltage over both data edges (boost_vgd_v, boost_vgs_v). Made in CI: BOOST_STATUS
+     - stress bench at ff_hot, bands 0 and 15, printing the boost PMOS's largest gate-to-drain and gate-to-source voltage over both data edges (boost_vgd_v, boost_vgs_v). Made in CI: 1.375 V gate to drain and 1.160 V gate to source at ff_hot, against 1.65 V.
    * - Bank switch nodes tied to vss through large resistors follow the common mode step after idle, so the MSB switch loses gate drive and the envelope stalls near 87%; off nodes at ff_hot swing below vss.
      - serious
      - Each unit has a series NMOS between its two cap_cmim plus NMOS pull-downs to vss, so an on unit keeps its gate drive whatever the common mode does. An off node is held on its own pin through 200 kOhm rppd and follows it, so it never goes below vss by more than the swing allows.
-     - edges bench at band 15 after 2 us of idle at ss_cold, and the tuning amplitude at band 0 at ff_hot. Made in CI: BANK_STATUS
+     - edges bench at band 15 after 2 us of idle at ss_cold, and the tuning amplitude at band 0 at ff_hot. Made in CI: rise 14.0 ns at ss_cold on band 15 after idle; amplitude on band 0 at ff_hot 625 to 643 mV over the three vtune points.
    * - A current step into one node gives only half of it as a differential step, so 1.5 mA rings the tank at about 39 mV.
      - moderate
      - Boost peak of 2 mA or more at ss_cold.
-     - boost block bench (outside CI): 2.73 mA peak at ss_cold into antp held at 0.4 V, 14.3 pC; 4.99 mA and 28.9 pC at tt; 8.10 mA and 48.9 pC at ff_hot. The 15 pC budget is missed at tt and ff_hot (see the design failures); no binding row depends on it.
+     - boost bench (``signoff sim`` at each corner, antp held at 0.4 V, not run in CI): 2.73 mA peak, 14.3 pC and 9.1 ns above twice the 260 uA tail at ss_cold; 4.99 mA, 28.9 pC and 12.4 ns at tt; 8.11 mA, 48.9 pC and 15.0 ns at ff_hot. The 15 pC budget is missed at tt and ff_hot (see the design failures); no binding row depends on it.
    * - 20 uA must pull the mirror gate down by 0.55 to 0.62 V, and a wide tail at a long gate gives 3 to 4.5 ns or more.
      - moderate
-     - Reference 2 um / 0.3 um, tail 13 fingers of the same, so the gate node stays under 100 fF.
-     - tail mirror bench (outside CI, a first sizing of 18 fingers): tail current at 90% 3.6 ns after en at ss_cold, 3.4 ns at tt. Not rerun at 13 fingers, which has less gate capacitance.
+     - Reference 2 um / 0.3 um, tail 13 fingers of the same at l = 0.3 um, so the gate node stays near 100 fF.
+     - tail bench (``signoff sim`` at each corner, tail held at 0.8 V, not run in CI): the tail current reaches 90% 3.46 ns after data at ss_cold (223 uA), 3.04 ns at tt (256 uA) and 2.72 ns at ff_hot (286 uA).
    * - With data low the tail PMOS, the boost PMOS and the drivers' output devices hold the full 1.32 V, about 1.0 to 2.5 uA against 2 uA.
      - moderate
      - Budget moved to those blocks and the drivers' off output devices stacked.
-     - standby_current row at ff_hot. Made in CI: STANDBY_STATUS
+     - standby_current row at ff_hot. Made in CI: 0.247 uA at ff_hot.
    * - The whole sign-off run is about 14 times the PRBS7 run, and a later machine may have two cores.
      - moderate
      - A whole CI run stays within 60 core-minutes.
-     - CI log; the CPU time of each bench is in the README. CI_STATUS
+     - CI log; the CPU time of each bench is in the README. The whole CI run took 8.0 minutes on eight cores and 48.8 core-minutes, within 60.
 
 Cases from the second review
 ----------------------------
@@ -73,7 +73,7 @@ Cases from the second review
    * - Off bank nodes held from the complement of the band bit would reach vdd plus the swing, about 1.7 V against an off switch's gate at 0 V, and an unordered clamp would let the boost gate rise far above vdd on falling edges; no row measured oxide voltage.
      - serious
      - Off nodes follow their pin through rppd, so they stay near the tank common mode. hold switches before kick on both data edges by construction. A worst gate-oxide figure is measured on every transistor of the macro.
-     - gate_oxide row of the project's own configuration: stress bench at ff_hot, bands 0 and 15, vtune high, over both data edges after 2 us of idle, limit 1.65 V. Made in CI: OXIDE_STATUS
+     - gate_oxide row of the project's own configuration: stress bench at ff_hot, bands 0 and 15, vtune high, over both data edges after 2 us of idle, limit 1.65 V. Made in CI: 1.526 V at ff_hot, the varactor PMOS gate to its drain on band 0. The first cut, with a 3.75 pF varactor coupling capacitor and more tail current, gave 1.584 V (see the design failures).
 
 Findings met while building
 ---------------------------
