@@ -79,36 +79,31 @@ def test_missing_instance_and_cell_fail():
         transistors(DECK.replace(".subckt leaf", ".subckt twig"), "xdut")
 
 
-def test_stress_post_prints_one_figure_a_band(tmp_path, monkeypatch, capsys):
+@pytest.fixture
+def stress_folder(tmp_path, monkeypatch):
     stress_record(tmp_path, "stress_band0.raw", 1.0, 0.2)
     stress_record(tmp_path, "stress_band15.raw", 0.2, 1.4)
     netlist = tmp_path / "deck.spice"
     netlist.write_text(DECK)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    code = post.main(["stress", "--netlist", str(netlist)])
-    out = capsys.readouterr().out
+    return tmp_path
+
+
+def test_stress_post_prints_one_figure_a_band(stress_folder, capsys):
+    code = post.main(["stress", "--netlist", str(stress_folder / "deck.spice")])
     assert code == 0
-    assert out.splitlines() == ["oxide_v = 1.2", "oxide_v = 1.4"]
+    assert capsys.readouterr().out.splitlines() == ["oxide_v = 1.2", "oxide_v = 1.4"]
 
 
-def test_stress_post_fails_without_a_band(tmp_path, monkeypatch, capsys):
-    stress_record(tmp_path, "stress_band0.raw", 1.0, 0.2)
-    netlist = tmp_path / "deck.spice"
-    netlist.write_text(DECK)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    code = post.main(["stress", "--netlist", str(netlist)])
-    captured = capsys.readouterr()
+def test_stress_post_fails_without_a_band(stress_folder, capsys):
+    (stress_folder / "stress_band15.raw").unlink()
+    code = post.main(["stress", "--netlist", str(stress_folder / "deck.spice")])
     assert code != 0
-    assert captured.out == ""
+    assert capsys.readouterr().out == ""
 
 
-def test_stress_post_prints_the_named_device(tmp_path, monkeypatch, capsys):
-    stress_record(tmp_path, "stress_band0.raw", 1.0, 0.2)
-    stress_record(tmp_path, "stress_band15.raw", 0.2, 1.4)
-    netlist = tmp_path / "deck.spice"
-    netlist.write_text(DECK)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    code = post.main(["stress", "--netlist", str(netlist), "--boost", "xdut.xpull"])
+def test_stress_post_prints_the_named_device(stress_folder, capsys):
+    code = post.main(["stress", "--netlist", str(stress_folder / "deck.spice"), "--boost", "xdut.xpull"])
     lines = capsys.readouterr().out.splitlines()
     assert code == 0
     # xpull: gate on hot, drain on the inner node, source on ground
@@ -116,12 +111,7 @@ def test_stress_post_prints_the_named_device(tmp_path, monkeypatch, capsys):
     assert lines[3:] == ["oxide_v = 1.4", "boost_vgd_v = 1.2", "boost_vgs_v = 1.4"]
 
 
-def test_stress_post_fails_on_an_unknown_device(tmp_path, monkeypatch, capsys):
-    stress_record(tmp_path, "stress_band0.raw", 1.0, 0.2)
-    stress_record(tmp_path, "stress_band15.raw", 0.2, 1.4)
-    netlist = tmp_path / "deck.spice"
-    netlist.write_text(DECK)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    code = post.main(["stress", "--netlist", str(netlist), "--boost", "xdut.xnone"])
+def test_stress_post_fails_on_an_unknown_device(stress_folder, capsys):
+    code = post.main(["stress", "--netlist", str(stress_folder / "deck.spice"), "--boost", "xdut.xnone"])
     assert code != 0
     assert capsys.readouterr().out == ""

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the leaf schematics of xschem/ from the cell lists in xschem/cells/.
-
-Each device is placed on a grid with a net label on every pin and its sizing note
-beside it, so the .sch files are regular and are regenerated, never edited.
-"""
+"""Types out the leaf schematics of xschem/ from the cell lists in xschem/cells/."""
 import importlib.util
 import pathlib
 import sys
