@@ -37,7 +37,7 @@ Findings on the plan
    * - A current step into one node gives only half of it as a differential step, so 1.5 mA rings the tank at about 39 mV.
      - moderate
      - Boost peak of 2 mA or more at ss_cold.
-     - boost bench (``signoff sim`` at each corner, antp held at 0.4 V, not run in CI): 2.73 mA peak, 14.3 pC and 9.1 ns above twice the 260 uA tail at ss_cold; 4.99 mA, 28.9 pC and 12.4 ns at tt; 8.11 mA, 48.9 pC and 15.0 ns at ff_hot. The 15 pC budget is missed at tt and ff_hot (see the design failures); no binding row depends on it.
+     - boost bench (``signoff sim`` at each corner, antp held at 0.4 V, not run in CI): 2.60 mA peak, 20.2 pC and 13.1 ns above twice the 260 uA tail at ss_cold; 4.66 mA, 39.7 pC and 17.8 ns at tt; 7.52 mA, 66.1 pC and 21.3 ns at ff_hot. The 15 pC budget is missed (see the design failures); no binding row depends on it.
    * - 20 uA must pull the mirror gate down by 0.55 to 0.62 V, and a wide tail at a long gate gives 3 to 4.5 ns or more.
      - moderate
      - Reference 2 um / 0.3 um, tail 13 fingers of the same at l = 0.3 um, so the gate node stays near 100 fF.
@@ -102,6 +102,59 @@ Findings met while building
      - minor
      - None yet; the stress bench includes the vtune pin in every varactor's gate-oxide figure.
      - stress bench, covered by the gate_oxide row.
+
+Crossing runs
+-------------
+
+The edges, tuning and stress benches were run once outside CI at three crossings of the specification's ranges, with the corner lines of a ``signoff sim`` deck changed by hand and the same measurement code. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - ss, 0 C, 1.08 V, res and cap bcs
+     - ff, 85 C, 1.08 V, res and cap bcs
+     - ff, 85 C, 1.32 V, res and cap wcs
+   * - worst rise (ns)
+     - 13.3
+     - 3.9
+     - 2.0
+   * - worst fall (ns)
+     - 2.2
+     - 1.5
+     - 2.1
+   * - tuning range holding 416 MHz (MHz)
+     - 392.0 to 481.8
+     - 390.2 to 473.7
+     - 356.9 to 436.8
+   * - amplitude over every band and vtune end (mV)
+     - 435 to 654
+     - 403 to 592
+     - 396 to 589
+   * - largest gate-oxide voltage (V)
+     - not run
+     - 1.194
+     - 1.552
+
+The first of these crossings failed the rise before the boost was changed (39.7 ns on band 15 after idle); the cause and the fix are in the design failures. The crossing cases are not rows of the configuration, because each would add a corner to every row and take the CI run past its 60 core-minutes. The block benches, power-up with data held high and held low, and the bias input left open have not been run at the crossings yet; they stay in signoff/pending.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Fault
+     - Row that must fail
+     - Result
+   * - Boost gate resistor returned to vss instead of vdd
+     - standby_current at ff_hot
+     - caught in the bench run outside CI before the fault was entered (38.3 uA against 2 uA, with the first boost); CI reruns it on every landing.
+   * - Boost clamp driven by kick instead of hold
+     - gate_oxide at ff_hot
+     - not caught: the boost PMOS's gate-to-drain peak rose to 1.536 V, under 1.65 V, because kick rises over several ns through its weak pull-up. A listed miss in signoff/pending.
 
 Rules measured by the project's own script
 ------------------------------------------

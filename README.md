@@ -81,6 +81,17 @@ The leaf schematics in `xschem/` are typed out by `xschem/draw.py` from the cell
 
 The measurement code is the Python package `outrun_tank` (numpy and scipy). It reads ngspice binary raw files, takes the envelope of v(antp) - v(antn) as the magnitude of the analytic signal after a zero-phase band-pass of 150 MHz to 1 GHz, times rises from data at 10% of vdd to the envelope at 90% of its steady amplitude and falls from 90% to 10%, and slices the PRBS7 envelope once a bit at the phase of the widest eye against half the steady amplitude. The steady amplitude is the median envelope over the last 100 ns of the longest one. Bad input (a truncated or garbled raw file, a missing vector, an edge that never comes) ends with a message and a non-zero exit, and no figure is printed.
 
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project before it reruns the row named in the fault's entry of `signoff/outrun_tank.toml`.
+
+| fault | slip | row that must fail |
+|---|---|---|
+| gate_resistor_to_vss | the boost gate resistor returned to vss instead of vdd, so the clamp fights it in standby | standby_current at ff_hot |
+| clamp_on_kick | the boost clamp driven by kick instead of hold | gate_oxide at ff_hot; a listed miss, because the slow rise of kick keeps the boost gate-to-drain peak at 1.539 V |
+
+The second circuit fault, which must move a figure of the envelope model, and the layout fault come with the model and the layout.
+
 ## Simulation time
 
 The CPU time of each bench at typical, in the same CI run, read from the times of its run folder (each ngspice run is one thread, with eight runs side by side on eight cores):
