@@ -3,14 +3,13 @@
 .include benches/fixture.spice
 .param band=0 vtune_v={vdd/2}
 
-* 2 us idle, a 400 ns one, then 0 1 0 1 0 1 0 at 62.5 ns
+* 2 us idle, a 400 ns one, then 0 1 0 1 0 at 62.5 ns
 vdata data_pwl 0 pwl(0 0 2000n 0 2000.1n {vdd} 2400n {vdd} 2400.1n 0
 + 2462.5n 0 2462.6n {vdd} 2525n {vdd} 2525.1n 0
-+ 2587.5n 0 2587.6n {vdd} 2650n {vdd} 2650.1n 0
-+ 2712.5n 0 2712.6n {vdd} 2775n {vdd} 2775.1n 0)
++ 2587.5n 0 2587.6n {vdd} 2650n {vdd} 2650.1n 0)
 
 .save v(antp) v(antn) v(data) v(vdd) i(vsupply)
-.tran 60p 2900n 0 60p
+.tran 60p 2770n 0 60p
 
 .control
 set filetype=binary

@@ -151,10 +151,10 @@ Planted faults
      - Result
    * - Boost gate resistor returned to vss instead of vdd
      - standby_current at ff_hot
-     - caught in the bench run outside CI before the fault was entered (38.3 uA against 2 uA, with the first boost); CI reruns it on every landing.
+     - caught: 38.3 uA against 2 uA in the CI run of 2026-12-24 on commit 0506773; CI reruns it on every landing.
    * - Boost clamp driven by kick instead of hold
      - gate_oxide at ff_hot
-     - not caught: the boost PMOS's gate-to-drain peak rose to 1.536 V, under 1.65 V, because kick rises over several ns through its weak pull-up. A listed miss in signoff/pending.
+     - not caught: in the same CI run the boost PMOS's gate-to-drain peak rose from 1.381 V to 1.537 V, under 1.65 V, because kick rises over several ns through its weak pull-up. A listed miss in signoff/pending.
 
 Rules measured by the project's own script
 ------------------------------------------

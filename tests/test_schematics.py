@@ -32,3 +32,11 @@ def test_every_device_carries_a_sizing_note(cell):
     draw = load_draw()
     module = draw.load(XSCHEM / "cells" / f"{cell}.py")
     assert [device.name for device in module.DEVICES if not device.note] == []
+
+
+def test_names_that_differ_only_in_case_are_refused():
+    draw = load_draw()
+    devices = [draw.nmos("MPa", "y", "a", "vss", "vss", "1u", "0.13u", note="n"),
+               draw.pmos("MPA", "y", "a", "vdd", "vdd", "2u", "0.13u", note="p")]
+    with pytest.raises(ValueError, match="only in case"):
+        draw.draw("clash", ["a:in", "y:out"], devices)

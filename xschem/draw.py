@@ -63,7 +63,18 @@ def _text(value):
     return value.replace("\\", "/").replace("{", "(").replace("}", ")")
 
 
+def check_names(cell, devices):
+    # SPICE folds case, so MPa and MPA would be one device
+    seen = {}
+    for device in devices:
+        key = device.name.lower()
+        if key in seen:
+            raise ValueError(f"{cell}: devices {seen[key]} and {device.name} differ only in case")
+        seen[key] = device.name
+
+
 def draw(cell, ports, devices):
+    check_names(cell, devices)
     lines = [
         "v {xschem version=3.4.4 file_version=1.2}",
         "G {}",

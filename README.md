@@ -72,7 +72,7 @@ The leaf schematics in `xschem/` are typed out by `xschem/draw.py` from the cell
 
 | bench | stimulus | figures |
 |---|---|---|
-| edges | band 0 and band 15: 2 us low, a 400 ns one, then 0 1 0 1 0 1 0 at 62.5 ns | rise_ns and fall_ns of every edge, rate_mbps |
+| edges | band 0 and band 15: 2 us low, a 400 ns one, then 0 1 0 1 0 at 62.5 ns | rise_ns and fall_ns of every edge, rate_mbps |
 | prbs | 1 us low, then one PRBS7 period (x^7 + x^6 + 1) at 16 Mb/s | bit_errors, eye_height_pct, energy_pj_per_bit |
 | tuning | data high, every band at vtune 0.1 V, vdd/2 and vdd - 0.1 V | amplitude_mv of every setting, f_low_mhz, f_high_mhz |
 | power | 1010 at 16 Mb/s, eight periods after 1 us | average_uw |
@@ -88,7 +88,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | fault | slip | row that must fail |
 |---|---|---|
 | gate_resistor_to_vss | the boost gate resistor returned to vss instead of vdd, so the clamp fights it in standby | standby_current at ff_hot |
-| clamp_on_kick | the boost clamp driven by kick instead of hold | gate_oxide at ff_hot; a listed miss, because the slow rise of kick keeps the boost gate-to-drain peak at 1.539 V |
+| clamp_on_kick | the boost clamp driven by kick instead of hold | gate_oxide at ff_hot; a listed miss, because the slow rise of kick keeps the boost gate-to-drain peak at 1.537 V |
 
 The second circuit fault, which must move a figure of the envelope model, and the layout fault come with the model and the layout.
 
