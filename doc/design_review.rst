@@ -17,7 +17,7 @@ Findings on the plan
    * - With R_tank of 1.1 kOhm and 7.32 pF the envelope can move no faster than (A_ss - A) / (2 R_tank C), so 10% to 90% takes at least 35 ns from the tail alone, and the first rise budget (28.5 ns) was out of reach.
      - serious
      - The rise rests on the boost, which adds (2/pi) I_b to the drive limit while it lasts. The NMOS pair was widened to 200 um so the boost current does not starve the PMOS pair at ss_cold (see the design failures).
-     - rise_time row on the edges bench at every corner, band 0 and band 15, first edge after 2 us of idle. Made in CI: met at every corner. Worst 14.0 ns at ss_cold on band 15 after idle, 4.2 ns at tt, 1.7 ns at ff_hot, and 4.4 ns over the 20 mismatch samples at tt.
+     - rise_time row on the edges bench at every corner, band 0 and band 15, first edge after 2 us of idle. Made in CI: met at every corner. Worst 10.3 ns at ss_cold on band 15 after idle, 4.3 ns at tt, 1.8 ns at ff_hot, and 4.4 ns over the 20 mismatch samples at tt.
    * - At cap bcs the largest capacitance was about 7.4 pF (414 MHz), so 404 MHz was missed.
      - serious
      - Range sized at the binding corners: fixed cap_cmim, a four-bit bank of 0.18 pF steps and the varactor. The fixed pair was trimmed to 4.8 pF to share the margin between ff_hot and ss_cold.
@@ -25,15 +25,15 @@ Findings on the plan
    * - With the varactor gates on the tank common mode, the inversion step needs vtune near 1.0 V at ss_cold, above the 0.98 V that vtune may reach, and the swing halves.
      - serious
      - Gates coupled through cap_cmim and biased from vss through rppd, so the step sits near the PMOS threshold at every corner.
-     - tuning rows at ss_cold and ff_hot with vtune at both ends and the midpoint of every band. Made in CI. Varactor swing, from the frequencies of band 7 at the vtune ends: 0.33 pF at tt, 0.34 pF at ss_cold and 0.31 pF at ff_hot (0.30 pF the least over all bands), against 0.26 pF, so neighbouring bands overlap at every corner.
+     - tuning rows at ss_cold and ff_hot with vtune at both ends and the midpoint of every band. Made in CI. Varactor swing, from the frequencies at the vtune ends: 0.33 pF at tt, 0.34 pF at ss_cold and 0.31 pF at ff_hot on band 7 (0.30 pF the least over all bands), against 0.26 pF, so neighbouring bands overlap at every corner.
    * - On a falling data edge kick rises by vdd and lifts the boost gate to about 2.4 V at ff_hot while its drain sits near the tank common mode.
      - serious
      - Clamp PMOS from vdd to the gate, driven by hold; hold falls before kick rises and rises before kick falls, because kick is driven from hold. kick's pull-up is weak, so its rising edge is slow (5.8 ns at ss_cold) and the gate overshoots vdd by about 0.1 V.
-     - stress bench at ff_hot, bands 0 and 15, printing the boost PMOS's largest gate-to-drain and gate-to-source voltage over both data edges (boost_vgd_v, boost_vgs_v). Made in CI: 1.375 V gate to drain and 1.160 V gate to source at ff_hot, against 1.65 V.
+     - stress bench at ff_hot, bands 0 and 15, printing the boost PMOS's largest gate-to-drain and gate-to-source voltage over both data edges (boost_vgd_v, boost_vgs_v). Made in CI: 1.381 V gate to drain and 1.217 V gate to source at ff_hot, against 1.65 V.
    * - Bank switch nodes tied to vss through large resistors follow the common mode step after idle, so the MSB switch loses gate drive and the envelope stalls near 87%; off nodes at ff_hot swing below vss.
      - serious
      - Each unit has a series NMOS between its two cap_cmim plus NMOS pull-downs to vss, so an on unit keeps its gate drive whatever the common mode does. An off node is held on its own pin through 200 kOhm rppd and follows it, so it never goes below vss by more than the swing allows.
-     - edges bench at band 15 after 2 us of idle at ss_cold, and the tuning amplitude at band 0 at ff_hot. Made in CI: rise 14.0 ns at ss_cold on band 15 after idle; amplitude on band 0 at ff_hot 625 to 643 mV over the three vtune points.
+     - edges bench at band 15 after 2 us of idle at ss_cold, and the tuning amplitude at band 0 at ff_hot. Made in CI: rise 10.3 ns at ss_cold on band 15 after idle; amplitude on band 0 at ff_hot 628 to 645 mV over the three vtune points.
    * - A current step into one node gives only half of it as a differential step, so 1.5 mA rings the tank at about 39 mV.
      - moderate
      - Boost peak of 2 mA or more at ss_cold.
@@ -45,11 +45,11 @@ Findings on the plan
    * - With data low the tail PMOS, the boost PMOS and the drivers' output devices hold the full 1.32 V, about 1.0 to 2.5 uA against 2 uA.
      - moderate
      - Budget moved to those blocks and the drivers' off output devices stacked.
-     - standby_current row at ff_hot. Made in CI: 0.247 uA at ff_hot.
+     - standby_current row at ff_hot. Made in CI: 0.228 uA at ff_hot.
    * - The whole sign-off run is about 14 times the PRBS7 run, and a later machine may have two cores.
      - moderate
      - A whole CI run stays within 60 core-minutes.
-     - CI log; the CPU time of each bench is in the README. The whole CI run took 8.0 minutes on eight cores and 48.8 core-minutes, within 60.
+     - CI log; the CPU time of each bench is in the README. The whole CI run took 9.7 minutes on eight cores and 54.5 core-minutes, within 60.
 
 Cases from the second review
 ----------------------------
@@ -73,7 +73,7 @@ Cases from the second review
    * - Off bank nodes held from the complement of the band bit would reach vdd plus the swing, about 1.7 V against an off switch's gate at 0 V, and an unordered clamp would let the boost gate rise far above vdd on falling edges; no row measured oxide voltage.
      - serious
      - Off nodes follow their pin through rppd, so they stay near the tank common mode. hold switches before kick on both data edges by construction. A worst gate-oxide figure is measured on every transistor of the macro.
-     - gate_oxide row of the project's own configuration: stress bench at ff_hot, bands 0 and 15, vtune high, over both data edges after 2 us of idle, limit 1.65 V. Made in CI: 1.526 V at ff_hot, the varactor PMOS gate to its drain on band 0. The first cut, with a 3.75 pF varactor coupling capacitor and more tail current, gave 1.584 V (see the design failures).
+     - gate_oxide row of the project's own configuration: stress bench at ff_hot, bands 0 and 15, vtune high, over both data edges after 2 us of idle, limit 1.65 V. Made in CI: 1.534 V at ff_hot, the varactor PMOS gate to its drain on band 0. The first cut, with a 3.75 pF varactor coupling capacitor and more tail current, gave 1.584 V (see the design failures).
 
 Findings met while building
 ---------------------------
@@ -151,7 +151,7 @@ Planted faults
      - Result
    * - Boost gate resistor returned to vss instead of vdd
      - standby_current at ff_hot
-     - caught: 38.3 uA against 2 uA in the CI run of 2026-12-24 on commit 0506773; CI reruns it on every landing.
+     - caught: 38.3 uA against 2 uA in the CI run of 2026-12-24 on commit 7a252f5; CI reruns it on every landing.
    * - Boost clamp driven by kick instead of hold
      - gate_oxide at ff_hot
      - not caught: in the same CI run the boost PMOS's gate-to-drain peak rose from 1.381 V to 1.537 V, under 1.65 V, because kick rises over several ns through its weak pull-up. A listed miss in signoff/pending.

@@ -17,26 +17,30 @@ outrun-tank is an on-off keyed transmitter macro in IHP SG13G2 for the 413 to 41
 
 ## Results
 
-Every figure below is from the schematic (the xschem netlists with estimated wire loads, no layout), taken from the CI run `signoff run signoff/outrun_tank.toml` of 2026-12-24 on commit 8ddb77a. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
+Every figure below is from the schematic (the xschem netlists with estimated wire loads, no layout), taken from the CI run `signoff run signoff/outrun_tank.toml` of 2026-12-24 on commit 7a252f5. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| rise time, data at 10% to envelope at 90%, worst edge (ns) | 35 or less | 4.20 | 14.03 | 1.69 |
-| rise time over 20 fixed-seed mismatch samples (ns) | 35 or less | 4.39 | | |
-| fall time, envelope 90% to 10%, worst edge (ns) | 8 or less | 1.68 | 2.80 | 2.07 |
-| 0.75 / (rise + fall), worst edges (Mb/s) | 16 or more | 127.5 | 44.6 | 199.5 |
+| rise time, data at 10% to envelope at 90%, worst edge (ns) | 35 or less | 4.25 | 10.29 | 1.83 |
+| rise time over 20 fixed-seed mismatch samples (ns) | 35 or less | 4.41 | | |
+| fall time, envelope 90% to 10%, worst edge (ns) | 8 or less | 1.47 | 2.80 | 1.83 |
+| 0.75 / (rise + fall), worst edges (Mb/s) | 16 or more | 131.1 | 57.3 | 205.0 |
 | PRBS7 bit errors at 16 Mb/s | 0 | 0 | 0 | 0 |
-| steady amplitude, every band and vtune end (mV peak) | 300 to 900 | 440 to 631 | 356 to 586 | 431 to 643 |
+| steady amplitude, every band and vtune end (mV peak) | 300 to 900 | 441 to 633 | 358 to 588 | 432 to 645 |
 | lowest frequency of the range holding 416 MHz (MHz) | 404 or less | 373.4 | 358.5 | 389.8 |
-| highest frequency of the range holding 416 MHz (MHz) | 428 or more | 458.6 | 444.8 | 472.3 |
-| average power, 1010 at 16 Mb/s, bias included (uW) | 750 or less | 452.4 | | |
-| standby current, bias included (uA) | 2 or less | | | 0.247 |
-| energy per bit on PRBS7, stretch (pJ) | 20 or less | 19.68 | | |
-| largest gate-oxide voltage, the project's own row (V) | 1.65 or less | | | 1.526 |
+| highest frequency of the range holding 416 MHz (MHz) | 428 or more | 458.6 | 444.8 | 472.1 |
+| average power, 1010 at 16 Mb/s, bias included (uW) | 750 or less | 554.9 | | |
+| standby current, bias included (uA) | 2 or less | | | 0.228 |
+| energy per bit on PRBS7, stretch (pJ) | 20 or less | 22.93 (missed) | | |
+| largest gate-oxide voltage, the project's own row (V) | 1.65 or less | | | 1.534 |
 | model rise time against the transistors (%) | 15 or less | not built | | |
 | 20 Mb/s eye on the model, stretch (%) | 0 or more | not built | | |
 
-The PRBS7 eye height is 99.9% of the steady amplitude at tt, 100.0% at ss_cold and 100.1% at ff_hot, and the energy per bit is 12.5 pJ at ss_cold and 29.1 pJ at ff_hot (the same run). The envelope model of release 3 is not built yet, so its two rows are open in `signoff/pending` with every other part of the specification that is not built yet: the layout and its extraction, the planted faults, the crossing runs and the datasheet.
+The PRBS7 eye height is 99.9% of the steady amplitude at tt, 100.0% at ss_cold and 100.1% at ff_hot, and the energy per bit is 14.2 pJ at ss_cold and 34.3 pJ at ff_hot (the same run). The energy per bit at tt misses its stretch limit because the boost charge that the first edge after idle needs at ss with bcs passives is larger at tt; this is recorded in the design failures. The envelope model of release 3 is not built yet, so its two rows are open in `signoff/pending` with every other part of the specification that is not built yet: the layout and its extraction, the rest of the planted faults, the rest of the crossing runs and the datasheet.
+
+![PRBS7 envelope at tt](doc/prbs_envelope.png)
+
+The envelope of v(antp) - v(antn) over the PRBS7 period at tt, with data in grey, from the prbs run of the same CI run, drawn by the prbs post with `--plot`. Each rising edge overshoots while the boost lasts and settles to the steady amplitude.
 
 ## Use
 
@@ -94,15 +98,15 @@ The second circuit fault, which must move a figure of the envelope model, and th
 
 ## Simulation time
 
-The CPU time of each bench at typical, in the same CI run, read from the times of its run folder (each ngspice run is one thread, with eight runs side by side on eight cores):
+The CPU time of each bench at typical, in the same CI run, read from the times of its run folder (each ngspice run is one thread, with eight runs side by side on eight cores, so a run alone is about a fifth faster):
 
 | bench | CPU time |
 |---|---|
-| edges (band 0 and band 15, 2.9 us each) | 71 s |
-| prbs (9.1 us) | 157 s |
-| tuning (48 settings of 170 ns) | 224 s |
-| power | 33 s |
-| standby (run at ff_hot only) | 28 s |
-| stress (run at ff_hot only) | 52 s |
+| edges (band 0 and band 15, 2.77 us each) | 91 s |
+| prbs (9.1 us) | 174 s |
+| tuning (48 settings of 170 ns) | 247 s |
+| power | 40 s |
+| standby (run at ff_hot only) | 31 s |
+| stress (run at ff_hot only) | 48 s |
 
-The PRBS7 run stays within 10 minutes of one core at every corner (157 s at tt). The whole CI run took 8.0 minutes on eight cores and 48.8 core-minutes of user time, within the 60 core-minutes that a machine of two cores allows. The edges bench runs 23 times (three corners and 20 mismatch samples) and takes most of it.
+The PRBS7 run stays within 10 minutes of one core at every corner (174 s at tt). The whole CI run took 9.7 minutes on eight cores and 54.5 core-minutes of user time, within the 60 core-minutes that a machine of two cores allows. The edges bench runs 23 times (three corners and 20 mismatch samples) and takes about half of it.
