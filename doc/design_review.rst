@@ -136,8 +136,48 @@ The edges, tuning and stress benches were run once outside CI at three crossings
      - not run
      - 1.194
      - 1.552
+   * - boost bench: peak (mA), charge (pC), time above 520 uA (ns)
+     - 2.48, 13.0, 8.7
+     - 4.29, 33.4, 15.9
+     - 7.74, 100.7, 31.7
+   * - tail bench: tail current (uA), time to 90% (ns)
+     - 223, 3.36
+     - 247, 3.00
+     - 286, 2.80
 
-The first of these crossings failed the rise before the boost was changed (39.7 ns on band 15 after idle); the cause and the fix are in the design failures. The crossing cases are not rows of the configuration, because each would add a corner to every row and take the CI run past its 60 core-minutes. The block benches, power-up with data held high and held low, and the bias input left open have not been run at the crossings yet; they stay in signoff/pending.
+The first of these crossings failed the rise before the boost was changed (39.7 ns on band 15 after idle); the cause and the fix are in the design failures. The crossing cases are not rows of the configuration, because each would add a corner to every row and take the CI run past its 60 core-minutes. The other blocks have no bench of their own yet, so their shortest benches have not been run at the crossings; this stays in signoff/pending.
+
+Power-up and an open bias input
+-------------------------------
+
+The supply (and the digital core's supply) was ramped from 0 V to vdd in 1 us at tt, ss_cold and ff_hot, once with data held high through the ramp, once with data held low, and once with data high and the ibias pin left open (1 GOhm to ground in place of the bias mirror). The run outside CI went on to 2.6 us, with data low from 2.0 to 2.2 us in the cases with data high. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - data high: amplitude after the ramp, and after the next rising edge (mV)
+     - 439, 439
+     - 358, 358
+     - 431, 431
+   * - data low: supply current from 2.3 to 2.6 us (uA)
+     - 0.01
+     - 0.00
+     - 0.23
+   * - bias open, data high: amplitude (mV), supply current (uA)
+     - 0, 0.05
+     - 0, 0.04
+     - 0, 0.29
+   * - largest gate-oxide voltage over all three cases (V)
+     - 1.336
+     - 1.232
+     - 1.513
+
+With data high through the ramp the oscillator starts without a data edge and settles at the amplitude that a rising edge gives. With the bias input open the tail has no reference, so the macro stays quiet and draws only leakage. No case exceeds the 1.65 V oxide limit.
 
 Planted faults
 --------------
