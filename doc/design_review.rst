@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding below was checked by recomputing its numbers, and the plan was changed as its fix says. The status column says which run covers the finding, whether that run has been made, and what it gave. Figures are from the schematic. A run named ``signoff sim`` was made with ``signoff sim signoff/outrun_tank.toml BENCH --corner CORNER`` on 2026-12-24; a run named CI is the whole ``signoff run signoff/outrun_tank.toml`` of 2026-12-24 whose figures stand in the README.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. The record of that review (Design review of the architecture) says that each finding was checked by recomputing its numbers and that the plan was changed as its fix says. The status column says which run covers the finding, whether that run has been made, and what it gave. Figures are from the schematic. A run named ``signoff sim`` was made with ``signoff sim signoff/outrun_tank.toml BENCH --corner CORNER`` on 2026-12-24; a run named CI is the whole ``signoff run signoff/outrun_tank.toml`` of 2026-12-24 whose figures stand in the README.
 
 Findings on the plan
 --------------------
@@ -28,7 +28,7 @@ Findings on the plan
      - tuning rows at ss_cold and ff_hot with vtune at both ends and the midpoint of every band. Made in CI. Varactor swing, from the frequencies at the vtune ends: 0.33 pF at tt, 0.34 pF at ss_cold and 0.31 pF at ff_hot on band 7 (0.30 pF the least over all bands), against 0.26 pF, so neighbouring bands overlap at every corner.
    * - On a falling data edge kick rises by vdd and lifts the boost gate to about 2.4 V at ff_hot while its drain sits near the tank common mode.
      - serious
-     - Clamp PMOS from vdd to the gate, driven by hold; hold falls before kick rises and rises before kick falls, because kick is driven from hold. kick's pull-up is weak, so its rising edge is slow (5.8 ns at ss_cold) and the gate overshoots vdd by about 0.1 V.
+     - Clamp PMOS from vdd to the gate, driven by hold; hold falls before kick rises and rises before kick falls, because kick is driven from hold. kick's pull-up is weak, so its rising edge is slow (5.8 ns at ss_cold in the block bench of the first cut, with the 0.49 pF kick capacitor) and the gate overshoots vdd by about 0.1 V there.
      - stress bench at ff_hot, bands 0 and 15, printing the boost PMOS's largest gate-to-drain and gate-to-source voltage over both data edges (boost_vgd_v, boost_vgs_v). Made in CI: 1.381 V gate to drain and 1.217 V gate to source at ff_hot, against 1.65 V.
    * - Bank switch nodes tied to vss through large resistors follow the common mode step after idle, so the MSB switch loses gate drive and the envelope stalls near 87%; off nodes at ff_hot swing below vss.
      - serious
@@ -93,7 +93,7 @@ Findings met while building
    * - The default models of sg13_lv_pmos carry no channel or well resistance, so the varactor's loss reads 2.6 to 3.5 uS, while the kit's rfmode=1 models give 139 to 204 uS, above the 50 uS budget.
      - moderate
      - None yet. The layout must tap the well at every finger; the drawn varactor's extraction will decide.
-     - varactor block bench with an rfmode=1 copy (outside CI). Open, with layout_varactor.
+     - varactor block bench with an rfmode=1 copy (outside CI). Open, listed in signoff/pending (varactor_rf_model).
    * - The band pins leak 270 nA at ff_hot with all bands on, through the gates of the bank switches.
      - minor
      - None needed for the macro's standby row, which counts the vdd supply only; the current is drawn from the band drivers of the chip.
