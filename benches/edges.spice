@@ -9,7 +9,7 @@ vdata data_pwl 0 pwl(0 0 2000n 0 2000.1n {vdd} 2400n {vdd} 2400.1n 0
 + 2587.5n 0 2587.6n {vdd} 2650n {vdd} 2650.1n 0)
 
 .save v(antp) v(antn) v(data) v(vdd) i(vsupply)
-.tran 60p 2770n 0 60p
+.tran 60p 2710n 0 60p
 
 .control
 set filetype=binary

@@ -5,7 +5,7 @@
 .param band=7 vtune_v={vdd/2}
 
 .save v(antp) v(antn) v(data) v(vdd) i(vsupply)
-.tran 60p 9100n 0 60p
+.tran 60p 9000n 0 60p
 
 .control
 set filetype=binary

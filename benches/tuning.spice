@@ -8,7 +8,7 @@
 vdata data_pwl 0 pwl(0 0 10n 0 10.1n {vdd})
 
 .save v(antp) v(antn) v(data) v(vdd) i(vsupply)
-.tran 60p 170n 0 60p
+.tran 60p 160n 0 60p
 
 .control
 set filetype=binary

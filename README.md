@@ -102,9 +102,9 @@ The CPU time of each bench at typical, in the same CI run, read from the times o
 
 | bench | CPU time |
 |---|---|
-| edges (band 0 and band 15, 2.77 us each) | 91 s |
-| prbs (9.1 us) | 174 s |
-| tuning (48 settings of 170 ns) | 247 s |
+| edges (band 0 and band 15, 2.71 us each) | 91 s |
+| prbs (9.0 us) | 174 s |
+| tuning (48 settings of 160 ns) | 247 s |
 | power | 40 s |
 | standby (run at ff_hot only) | 31 s |
 | stress (run at ff_hot only) | 48 s |
