@@ -21,7 +21,7 @@ Findings on the plan
    * - At cap bcs the largest capacitance was about 7.4 pF (414 MHz), so 404 MHz was missed.
      - serious
      - Range sized at the binding corners: fixed cap_cmim, a four-bit bank of 0.18 pF steps and the varactor. The fixed pair was trimmed to 4.8 pF to share the margin between ff_hot and ss_cold.
-     - tuning_low and tuning_high rows at every corner. Made in CI: met at every corner. The range holding 416 MHz reaches down to 389.8 MHz at ff_hot and up to 444.8 MHz at ss_cold.
+     - tuning_low and tuning_high rows at every corner. Made in CI: met at every corner. The range holding 416 MHz reaches down to 389.7 MHz at ff_hot and up to 444.7 MHz at ss_cold.
    * - With the varactor gates on the tank common mode, the inversion step needs vtune near 1.0 V at ss_cold, above the 0.98 V that vtune may reach, and the swing halves.
      - serious
      - Gates coupled through cap_cmim and biased from vss through rppd, so the step sits near the PMOS threshold at every corner.
@@ -33,7 +33,7 @@ Findings on the plan
    * - Bank switch nodes tied to vss through large resistors follow the common mode step after idle, so the MSB switch loses gate drive and the envelope stalls near 87%; off nodes at ff_hot swing below vss.
      - serious
      - Each unit has a series NMOS between its two cap_cmim plus NMOS pull-downs to vss, so an on unit keeps its gate drive whatever the common mode does. An off node is held on its own pin through 200 kOhm rppd and follows it, so it never goes below vss by more than the swing allows.
-     - edges bench at band 15 after 2 us of idle at ss_cold, and the tuning amplitude at band 0 at ff_hot. Made in CI: rise 10.3 ns at ss_cold on band 15 after idle; amplitude on band 0 at ff_hot 628 to 645 mV over the three vtune points.
+     - edges bench at band 15 after 2 us of idle at ss_cold, and the tuning amplitude at band 0 at ff_hot. Made in CI: rise 10.3 ns at ss_cold on band 15 after idle; amplitude on band 0 at ff_hot 631 to 649 mV over the three vtune points.
    * - A current step into one node gives only half of it as a differential step, so 1.5 mA rings the tank at about 39 mV.
      - moderate
      - Boost peak of 2 mA or more at ss_cold.
@@ -49,7 +49,7 @@ Findings on the plan
    * - The whole sign-off run is about 14 times the PRBS7 run, and a later machine may have two cores.
      - moderate
      - A whole CI run stays within 60 core-minutes.
-     - CI log; the CPU time of each bench is in the README. The whole CI run took 9.7 minutes on eight cores and 54.5 core-minutes, within 60.
+     - CI log; the CPU time of each bench is in the README. The whole CI run took 9.5 minutes on eight cores and 54.5 core-minutes, within 60 (61.1 in the run before, with longer settling tails, which were then trimmed).
 
 Cases from the second review
 ----------------------------
@@ -191,7 +191,7 @@ Planted faults
      - Result
    * - Boost gate resistor returned to vss instead of vdd
      - standby_current at ff_hot
-     - caught: 38.3 uA against 2 uA in the CI run of 2026-12-24 on commit 7a252f5; CI reruns it on every landing.
+     - caught: 38.3 uA against 2 uA in the CI run of 2026-12-24 on commit 54139b0; CI reruns it on every landing.
    * - Boost clamp driven by kick instead of hold
      - gate_oxide at ff_hot
      - not caught: in the same CI run the boost PMOS's gate-to-drain peak rose from 1.381 V to 1.537 V, under 1.65 V, because kick rises over several ns through its weak pull-up. A listed miss in signoff/pending.

@@ -17,7 +17,7 @@ outrun-tank is an on-off keyed transmitter macro in IHP SG13G2 for the 413 to 41
 
 ## Results
 
-Every figure below is from the schematic (the xschem netlists with estimated wire loads, no layout), taken from the CI run `signoff run signoff/outrun_tank.toml` of 2026-12-24 on commit 7a252f5. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
+Every figure below is from the schematic (the xschem netlists with estimated wire loads, no layout), taken from the CI run `signoff run signoff/outrun_tank.toml` of 2026-12-24 on commit 54139b0. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -26,9 +26,9 @@ Every figure below is from the schematic (the xschem netlists with estimated wir
 | fall time, envelope 90% to 10%, worst edge (ns) | 8 or less | 1.47 | 2.80 | 1.83 |
 | 0.75 / (rise + fall), worst edges (Mb/s) | 16 or more | 131.1 | 57.3 | 205.0 |
 | PRBS7 bit errors at 16 Mb/s | 0 | 0 | 0 | 0 |
-| steady amplitude, every band and vtune end (mV peak) | 300 to 900 | 441 to 633 | 358 to 588 | 432 to 645 |
-| lowest frequency of the range holding 416 MHz (MHz) | 404 or less | 373.4 | 358.5 | 389.8 |
-| highest frequency of the range holding 416 MHz (MHz) | 428 or more | 458.6 | 444.8 | 472.1 |
+| steady amplitude, every band and vtune end (mV peak) | 300 to 900 | 443 to 635 | 360 to 588 | 433 to 649 |
+| lowest frequency of the range holding 416 MHz (MHz) | 404 or less | 373.4 | 358.5 | 389.7 |
+| highest frequency of the range holding 416 MHz (MHz) | 428 or more | 458.4 | 444.7 | 471.9 |
 | average power, 1010 at 16 Mb/s, bias included (uW) | 750 or less | 554.9 | | |
 | standby current, bias included (uA) | 2 or less | | | 0.228 |
 | energy per bit on PRBS7, stretch (pJ) | 20 or less | 22.93 (missed) | | |
@@ -102,11 +102,11 @@ The CPU time of each bench at typical, in the same CI run, read from the times o
 
 | bench | CPU time |
 |---|---|
-| edges (band 0 and band 15, 2.71 us each) | 91 s |
-| prbs (9.0 us) | 174 s |
-| tuning (48 settings of 160 ns) | 247 s |
+| edges (band 0 and band 15, 2.71 us each) | 84 s |
+| prbs (9.0 us) | 189 s |
+| tuning (48 settings of 160 ns) | 238 s |
 | power | 40 s |
-| standby (run at ff_hot only) | 31 s |
-| stress (run at ff_hot only) | 48 s |
+| standby (run at ff_hot only) | 35 s |
+| stress (run at ff_hot only) | 57 s |
 
-The PRBS7 run stays within 10 minutes of one core at every corner (174 s at tt). The whole CI run took 9.7 minutes on eight cores and 54.5 core-minutes of user time, within the 60 core-minutes that a machine of two cores allows. The edges bench runs 23 times (three corners and 20 mismatch samples) and takes about half of it.
+The PRBS7 run stays within 10 minutes of one core at every corner (189 s at tt, the longest). The whole CI run took 9.5 minutes on eight cores and 54.5 core-minutes of user time, within the 60 core-minutes that a machine of two cores allows. The figure moves by several percent from run to run on this machine: the run before, with 10 to 20 ns longer settling tails on the tuning, edges and prbs records, took 61.1 core-minutes, and those tails were then trimmed. The edges bench runs 23 times (three corners and 20 mismatch samples) and takes about half of it.
