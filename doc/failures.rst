@@ -13,7 +13,7 @@ The NMOS pair was widened to 200 um (l = 0.2 um, 40 fingers), which keeps the co
 Amplitude near its upper limit at ff_hot
 ----------------------------------------
 
-With the tail mirror at 18 fingers (360 uA), the tuning bench gave 859 mV at ff_hot, 41 mV under the 900 mV limit, and the edges bench 880 mV on band 0. The tail was cut to 16 fingers (320 uA), which gave 783 mV at most at ff_hot, and then to 13 fingers (260 uA) to bring the energy per bit at tt under its stretch limit as well. The amplitude now spans 356 mV (ss_cold) to 643 mV (ff_hot) over every band and tuning end.
+With the tail mirror at 18 fingers (360 uA), the tuning bench gave 859 mV at ff_hot, 41 mV under the 900 mV limit, and the edges bench 880 mV on band 0. The tail was cut to 16 fingers (320 uA), which gave 783 mV at most at ff_hot, and then to 13 fingers (260 uA) to bring the energy per bit at tt under its stretch limit as well. In the CI run that the README names, the amplitude spans 360 mV (ss_cold) to 649 mV (ff_hot) over every band and tuning end.
 
 Varactor gate oxide near 1.65 V
 -------------------------------

@@ -6,7 +6,7 @@ DEVICES = [
     pmos("MREF", d="gate", g="gate", s="vdd", b="vdd", w="2u", l="0.3u", ng=1,
          note="reference diode, one 2u finger"),
     pmos("MTAIL", d="tail", g="gate", s="vdd", b="vdd", w="26u", l="0.3u", ng=13,
-         note="13 fingers of the reference, 260 uA, sets the amplitude; gate node under 100 fF"),
+         note="13 fingers of the reference, 260 uA, sets the amplitude; gate node near 100 fF by estimate"),
     nmos("MCUT", d="gate", g="en", s="ibias", b="vss", w="2u", l="0.13u", ng=1,
          note="opens the reference branch while data is low"),
     pmos("MCUTP", d="gate", g="enb", s="ibias", b="vdd", w="2u", l="0.13u", ng=1,

@@ -67,7 +67,7 @@ The project needs the chip machine's tools where they lie: ngspice 45, xschem, t
 | data_driver | vdd vss data en enb swb kick hold | inverter chains from data; hold leads kick on both edges because kick is driven from hold; off output devices stacked |
 | tail_mirror | vdd vss ibias en enb tail | PMOS reference diode and 13-finger tail (260 uA from 20 uA), reference branch cut by a transmission gate and gate pulled to vdd while data is low |
 | osc_core | tail vss antp antn | cross-coupled NMOS pair (200 um / 0.2 um) to vss and PMOS pair (100 um / 0.2 um) from the tail |
-| boost | vdd vss kick hold antp | 0.49 pF cap_cmim from kick to the gate, 38 kOhm rppd to vdd, 36 um PMOS into antp, clamp PMOS on hold |
+| boost | vdd vss kick hold antp | 0.73 pF cap_cmim from kick to the gate, 38 kOhm rppd to vdd, 30 um PMOS into antp, clamp PMOS on hold |
 | tank_switch | swb vss antp antn | one 40 um NMOS across the tank |
 | cap_bank | vss vdd band0 band1 band2 band3 antp antn | 4.8 pF fixed cap_cmim and four binary units (series NMOS between two cap_cmim, pull-downs to vss, off nodes held on their pin through 200 kOhm); vdd is not used |
 | varactor | vss vtune antp antn | two 180 um / 0.8 um PMOS with source, drain and well on vtune, gates coupled through 2.6 pF cap_cmim and biased from vss through 150 kOhm rppd |
