@@ -1,32 +1,38 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := data_driver tail_mirror osc_core boost tank_switch cap_bank varactor
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := osc_core tail_mirror boost tank_switch cap_bank varactor
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/outrun_tank.toml
 BENCH ?= prbs
 CORNER ?= tt
 PYTHON ?= python3
 PRBS_RUN := build/signoff/outrun_tank.sim.prbs/spec/prbs/tt
 
-.PHONY: all setup netlists schematics stimulus bench demo test signoff check clean
+.PHONY: all setup netlists layouts stimulus bench demo test signoff check clean
 
-all: netlists stimulus
+all: netlists layouts stimulus
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# leaf schematics are typed out by xschem/draw.py, netlists come from xschem
-schematics: $(CELLS:%=xschem/%.sch)
-
 netlists: $(CELLS:%=build/xschem/%.spice)
-
-xschem/%.sch: xschem/cells/%.py xschem/draw.py
-	$(PYTHON) xschem/draw.py $*
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+layouts: $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+# magic leaves EXTBlock out of its rppd cells
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 stimulus: benches/prbs7_data.spice
 
@@ -56,4 +62,3 @@ check: test signoff
 clean:
 	rm -rf build
 
-.PRECIOUS: xschem/%.sch
