@@ -56,10 +56,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 1 {name=MP1 l=0.2u w=100u ng=20 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MP2 l=0.2u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 1 {name=MN1 l=0.2u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=MN2 l=0.2u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {PMOS pair, well on tail
-l 0.2u for a lower Vt, so Vsg near 0.5 V
-at ss_cold leaves the tail its 0.15 V} 340 -40 0 0 0.2 0.2 {}
-T {NMOS pair, 40 fingers of 5u
-l 0.2u and moderate inversion (gm/Id 20 or more)
-give G_neg R_tank of 3.5 or more at ss_cold;
-wide, so the boost pulse barely lifts the common mode} 340 170 0 0 0.2 0.2 {}
+T {PMOS pair, 100u / 0.2u, 20 fingers of 5u, well on tail
+l 0.2u for a lower Vt, so the tail mirror keeps
+about 0.19 V of headroom at ss_cold} 340 -40 0 0 0.2 0.2 {}
+T {NMOS pair, 200u / 0.2u, 40 fingers of 5u
+l 0.2u for a lower Vt; weak inversion at the running tail
+(gm/Id about 29 at ss_cold), so G_neg now follows the tail
+current, not the width; wide, so the boost pulse barely
+lifts the common mode} 340 170 0 0 0.2 0.2 {}

@@ -19,4 +19,4 @@ T {105u / 0.13u, 21 fingers of 5u
 vdd - 0.45 V of gate drive when data falls
 (40u read 214 Ohm there);
 odd finger count, so antp and antn
-get equal diffusion} 280 -30 0 0 0.2 0.2 {}
+get equal diffusion} 230 -30 0 0 0.2 0.2 {}
