@@ -3,7 +3,7 @@ osc_core: differential negative conductance of the pair at the carrier with the 
 xcore tail 0 antp antn osc_core
 vsupply vdd 0 {vdd}
 
-* tail as the tail mirror sets it: 20 uA reference and a 13 to 1 PMOS mirror
+* tail from a 20 uA reference through the tail mirror's 13 to 1 ratio
 ireference vdd bias_ref 20u
 xmbias_ref bias_ref bias_ref 0 0 sg13_lv_nmos w=4u l=1u ng=1
 xmbias_out gate bias_ref 0 0 sg13_lv_nmos w=4u l=1u ng=1
@@ -33,7 +33,7 @@ print tail_ua headroom_v common_mode_v
 ac lin 1 416e6 416e6
 let omega = 2 * pi * 416e6
 let ytotal = 1 / (v(antp) - v(antn))
-* the antenna's own admittance comes off; the pads add only susceptance
+* remove the antenna, the pads add only susceptance
 let yantenna = 1 / (@rantenna[resistance] + j(omega * 20e-9))
 let ycore = ytotal - yantenna
 let gneg_ms = -real(ycore) * 1e3

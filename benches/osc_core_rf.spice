@@ -1,8 +1,8 @@
 osc_core: pair loss and cpu time at the carrier under three descriptions of the devices
 
-* variant 0 is the cell as signoff supplies it (the schematic with rfmode=0, or the extraction);
-* variant 1 gives each schematic device rfmode=1 as one instance;
-* variant 2 gives rfmode=1 to one instance per 5 um finger, as signoff simulates an extracted RF device
+* variant 0 is the cell as signoff supplies it, the schematic or the extraction, with rfmode=0.
+* variant 1 gives each schematic device rfmode=1 as one instance, and variant 2 gives rfmode=1
+* to one instance per 5 um finger, as signoff simulates an extracted RF device.
 .param variant=0
 .param description={variant}
 
@@ -82,7 +82,7 @@ cpadp antp 0 0.3p
 cpadn antn 0 0.3p
 xtank antp antn cap_cmim w=67u l=67u
 
-* the same MIM alone, to take its admittance off
+* the same MIM alone, so its admittance can be removed
 vmim mim_ref 0 dc 0 ac 1
 xmim mim_ref 0 cap_cmim w=67u l=67u
 

@@ -1,8 +1,8 @@
 tank_switch: off-state loss across the tank and cpu time under three descriptions of the switch
 
-* variant 0 is the cell as signoff supplies it (the schematic with rfmode=0, or the extraction);
-* variant 1 gives the schematic device rfmode=1 as one instance;
-* variant 2 gives rfmode=1 to one instance per 5 um finger, as signoff simulates an extracted RF device
+* variant 0 is the cell as signoff supplies it, the schematic or the extraction, with rfmode=0.
+* variant 1 gives the schematic device rfmode=1 as one instance, and variant 2 gives rfmode=1
+* to one instance per 5 um finger, as signoff simulates an extracted RF device.
 .param variant=0
 .param description={variant}
 
@@ -51,7 +51,7 @@ cpadp antp 0 0.3p
 cpadn antn 0 0.3p
 xtank antp antn cap_cmim w=69u l=69u
 
-* the same MIM alone, to take its admittance off
+* the same MIM alone, so its admittance can be removed
 vmim mim_ref 0 dc 0 ac 1
 xmim mim_ref 0 cap_cmim w=69u l=69u
 

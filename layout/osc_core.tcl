@@ -46,9 +46,8 @@ proc ring_via {x y} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.45}] [expr {$x + 0.1}] [expr {$y + 0.45}]
 }
 
-# a row of interdigitated units, A and B alternating, a dummy tied to the ring at each end;
-# M2 over the row: the B drain and A gate net on top, sources and ring in the middle,
-# the A drain and B gate net below
+# interdigitated row, A and B alternating between end dummies
+# M2 carries the B drain and A gate net on top, the sources and ring in the middle, and the A drain and B gate net below, so each row is its own image under a half turn with antp and antn swapped.
 proc pair_row {type prefix count y} {
     set pitch 3.34
     set first [expr {-($count - 1) / 2.0 * $pitch}]
