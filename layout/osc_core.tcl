@@ -47,7 +47,8 @@ proc ring_via {x y} {
 }
 
 # interdigitated row, A and B alternating between end dummies
-# M2 carries the B drain and A gate net on top, the sources and ring in the middle, and the A drain and B gate net below, so each row is its own image under a half turn with antp and antn swapped.
+# M2 carries the B drain and A gate net on top, the sources and ring in the middle and the
+# A drain and B gate net below, so a half turn maps each row onto itself with antp and antn swapped
 proc pair_row {type prefix count y} {
     set pitch 3.34
     set first [expr {-($count - 1) / 2.0 * $pitch}]
