@@ -14,11 +14,15 @@ xdut vdd 0 data ibias vtune band0 band1 band2 band3 antp antn ook_tx
 vsupply vdd 0 {vdd}
 vcore vcore 0 {vdd}
 
-* antenna loop and pads
-lantenna antp antenna_mid {lantenna}
-rantenna antenna_mid antn {rantenna}
-cpadp antp 0 0.3p
-cpadn antn 0 0.3p
+* antenna loop, pads and pad trunks
+* each trunk is 2 squares of TopMetal2 over TopMetal1 (11 and 18 mOhm/sq), which a capacitance-only extraction leaves out
+.param rtrunk={2/(1/0.011+1/0.018)}
+lantenna padp antenna_mid {lantenna}
+rantenna antenna_mid padn {rantenna}
+cpadp padp 0 0.3p
+cpadn padn 0 0.3p
+rtrunkp padp antp {rtrunk}
+rtrunkn padn antn {rtrunk}
 
 * bias source of the chip: 20 uA mirrored out of the ibias pin
 ireference vcore bias_ref 20u

@@ -23,6 +23,11 @@ def analytic_magnitude(values):
     return np.abs(signal.hilbert(values, N=length)[: len(values)])
 
 
-def differential_envelope(time, positive, negative, step=SAMPLE_STEP):
+def differential_carrier(time, positive, negative, step=SAMPLE_STEP):
     grid, differential = resample(time, positive - negative, step)
-    return grid, analytic_magnitude(carrier_band(differential, step))
+    return grid, carrier_band(differential, step)
+
+
+def differential_envelope(time, positive, negative, step=SAMPLE_STEP):
+    grid, carrier = differential_carrier(time, positive, negative, step)
+    return grid, analytic_magnitude(carrier)

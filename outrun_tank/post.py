@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .envelope import differential_envelope
+from .carrier import carrier_frequencies, carrier_spread, peak_ratio
+from .envelope import analytic_magnitude, differential_carrier, differential_envelope
 from .netlist import transistors
 from .oxide import gate_peaks, worst_oxide
 from .errors import MeasurementError
@@ -52,10 +53,12 @@ def edges(folder, options):
             amplitude = steady_amplitude(grid, envelope, longest_pulse(pulses))
             rises, falls = edge_times(grid, envelope, pulses, amplitude)
             rate = data_rate(rises, falls)
+            peaks = [peak_ratio(grid, envelope, pulse, amplitude) for pulse in pulses]
 
         figures += [("rise_ns", rise * 1e9) for rise in rises]
         figures += [("fall_ns", fall * 1e9) for fall in falls]
         figures.append(("rate_mbps", rate / 1e6))
+        figures += [("peak_ratio", peak) for peak in peaks]
         figures.append((f"steady_mv_band{band}", amplitude * 1e3))
     return figures
 
@@ -74,20 +77,27 @@ def prbs(folder, options):
     stop = start + len(reference) * bit_period
 
     with about(path):
-        grid, envelope = antenna_envelope(record)
-        amplitude = steady_amplitude(grid, envelope, longest_pulse(data_pulses(record.time, data, supply)))
+        grid, carrier = differential_carrier(record.time, record.vector("v(antp)"), record.vector("v(antn)"))
+        envelope = analytic_magnitude(carrier)
+        pulses = data_pulses(record.time, data, supply)
+        amplitude = steady_amplitude(grid, envelope, longest_pulse(pulses))
         sliced = slice_pattern(grid, envelope, start, bit_period, reference, amplitude)
         bit_energy = energy(record.time, delivered_power(supply, current), start, stop) / len(reference)
+        frequencies = carrier_frequencies(grid, carrier, [pulse for pulse in pulses if pulse.rise >= start])
     if options.plot:
         write_plot(options.plot, grid, envelope, record.time, data, start, stop)
 
     print(f"decoded:  {sliced.text()}", file=sys.stderr)
     print(f"expected: {''.join(map(str, reference))}", file=sys.stderr)
     print(f"sampling {sliced.offset * 1e9:.1f} ns after each bit start", file=sys.stderr)
+    every = np.concatenate(frequencies)
+    print(f"carrier from {every.min() / 1e6:.2f} to {every.max() / 1e6:.2f} MHz over {len(frequencies)} ones",
+          file=sys.stderr)
     return [
         ("bit_errors", sliced.errors),
         ("eye_height_pct", 100 * sliced.opening / amplitude),
         ("energy_pj_per_bit", bit_energy * 1e12),
+        ("carrier_spread_mhz", carrier_spread(frequencies) / 1e6),
     ]
 
 
@@ -130,36 +140,35 @@ def tuning(folder, options):
     return figures
 
 
-def netlist_text(paths):
+def netlist_text(folder, names):
     texts = []
-    for path in paths:
-        files = sorted(path.glob("*.spice")) if path.is_dir() else [path]
-        if not files:
-            raise MeasurementError(f"{path}: no netlist found")
-        for file in files:
-            try:
-                texts.append(file.read_text())
-            except OSError as error:
-                raise MeasurementError(f"{file}: {error.strerror}") from None
+    for name in names:
+        path = folder / name
+        try:
+            texts.append(path.read_text())
+        except OSError as error:
+            raise MeasurementError(f"{path}: {error.strerror}") from None
     return "\n".join(texts)
 
 
 def stress(folder, options):
-    devices = transistors(netlist_text(options.netlist), options.instance)
-    boost = [device for device in devices if device.name == options.boost.lower()]
+    devices = transistors(netlist_text(folder, options.netlist), options.instance)
+    prefix = options.boost.lower()
+    boost = [device for device in devices if device.name == prefix or device.name.startswith(prefix + ".")]
     if options.boost and not boost:
-        raise MeasurementError(f"no transistor {options.boost} in the netlist")
+        raise MeasurementError(f"no transistor at or below {options.boost} in the netlist")
     figures = []
     for band in EDGES_BANDS:
         path = folder / f"stress_band{band}.raw"
         record = read_raw(path)
         with about(path):
             worst = worst_oxide(record, devices)
-            peaks = gate_peaks(record, boost[0]) if boost else {}
+            peaks = [gate_peaks(record, device) for device in boost]
         print(f"band {band}: {worst.volts:.3f} V, gate to {worst.terminal} of {worst.device}", file=sys.stderr)
         figures.append(("oxide_v", worst.volts))
         if peaks:
-            figures += [("boost_vgd_v", peaks["drain"]), ("boost_vgs_v", peaks["source"])]
+            figures += [("boost_vgd_v", max(peak["drain"] for peak in peaks)),
+                        ("boost_vgs_v", max(peak["source"] for peak in peaks))]
     return figures
 
 
@@ -179,10 +188,11 @@ def parser():
     pattern.add_argument("--plot", type=Path, help="write the envelope and data to this PNG")
     benches.add_parser("tuning", parents=[common], help="tuning range and amplitude")
     oxide = benches.add_parser("stress", parents=[common], help="worst gate-oxide voltage")
-    oxide.add_argument("--netlist", type=Path, nargs="+", required=True,
-                       help="netlist files, or folders of *.spice, that hold the top instance and its cells")
+    oxide.add_argument("--netlist", type=Path, nargs="+", default=[Path("run.sp"), Path("cells.spice")],
+                       help="files of the simulated deck and its cells, in the record folder unless absolute")
     oxide.add_argument("--instance", default="xdut", help="top-level instance of the macro")
-    oxide.add_argument("--boost", default="", help="transistor whose gate-drain and gate-source peaks are printed")
+    oxide.add_argument("--boost", default="",
+                       help="instance whose transistors' largest gate-drain and gate-source peaks are printed")
     return main_parser
 
 

@@ -111,6 +111,24 @@ def test_stress_post_prints_the_named_device(stress_folder, capsys):
     assert lines[3:] == ["oxide_v = 1.4", "boost_vgd_v = 1.2", "boost_vgs_v = 1.4"]
 
 
+def test_stress_post_reads_the_simulated_deck_by_default(stress_folder, capsys):
+    top, cells = DECK.split(".subckt macro", 1)
+    (stress_folder / "run.sp").write_text(top + ".include cells.spice\n")
+    (stress_folder / "cells.spice").write_text(".subckt macro" + cells)
+    code = post.main(["stress", "--boost", "xdut.xleaf"])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0
+    # xleaf: both gates on the inner node, against vdd, ground and cold at 0.6 V
+    assert lines[:3] == ["oxide_v = 1.2", "boost_vgd_v = 0.6", "boost_vgs_v = 1.2"]
+    assert lines[3:] == ["oxide_v = 1.4", "boost_vgd_v = 0.6", "boost_vgs_v = 1.2"]
+
+
+def test_stress_post_fails_without_the_simulated_deck(stress_folder, capsys):
+    code = post.main(["stress"])
+    assert code != 0
+    assert "run.sp" in capsys.readouterr().err
+
+
 def test_stress_post_fails_on_an_unknown_device(stress_folder, capsys):
     code = post.main(["stress", "--netlist", str(stress_folder / "deck.spice"), "--boost", "xdut.xnone"])
     assert code != 0

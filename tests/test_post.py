@@ -83,6 +83,9 @@ def test_edges_reports_every_edge(edges_folder, monkeypatch, capsys):
         worst = max(expected_rises) + max(expected_falls)
         assert rates[number] == pytest.approx(750 / worst, rel=0.03)
     assert values(pairs, "steady_mv_band0") == pytest.approx([500], rel=0.005)
+    peaks = values(pairs, "peak_ratio")
+    assert len(peaks) == 8
+    assert max(peaks) == pytest.approx(1.0, abs=0.03)
     assert not values(pairs, "amplitude_mv")
 
 
@@ -171,7 +174,8 @@ def test_prbs_clean(tmp_path, monkeypatch, capsys):
     code, output, error = run(PRBS_ARGUMENTS + ["--plot", str(plot)], tmp_path, monkeypatch, capsys)
     assert code == 0, error
     pairs = dict(figures(output))
-    assert set(pairs) == {"bit_errors", "eye_height_pct", "energy_pj_per_bit"}
+    assert set(pairs) == {"bit_errors", "eye_height_pct", "energy_pj_per_bit", "carrier_spread_mhz"}
+    assert pairs["carrier_spread_mhz"] < 0.5
     assert pairs["bit_errors"] == 0
     assert pairs["eye_height_pct"] > 90
     # 1 mA idle and 3 mA more while data is high (64 of 127 bits) from 1.2 V
