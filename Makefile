@@ -11,9 +11,9 @@ CORNER ?= tt
 PYTHON ?= python3
 PRBS_RUN := build/signoff/outrun_tank.sim.prbs/spec/prbs/tt
 
-.PHONY: all setup netlists layouts stimulus bench demo test signoff check clean
+.PHONY: all setup netlists layouts merged stimulus bench demo test signoff check clean
 
-all: netlists layouts stimulus
+all: netlists layouts merged stimulus
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,6 +33,14 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# the models configuration simulates the drawn cells from these, one device per schematic device
+merged: $(patsubst layout/%.tcl,build/merged/%.spice,$(wildcard layout/*.tcl))
+
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml layout/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $* >build/merged/$*.log 2>&1 || { tail -20 build/merged/$*.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/xschem/$*.spice $@
 
 stimulus: benches/prbs7_data.spice
 
