@@ -192,10 +192,14 @@ rect via5 211.9 20.5 213.9 29.5
 # vss line joining the units' rails
 mirrored metal4 7.0 3.4 156.0 3.9
 
-# pin bands along the MIM tops
-mirrored metal5 -0.5 57.0 211.0 62.0
-pin antp metal5 100.0 58.0 102.0 61.0
-pin antn metal5 100.0 -61.0 102.0 -58.0
+# pin bands along the MIM tops, a 20 um TopMetal2 band over metal5 to keep the straps near 0.01 Ohm
+mirrored metal5 -0.5 57.0 214.4 64.0
+mirrored metal6 -0.5 59.0 214.4 64.0
+mirrored via5 0.0 59.45 213.9 61.0
+mirrored metal7 -0.5 58.0 214.4 78.0
+mirrored via6 0.5 61.4 213.4 63.6
+pin antp metal7 100.0 66.0 102.0 70.0
+pin antn metal7 100.0 -70.0 102.0 -66.0
 
 # vss on the MSB switch ring, vdd is not used
 pin vss metal1 49.18 -1.0 49.28 1.0

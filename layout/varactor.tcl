@@ -44,8 +44,12 @@ for {set i 0} {$i < $devices} {incr i} {
     rect metal1 [expr {$centre - 0.4}] 5.64 [expr {$centre + 0.4}] 7.6
     rect metal1 [expr {$centre - 0.4}] -7.6 [expr {$centre + 0.4}] -5.64
 }
-rect metal1 0.6 6.8 [expr {$row - 0.6}] 7.8
-rect metal1 0.6 -7.8 [expr {$row - 0.6}] -6.8
+foreach side {1 -1} {
+    foreach layer {metal1 metal2} {
+        rect $layer 0.6 [expr {$side * 6.8}] [expr {$row - 0.6}] [expr {$side * 8.8}]
+    }
+    rect via1 0.7 [expr {$side * 6.9}] [expr {$row - 0.7}] [expr {$side * 8.7}]
+}
 
 # vtune strap along the shared ring row
 rect metal1 -3 -0.5 0 0.5
