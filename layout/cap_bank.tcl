@@ -172,34 +172,40 @@ foreach {bit rx nswitch npull row mim mx my myn cx1 cx2 cy} $units {
     magic::gencell sg13g2::cap_cmim cb$bit w $w l $w nx $nx ny $ny
 }
 
-# fixed capacitors: the antp half holds the one whose bottom plate is antp
-place 189.3 35.8
-magic::gencell sg13g2::cap_cmim cfn w 20 l 20 nx 2 ny 2
-place 189.3 -35.2
+# fixed capacitors across the axis, each top plate strapped on TopMetal1 to its own pin's band
+# and each bottom plate on metal5 to the other band, so that no strap crosses another
+place 189.3 0.3
 magic::gencell sg13g2::cap_cmim cfp w 20 l 20 nx 2 ny 2
-mirrored metal6 187.5 20.0 190.5 50.0
+place 234.8 0.3
+magic::gencell sg13g2::cap_cmim cfn w 20 l 20 nx 2 ny 2
+rect metal6 187.5 -15.0 190.5 15.0
+rect metal6 233.0 -15.0 236.0 15.0
 
-# top plates cross the axis on either side, point symmetric
-rect metal6 163.0 20.0 170.5 30.0
-rect metal6 163.0 -30.0 166.0 30.0
-rect metal5 163.0 -30.0 168.0 -20.0
-rect via5 163.5 -29.5 165.5 -20.5
-rect metal6 206.5 -30.0 214.4 -20.0
-rect metal6 211.4 -30.0 214.4 30.0
-rect metal5 209.0 20.0 214.4 30.0
-rect via5 211.9 20.5 213.9 29.5
+# straps in two halves, below the 30 um width that would need slits
+foreach {x1 x2} {168.3 187.5 190.5 209.7} {
+    rect metal6 $x1 19.0 $x2 62.0
+}
+foreach {x1 x2} {167.5 188.0 190.0 210.5} {
+    rect metal5 $x1 -64.0 $x2 -21.0
+}
+foreach {x1 x2} {213.8 233.0 236.0 255.2} {
+    rect metal6 $x1 -62.0 $x2 -19.0
+}
+foreach {x1 x2} {213.0 233.5 235.5 256.0} {
+    rect metal5 $x1 21.0 $x2 64.0
+}
 
 # vss line joining the units' rails
 mirrored metal4 7.0 3.4 156.0 3.9
 
 # pin bands along the MIM tops, a 20 um TopMetal2 band over metal5 to keep the straps near 0.01 Ohm
-mirrored metal5 -0.5 57.0 214.4 64.0
-mirrored metal6 -0.5 59.0 214.4 64.0
-mirrored via5 0.0 59.45 213.9 61.0
-mirrored metal7 -0.5 58.0 214.4 78.0
-mirrored via6 0.5 61.4 213.4 63.6
-pin antp metal7 100.0 66.0 102.0 70.0
-pin antn metal7 100.0 -70.0 102.0 -66.0
+mirrored metal5 -0.5 57.0 256.5 64.0
+mirrored metal6 -0.5 59.0 256.5 64.0
+mirrored via5 0.0 59.45 256.0 61.0
+mirrored metal7 -0.5 58.0 256.5 78.0
+mirrored via6 0.5 61.4 255.5 63.6
+pin antp metal7 127.0 66.0 129.0 70.0
+pin antn metal7 127.0 -70.0 129.0 -66.0
 
 # vss on the MSB switch ring, vdd is not used
 pin vss metal1 49.18 -1.0 49.28 1.0
