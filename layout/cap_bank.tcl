@@ -198,14 +198,15 @@ foreach {x1 x2} {213.0 233.5 235.5 256.0} {
 # vss line joining the units' rails
 mirrored metal4 7.0 3.4 156.0 3.9
 
-# pin bands along the MIM tops, a 20 um TopMetal2 band over metal5 to keep the straps near 0.01 Ohm
+# pin bands along the MIM tops, a 20 um TopMetal2 band over metal5 to keep the straps near 0.01 Ohm;
+# the labels sit at the centroid of the bank current at band 15
 mirrored metal5 -0.5 57.0 256.5 64.0
 mirrored metal6 -0.5 59.0 256.5 64.0
 mirrored via5 0.0 59.45 256.0 61.0
 mirrored metal7 -0.5 58.0 256.5 78.0
 mirrored via6 0.5 61.4 255.5 63.6
-pin antp metal7 127.0 66.0 129.0 70.0
-pin antn metal7 127.0 -70.0 129.0 -66.0
+pin antp metal7 154.0 66.0 156.0 70.0
+pin antn metal7 154.0 -70.0 156.0 -66.0
 
 # vss on the MSB switch ring, vdd is not used
 pin vss metal1 49.18 -1.0 49.28 1.0
