@@ -98,7 +98,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 60 0 0 {name=Cb3 model=cap_cmim w=23u l=23u m=4 spi
 C {sg13g2_pr/rppd.sym} -100 60 0 0 {name=Rkb3 w=0.5u l=390u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 120 3 0 {name=l10 lab=antn}
 T {MSB: 3.2 pF a side, 1.44 pF step;
-2.8 Ohm at ss_cold keeps the unit Q above 60} -120 -330 0 0 0.2 0.2 {}
+2.8 Ohm at ss_cold, unit Q near 90} -120 -330 0 0 0.2 0.2 {}
 T {holds the off node
 on vss through its pin} 150 -130 0 0 0.15 0.15 {}
 T {200 kOhm, the off node

@@ -37,11 +37,11 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=Rbp w=0.5u l=289.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=Rbn w=0.5u l=289.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {2.66 pF, four 21 um plates;
-gate swings about 0.65 of the pin} -130 -130 0 0 0.2 0.2 {}
+gate swings 0.57 to 0.83 of the pin} -130 -130 0 0 0.2 0.2 {}
 T {2.66 pF, mirror of Ccp} 560 -130 0 0 0.2 0.2 {}
 T {18 two-finger devices, each in its own tapped well;
 0.8 um keeps the inverted channel near 25 uS
 and the swing at 0.31 pF at ff_hot} 130 -110 0 0 0.2 0.2 {}
-T {150 kOhm, 2 uS at the tank;
+T {150 kOhm, about 2 uS at the tank;
 puts the inversion step inside the vtune range} -170 160 0 0 0.2 0.2 {}
 T {mirror of Mvp} 420 40 0 0 0.2 0.2 {}
