@@ -67,15 +67,16 @@ rect metal6 29.0 -33.0 31.8 -14.0
 rect metal5 30.2 20.0 31.2 50.0
 rect metal5 30.2 -50.0 31.2 -20.0
 
-# top plates down to the gate buses
+# top plates down to the gate buses through a wide stack, so the vias add well under 0.1 Ohm
 foreach side {1 -1} {
-    foreach layer {metal1 metal2 metal3 metal4 metal5 metal6} {
-        rect $layer 28.6 [expr {$side * 6.8}] 32.2 [expr {$side * 10.8}]
+    foreach layer {metal1 metal2 metal3 metal4 metal5} {
+        rect $layer 16.0 [expr {$side * 6.8}] 44.0 [expr {$side * 10.8}]
     }
-    foreach via {via1 via2 via3 via4 via5} {
-        rect $via 29.2 [expr {$side * 7.4}] 31.6 [expr {$side * 10.2}]
+    foreach via {via1 via2 via3 via4} {
+        rect $via 16.2 [expr {$side * 7.0}] 43.8 [expr {$side * 10.6}]
     }
-    rect metal6 29.0 [expr {$side * 10.8}] 31.8 [expr {$side * 14.0}]
+    rect via5 16.5 [expr {$side * 7.0}] 43.5 [expr {$side * 10.3}]
+    rect metal6 16.0 [expr {$side * 6.5}] 44.0 [expr {$side * 14.0}]
 }
 
 # gate bias resistors, six 48.3 um bars in series each, ends towards the gate buses
