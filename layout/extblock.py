@@ -3,7 +3,8 @@
 Magic writes rppd without EXTBlock (111/0), which the kit's DRC and LVS need
 to tell the resistor body. The kit's own PCell draws EXTBlock over the salicide
 block and the pSD of the contact heads, so each rppd cell gets the union of its
-SalBlock (28/0) and pSD (14/0) shapes on 111/0.
+SalBlock (28/0) and pSD (14/0) shapes on 111/0. With a guard ring the ring's pSD
+would be covered too, which breaks Rppd.c, so the cells draw rppd without one.
 """
 
 import sys
