@@ -4,9 +4,10 @@ Magic extracts every finger of a multi-finger MOS as a device of its own, which
 multiplies the simulation time of every bench. This writes the extracted cell
 again with each schematic MOS as one device of its own number of fingers and
 its own model parameters (rfmode among them), carrying the summed width and
-junction areas of its drawn fingers. Wiring capacitors, resistors and MIM
-capacitors pass through unchanged. A drawn finger that no schematic device
-accounts for is an error, except a dummy whose drain and source are one net.
+junction areas of its drawn fingers. A schematic device with m copies keeps
+them, each with its share. Wiring capacitors, resistors and MIM capacitors pass
+through unchanged. A drawn finger that no schematic device accounts for is an
+error, except a dummy whose drain, gate and source are one net.
 
 usage: merge_fingers.py EXTRACTED SCHEMATIC OUTPUT
 """
@@ -85,7 +86,8 @@ def merge(extracted, schematic):
     merged = []
     for name, nodes, model, parameters in wanted:
         key = signature(nodes, model, parameters)
-        count = int(number(parameters.get("ng", "1")))
+        copies = int(number(parameters.get("m", "1")))
+        count = copies * int(number(parameters.get("ng", "1")))
         pool = fingers.get(key, [])
         taken = []
         while count > 0 and pool:
@@ -100,15 +102,16 @@ def merge(extracted, schematic):
 
         merged_parameters = {key: value for key, value in parameters.items() if key not in SUMMED + ("ng", "m")}
         for item in SUMMED:
-            merged_parameters[item] = f"{sum(number(finger.get(item, '0')) for finger in taken):.6g}"
-        merged_parameters["ng"] = str(sum(int(number(finger.get("ng", "1"))) for finger in taken))
+            merged_parameters[item] = f"{sum(number(finger.get(item, '0')) for finger in taken) / copies:.6g}"
+        merged_parameters["ng"] = str(sum(int(number(finger.get("ng", "1"))) for finger in taken) // copies)
+        merged_parameters["m"] = str(copies)
         merged_parameters["pre_layout"] = "0"
         words = [name, *nodes, model] + [f"{key}={value}" for key, value in merged_parameters.items()]
         merged.append(" ".join(words))
 
     for key, pool in fingers.items():
         model, gate, body, ends, _ = key
-        if pool and len(ends) != 1:
+        if pool and ends != {gate}:
             raise MergeError(f"{len(pool)} drawn fingers of {model} with gate {gate} between "
                              f"{' and '.join(sorted(ends))} have no schematic device")
 

@@ -13,6 +13,7 @@ SCHEMATIC = """** sch_path: pair.sch
 *.PININFO tail:B vss:B antp:B antn:B
 XMP1 antp antn tail tail sg13_lv_pmos w=10u l=0.2u ng=2 m=1 rfmode=1
 XMN1 antp antn vss vss sg13_lv_nmos w=15u l=0.2u ng=3 m=1
+XMV1 vtune antp vtune vtune sg13_lv_pmos w=4u l=0.8u ng=2 m=2 rfmode=1
 XC1 antp antn cap_cmim w=5u l=5u m=1
 .ends
 """
@@ -27,6 +28,10 @@ X4 antp antn vss vss
 + sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.2u pre_layout=0
 X5 vss vss vss vss sg13_lv_nmos ad=9p pd=90u as=9p ps=90u w=5u l=0.2u pre_layout=0
 X6 antp antn cap_cmim w=5u l=5u
+X7 vtune antp vtune vtune sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.8u
+X8 vtune antp vtune vtune sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.8u
+X9 vtune antp vtune vtune sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.8u
+X10 vtune antp vtune vtune sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.8u
 Cw0 antp vss 2.5e-15
 .ends
 """
@@ -51,7 +56,7 @@ def test_fingers_become_the_schematic_devices(tmp_path):
     text = merge_fingers.merge(*write(tmp_path))
     merged = devices(text)
 
-    assert sorted(merged) == ["XMN1", "XMP1"]
+    assert sorted(merged) == ["XMN1", "XMP1", "XMV1"]
     nodes, pmos = merged["XMP1"]
     assert nodes == ["antp", "antn", "tail", "tail"]
     assert pmos["ng"] == "2"
@@ -64,6 +69,9 @@ def test_fingers_become_the_schematic_devices(tmp_path):
     assert float(pmos["pd"]) == pytest.approx(8e-6)
     assert float(pmos["ps"]) == pytest.approx(14e-6)
     assert merged["XMN1"][1]["ng"] == "3"
+    varactor = merged["XMV1"][1]
+    assert (varactor["m"], varactor["ng"], varactor["rfmode"]) == ("2", "2", "1")
+    assert float(varactor["w"]) == pytest.approx(4e-6)
     assert float(merged["XMN1"][1]["w"]) == pytest.approx(15e-6)
 
 
@@ -85,6 +93,12 @@ def test_a_missing_finger_fails(tmp_path):
 def test_a_finger_that_no_device_accounts_for_fails(tmp_path):
     extra = EXTRACTED.replace("X6 ", "X7 antn vss vss vss sg13_lv_nmos w=5u l=0.2u\nX6 ")
     with pytest.raises(merge_fingers.MergeError, match="gate vss between antn and vss"):
+        merge_fingers.merge(*write(tmp_path, extracted=extra))
+
+
+def test_a_device_whose_drain_and_source_meet_is_no_dummy(tmp_path):
+    extra = EXTRACTED.replace("X6 ", "X11 vtune antp vtune vtune sg13_lv_pmos w=2u l=0.8u\nX6 ")
+    with pytest.raises(merge_fingers.MergeError, match="gate antp between vtune"):
         merge_fingers.merge(*write(tmp_path, extracted=extra))
 
 
