@@ -5,8 +5,10 @@ multiplies the simulation time of every bench. This writes the extracted cell
 again with each schematic MOS as one device of its own number of fingers and
 its own model parameters (rfmode among them), carrying the summed width and
 junction areas of its drawn fingers. A schematic device with m copies keeps
-them, each with its share. Wiring capacitors, resistors and MIM capacitors pass
-through unchanged. A drawn finger that no schematic device accounts for is an
+them, each with its share. Resistors, MIM capacitors and wiring capacitors of
+1 fF or more pass through unchanged. Smaller wiring capacitors are left out,
+because on the nodes between resistor bars they set time constants of a few ps
+that hold the time step down, and together they are about 2% of a cell's wiring. A drawn finger that no schematic device accounts for is an
 error, except a dummy whose drain, gate and source are one net.
 
 usage: merge_fingers.py EXTRACTED SCHEMATIC OUTPUT
@@ -19,6 +21,7 @@ from pathlib import Path
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SUMMED = ("w", "as", "ad", "ps", "pd")
+SMALLEST_WIRE = 1e-15
 
 
 class MergeError(Exception):
@@ -115,7 +118,15 @@ def merge(extracted, schematic):
             raise MergeError(f"{len(pool)} drawn fingers of {model} with gate {gate} between "
                              f"{' and '.join(sorted(ends))} have no schematic device")
 
-    return "\n".join([header, *merged, *others, ".ends", ""])
+    kept, left_out = [], []
+    for line in others:
+        words = line.split()
+        if words[0].lower().startswith("c") and len(words) >= 4 and number(words[3]) < SMALLEST_WIRE:
+            left_out.append(number(words[3]))
+        else:
+            kept.append(line)
+    note = f"* {len(left_out)} wiring capacitors under 1 fF left out, {sum(left_out) * 1e15:.2f} fF in all"
+    return "\n".join([note, header, *merged, *kept, ".ends", ""])
 
 
 def main(arguments):

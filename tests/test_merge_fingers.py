@@ -33,6 +33,8 @@ X8 vtune antp vtune vtune sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.8u
 X9 vtune antp vtune vtune sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.8u
 X10 vtune antp vtune vtune sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.8u
 Cw0 antp vss 2.5e-15
+Cw1 antn vss 4e-16
+Cw2 antp antn 3e-16
 .ends
 """
 
@@ -78,9 +80,11 @@ def test_fingers_become_the_schematic_devices(tmp_path):
 def test_wiring_and_passives_pass_through_and_dummies_go(tmp_path):
     text = merge_fingers.merge(*write(tmp_path))
     assert "Cw0 antp vss 2.5e-15" in text
+    assert "Cw1" not in text and "Cw2" not in text
+    assert "2 wiring capacitors under 1 fF left out, 0.70 fF in all" in text
     assert "X6 antp antn cap_cmim w=5u l=5u" in text
     assert "X5 " not in text
-    assert text.splitlines()[0] == ".subckt pair tail vss antp antn"
+    assert text.splitlines()[1] == ".subckt pair tail vss antp antn"
     assert text.rstrip().endswith(".ends")
 
 
