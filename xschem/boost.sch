@@ -12,7 +12,7 @@ C {iopin.sym} 220 -60 1 0 {name=p4 lab=antp}
 N -360 -320 640 -320 {lab=vdd}
 N -360 140 -300 140 {lab=vss}
 C {lab_pin.sym} -300 140 2 0 {name=l0 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 1 {name=MDIODE l=0.18u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 1 {name=MDIODE l=0.18u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -20 -270 -20 -320 {lab=vdd}
 N -20 -240 -50 -240 {lab=vdd}
 N -50 -240 -50 -320 {lab=vdd}
@@ -21,7 +21,7 @@ N -20 -180 -20 -150 {lab=mirror}
 N 20 -240 60 -240 {lab=mirror}
 N 60 -240 60 -180 {lab=mirror}
 N -20 -180 60 -180 {lab=mirror}
-T {diode, 1/24 of the boost device;
+T {diode, one finger of the boost device;
 l = 0.18u to cut the boost
 device's leakage at ff_hot} -10 -310 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -240 0 0 {name=MBOOST l=0.18u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -56,10 +56,11 @@ N -20 -60 -20 -40 {lab=diff}
 T {about 1.6 kOhm; with the kick
 capacitor, about 10 ns above
 0.52 mA at ss_cold} 0 -130 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} -20 -10 0 0 {name=CKICK model=cap_cmim w=38u l=38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -20 -10 0 0 {name=CKICK model=cap_cmim w=27u l=27u m=2 spiceprefix=X}
 N -20 20 -20 100 {lab=kick}
 N -60 100 -20 100 {lab=kick}
-T {2.2 pF; charge per edge is about
+T {2 x 1.1 pF, the largest MIM is 30 um;
+charge per edge is about
 24 times this times vdd less the
 diode's threshold} 0 -30 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -250 -90 0 0 {name=MCLAMP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
