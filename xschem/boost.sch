@@ -34,7 +34,7 @@ T {24 diode fingers, 1.2 mA
 peak at ss_cold into antp} 280 -290 0 0 0.16 0.16 {}
 C {sg13g2_pr/rppd.sym} 220 -150 0 0 {name=RLIMIT w=4u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 220 -120 220 -60 {lab=antp}
-T {about 400 Ohm; above about 2.5 mA
+T {about 370 Ohm; above about 2.5 mA
 it leaves the boost device too little
 drain voltage, so the peak at ff_hot
 stays near twice that at ss_cold} 40 -165 0 0 0.16 0.16 {}
@@ -52,7 +52,7 @@ C {sg13g2_pr/rppd.sym} -20 -110 0 0 {name=RDIFF w=0.5u l=2.5u model=rppd body=vs
 N -20 -150 -20 -140 {lab=mirror}
 N -20 -80 -20 -60 {lab=diff}
 N -20 -60 -20 -40 {lab=diff}
-T {about 1.6 kOhm; with the kick
+T {about 1.4 kOhm; with the kick
 capacitor, 12 ns above 0.52 mA
 at ss_cold} -230 -135 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} -20 -10 0 0 {name=CKICK model=cap_cmim w=27u l=27u m=2 spiceprefix=X}
