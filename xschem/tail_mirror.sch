@@ -24,7 +24,20 @@ N -20 -180 60 -180 {lab=gate}
 T {reference diode, two 1u fingers
 in the middle of the tail row} -10 -300 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -240 0 0 {name=MTAIL l=0.3u w=26u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 60 -240 300 -240 {lab=gate}
+N 60 -240 120 -240 {lab=gate}
+N 120 -240 160 -240 {lab=gate}
+N 120 -240 120 -180 {lab=gate}
+N 120 -180 280 -180 {lab=gate}
+N 280 -180 280 -240 {lab=gate}
+N 280 -240 300 -240 {lab=gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -240 0 0 {name=MDUMMY l=0.3u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 200 -270 200 -320 {lab=vdd}
+N 200 -240 230 -240 {lab=vdd}
+N 200 -210 230 -210 {lab=vdd}
+N 230 -210 230 -240 {lab=vdd}
+N 230 -240 230 -320 {lab=vdd}
+T {end fingers of the row, shorted;
+their gates share the gate bar} 130 -170 0 0 0.16 0.16 {}
 N 340 -270 340 -320 {lab=vdd}
 N 340 -240 370 -240 {lab=vdd}
 N 370 -240 370 -320 {lab=vdd}
@@ -64,16 +77,3 @@ N -20 -50 120 -50 {lab=ibias}
 N -20 -50 -20 20 {lab=ibias}
 T {transmission gate; opens the reference
 branch while data is low, small drop at ss_cold} -330 0 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -240 0 0 {name=MDUMMY l=0.3u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 300 -240 300 -280 {lab=gate}
-N 300 -280 520 -280 {lab=gate}
-N 520 -280 520 -240 {lab=gate}
-N 520 -240 540 -240 {lab=gate}
-N 580 -270 580 -320 {lab=vdd}
-N 580 -210 580 -190 {lab=vdd}
-N 580 -190 620 -190 {lab=vdd}
-N 620 -190 620 -320 {lab=vdd}
-N 580 -240 620 -240 {lab=vdd}
-N 420 -320 620 -320 {lab=vdd}
-T {end fingers of the row, shorted;
-their gates share the gate bar} 600 -180 0 0 0.16 0.16 {}
