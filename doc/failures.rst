@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met in simulation while the first whole circuit was built, with its cause and the fix that was kept. Figures are from the schematic, from ``signoff sim signoff/outrun_tank.toml BENCH --corner CORNER`` runs made on 2026-12-24.
+Each entry is a failure met in simulation or layout, with its cause and the fix that was kept. The entries of the first whole circuit come first, with figures from the schematic. Those of the drawn cells follow. Unless an entry says otherwise, a figure is from a ``signoff sim CONFIG BENCH --corner CORNER`` run made on 2026-12-24, on the schematic where the cell was not yet drawn and on the extracted layout where the entry says so.
 
 Slow rise at ss_cold, band 15
 -----------------------------
@@ -33,3 +33,54 @@ Boost charge over its budget
 The boost bench (antp held at 0.4 V) gives 20.2 pC per edge at ss_cold, 39.7 pC at tt and 66.1 pC at ff_hot, against the 15 pC budget, for 2.6 mA of peak current at ss_cold. The boost current scales with the PMOS overdrive, which grows with vdd and falls with the threshold, so the charge at ff_hot is more than three times that at ss_cold. The binding rows hold (the average power for 1010 at tt is 555 uW against 750 uW), but the energy per bit at tt is 22.9 pJ, over the 20 pJ stretch limit.
 
 Before the kick capacitor was enlarged, three changes were tried on the prbs bench at tt and the edges bench at ss_cold with the tail at 16 fingers, which gave 21.9 pJ: a 30 um boost PMOS gave 20.7 pJ but a rise of 33.4 ns at ss_cold, a 14-finger tail 20.4 pJ and 15.2 ns, and a 13-finger tail 19.7 pJ and 13.4 ns. The 13-finger tail was kept. The larger kick capacitor that the crossing above needs then raised the energy per bit again, and the stretch row is left missed. The 15 pC budget itself is still missed and is recorded in the design review.
+
+Boost charge following the supply
+---------------------------------
+
+The release 1 boost kicked its PMOS gate from vdd to near vss, so its current followed the PMOS overdrive. The envelope peaked at 1.99 times its steady amplitude at tt (edges bench, schematic) and the carrier moved by 10.3 MHz over the ones of PRBS7 (prbs bench, schematic, four-cycle groups from 15 ns after each rising edge). The boost was redefined as a PMOS diode mirrored 24 times into antp, fed by the kick capacitor through rppd (see the design review). Four candidates failed on the way, each in a hand-written netlist of a scratch copy:
+
+* The diode mirror with its rppd alone gave a 0.91 mA peak and a rise of 37.2 ns at ss_cold. Only about 0.3 V (vdd less the diode's 0.75 V) stood across the resistor, and the diode's slow tail delivered its charge late.
+* A linear rppd across the diode gave a charge spread of 2.3 over the corners and an envelope peak of 1.80 at ff_hot (rise 18.1 ns at ss_cold), because the resistor takes a current in proportion to the diode voltage, which is largest at ss.
+* A smaller kick capacitor with that resistor brought the ff_hot peak to 1.41 but the ss_cold rise to 52.8 ns.
+* A PMOS diode as a floor on the differentiator node had no effect, because the 0.1 ns kick edge pushes about 14 mA through it.
+
+The kept circuit adds an always-on PMOS (0.5 um / 0.5 um, gate on vss) across the diode, which ends the pulse earlier at ff than at ss, and a 370 Ohm rppd in series with the boost device, which leaves it too little drain voltage above about 2.5 mA.
+
+Boost device leakage
+--------------------
+
+With the boost device at l = 0.13 um the boost cell leaked 0.24 uA at ff_hot in standby, over its 0.2 uA share of the standby budget. The device was lengthened to 0.18 um, which gives 0.11 uA (boost block bench, schematic).
+
+Tank switch too weak at ss_cold
+-------------------------------
+
+The 40 um switch of release 1 read 214 Ohm at ss_cold on its new block bench (gate at vdd, tank at 0.45 V), against the 100 Ohm that the fall time budget asks for. At ss and 0 C, with its source 0.45 V above its body, about 0.63 V of gate drive is barely above threshold. The switch was widened to 105 um in 21 fingers (odd, so antp and antn see the same diffusion), which gives 81.6 Ohm at ss_cold, extracted. Its driver was kept, because its edge is still 110 ps at ss_cold with the larger gate.
+
+Core loop gain under its budget
+-------------------------------
+
+The core's block bench gives a small-signal negative conductance of 2.42 mS at ss_cold, 2.62 mS at tt and 2.48 mS at ff_hot (extracted), against the 3.5 mS that a loop gain of 3.5 across a 1.0 kOhm tank needs. The tail delivers only 208 uA at ss_cold with 0.19 V of headroom, and the NMOS pair already runs in weak inversion (gm/Id about 29), so no resizing of the pair alone reaches the figure. A trial in a scratch copy with an 18-finger tail and both pairs widened gave 3.61 mS at ss_cold but 801 mV at ff_hot, a tuning top of 432.4 MHz at ss_cold and a slower rise, so it was not kept. The row stays open in signoff/pending, and the rise, which the loop gain budget serves, is met at every corner.
+
+Extracted netlists too slow for CI
+----------------------------------
+
+Magic extracts every finger as a device of its own (128 devices for the core in place of 4). With only the core and the switch extracted, the stress bench took 147 s of CPU at ff_hot against 42 s on the schematic, and the extracted varactor (72 RF fingers) made the tuning bench 5.5 times slower. The models configuration therefore simulates the project's own extraction, in which ``layout/merge_fingers.py`` merges the drawn fingers back into the schematic's devices and keeps Magic's wiring capacitors. The bank was still 2.3 times slower with it (32 s against 14 s for two tuning settings at tt), because capacitors of a few tenths of a fF on the nodes between its rppd bars set time constants of a few ps. Wiring capacitors under 1 fF (25 fF of the bank's 1243 fF) are now left out, which gives 15 s, and moved the frequency at band 15 at ss_cold by 0.03 MHz and the amplitude by 0.3 mV.
+
+Layout faults met while drawing
+-------------------------------
+
+Each of these was found by the kit's DRC or by LVS in ``signoff run signoff/CELL.toml`` and fixed in the cell's script:
+
+* Via1 tiles of 0.19 um gave no cuts in Magic's GDS, which needs 0.2 um, and LVS found 32 boost fingers unconnected.
+* Gate bars of single-finger devices fell under the Metal1 area rule and were widened.
+* The MOS generator with ``full_metal 1`` closes a Metal1 ring that shorted the varactor gates to vtune, so the varactor uses ``full_metal 0``.
+* A one-sided gate contact broke pSD.i because the generator puts the ring 0.25 um from the gate, so the varactor's ring is moved out to 0.32 um.
+* Via stacks painted with metals the size of their cuts broke the endcap and TopVia1 enclosure rules, so every metal of a stack is 0.1 um larger (0.5 um on TopMetal1).
+* The rppd generator's own Metal2 pads broke M2.d, so the resistors are drawn without them.
+* An rppd drawn with its guard ring broke Rppd.c, because ``layout/extblock.py`` covers every pSD shape of an rppd cell with EXTBlock and Magic's GDS merges the ring's pSD with the heads'. A narrower EXTBlock then broke EXTB.b between the close-packed bars, so every rppd is drawn without a guard ring and with its own substrate tie.
+* A folded rppd came back from GDS as a short resistor with its ends shorted, so the long resistors are straight bars joined by Metal1.
+* A local Tcl procedure named ``port`` hid Magic's own command, which the kit's generators call, and left MIM and rppd cells half drawn.
+* The bank's pull-down sources reached vss only through the substrate, which LVS reports as open, so they have Metal1 rails tied by Metal4.
+* A TopVia2 region painted over TopVia1 replaced it, and a 1.5 um region gave no cuts, so the bank's pin bands use separate rows and 2.2 um regions.
+* Crossing straps on the fixed capacitors left a TopMetal1 notch (TM1.b), and straps wider than 30 um needed slots (Slt.c), so the fixed capacitors straddle the axis with split straps.
+* The 2 um reference finger of the tail mirror could not share the tail's diffusion, so the reference is two 1 um fingers in the middle of the tail row.

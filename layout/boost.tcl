@@ -59,7 +59,7 @@ centre ckick -16 0
 set row 34
 pmos mclamp 4 0.13 1 -21 $row
 rppd rdiff 0.5 2.5 0 -12 $row
-pmos mleak 0.5 0.5 1 -8.3 $row
+pmos mleak 0.5 0.4 1 -8.3 $row
 pmos mdiode 5 0.18 1 -4.5 $row
 pmos mboost 5 0.18 24 5.5 $row
 rppd rlimit 4 5.5 0 17.5 $row
@@ -89,7 +89,7 @@ m2 -21.15 36.12 -20.85 38.6
 bar -21 31.78
 
 # leak: source to its ring, gate to the substrate tie, drain up to the mirror track
-rect metal1 -9.24 33.9 -8.87 34.1
+rect metal1 -9.19 33.9 -8.82 34.1
 bar -8.3 33.53
 via -8.3 33.53
 m2 -10.75 33.38 -8.15 33.68
@@ -98,8 +98,8 @@ via -10.6 33.0
 rect psubdiff -10.9 31.6 -10.3 32.6
 rect psubdiffcont -10.75 31.8 -10.45 32.4
 rect metal1 -10.9 31.6 -10.3 33.3
-via -7.86 34.0
-m2 -8.01 33.9 -7.71 37.5
+via -7.91 34.0
+m2 -8.06 33.9 -7.76 37.5
 
 # diode: drain on its gate bar, source to its ring
 rect metal1 -4.35 36.43 -4.09 36.62

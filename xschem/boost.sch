@@ -38,7 +38,7 @@ T {about 370 Ohm; above about 2.5 mA
 it leaves the boost device too little
 drain voltage, so the peak at ff_hot
 stays near twice that at ss_cold} 40 -165 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -220 -240 0 1 {name=MLEAK l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 -240 0 1 {name=MLEAK l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -240 -270 -240 -320 {lab=vdd}
 N -240 -240 -270 -240 {lab=vdd}
 N -270 -240 -270 -320 {lab=vdd}
@@ -47,7 +47,8 @@ N -240 -150 -20 -150 {lab=mirror}
 N -200 -240 -170 -240 {lab=vss}
 C {lab_pin.sym} -170 -240 2 0 {name=l1 lab=vss}
 T {always on; shunts the diode at
-the end of the pulse, more so at ff} -235 -205 0 0 0.16 0.16 {}
+the end of the pulse, more so at ff;
+l 0.4u holds ff_hot under 1.5 of steady} -235 -205 0 0 0.16 0.16 {}
 C {sg13g2_pr/rppd.sym} -20 -110 0 0 {name=RDIFF w=0.5u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 N -20 -150 -20 -140 {lab=mirror}
 N -20 -80 -20 -60 {lab=diff}
