@@ -11,7 +11,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PRBS_RUN := build/signoff/outrun_tank.sim.prbs/spec/prbs/tt
 
-.PHONY: all setup netlists layouts merged stimulus bench demo test signoff check clean
+.PHONY: all setup netlists layouts merged plots stimulus bench demo test signoff check clean
 
 all: netlists layouts merged stimulus
 
@@ -41,6 +41,12 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml lay
 	@mkdir -p build/merged
 	signoff extract signoff/$*.toml $* >build/merged/$*.log 2>&1 || { tail -20 build/merged/$*.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/xschem/$*.spice $@
+
+# the layout pictures in doc/ are written from the built GDS
+plots: $(patsubst layout/%.tcl,doc/layout_%.png,$(wildcard layout/*.tcl))
+
+doc/layout_%.png: build/layout/%.gds layout/png.py
+	$(KLAYOUT_PYTHON) layout/png.py $< $@
 
 stimulus: benches/prbs7_data.spice
 
