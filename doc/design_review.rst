@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. The record of that review (Design review of the architecture) says that each finding was checked by recomputing its numbers and that the plan was changed as its fix says. The status column says which run covers the finding, whether that run has been made, and what it gave. Figures are from the schematic. A run named ``signoff sim`` was made with ``signoff sim signoff/outrun_tank.toml BENCH --corner CORNER`` on 2026-12-24; a run named CI is the whole ``signoff run signoff/outrun_tank.toml`` of 2026-12-24 whose figures stand in the README.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. The record of that review (Design review of the architecture) says that each finding was checked by recomputing its numbers and that the plan was changed as its fix says. After release 1 was simulated, the boost, the models at the carrier and the layout were reviewed again (Review of the release 2 changes). The status column says which run covers each finding, whether that run has been made, and what it gave.
+
+The tables of release 1 keep the figures of its CI run (``signoff run signoff/outrun_tank.toml`` of 2026-12-24 on commit 54139b0, schematic), with the boost of release 1, and are not brought up to date. The tables of release 2 give the current state. Their figures come from the CI run of release 2 (``make check`` in a clean clone on 2026-12-24, commit 19340e9), in which the six drawn cells are simulated from their extracted layout and data_driver from its schematic with wire loads, unless a row names another run. A run named ``signoff sim`` was made with ``signoff sim CONFIG BENCH --corner CORNER`` on 2026-12-24.
 
 Findings on the plan
 --------------------
@@ -65,11 +67,11 @@ Cases from the second review
    * - No configuration judges the extracted layout, so the rows that bind on the extracted netlist (rise, fall, rate, amplitude, tuning range, and the model's rise against the extracted transistors) could pass on schematics alone, and a DRC or LVS error in a drawn cell would not fail CI.
      - serious
      - A configuration of kind analog for the drawn cells, with the rise, fall, rate, amplitude, tuning and model-agreement rows on the extracted netlist at every corner.
-     - Not built yet: there is no layout in this release. Listed in signoff/pending (extracted_configuration). Every figure here says that it is from the schematic.
+     - Built in release 2: every row of the models configuration simulates the six drawn cells from their extracted layout, and each drawn cell has a configuration of kind analog of its own with DRC, LVS and one block row (Findings of release 2).
    * - The capacitor bank and varactor were not to be drawn, so about 6 to 8 pF of the tank and its wiring would stay schematic, and the top of the tuning range (and the 5 Ohm MSB path's effect on amplitude and rise) could not be shown extracted.
      - serious
      - cap_bank and varactor join the drawn cells, with their extracted netlists in the tuning, amplitude and timing rows.
-     - Not built yet. Listed in signoff/pending (layout_cap_bank, layout_varactor).
+     - Built in release 2: both are drawn, clean in DRC and matched in LVS, and simulated extracted in the tuning, amplitude and timing rows.
    * - Off bank nodes held from the complement of the band bit would reach vdd plus the swing, about 1.7 V against an off switch's gate at 0 V, and an unordered clamp would let the boost gate rise far above vdd on falling edges; no row measured oxide voltage.
      - serious
      - Off nodes follow their pin through rppd, so they stay near the tank common mode. hold switches before kick on both data edges by construction. A worst gate-oxide figure is measured on every transistor of the macro.
@@ -103,8 +105,126 @@ Findings met while building
      - None yet; the stress bench includes the vtune pin in every varactor's gate-oxide figure.
      - stress bench, covered by the gate_oxide row.
 
-Crossing runs
--------------
+Findings of release 2
+---------------------
+
+The first six rows are the findings that reading the release 1 records gave, the next five are those of the Review of the release 2 changes (findings 10 to 14), and the last ones were met while the cells were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 28 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - The boost PMOS's gate was kicked to near vss, so its charge followed the supply overdrive (20, 40 and 66 pC at ss_cold, tt and ff_hot), the envelope peaked at up to 2.5 times steady and the energy per bit at tt was 22.9 pJ.
+     - serious
+     - Boost defined by a ratio of devices: the kick capacitor (2.2 pF) drives a 1.4 kOhm rppd into a PMOS diode mirrored 24 times into antp, with an always-on leak across the diode and a 370 Ohm rppd in series with the boost device (design failures, Boost charge following the supply).
+     - Boost block bench in CI (charge_per_edge row, 12.5 to 25 pC): 13.79, 17.26 and 22.11 pC at ss_cold, tt and ff_hot, a spread of 1.60. Overshoot row in CI: 1.210, 1.288 and 1.480 at ss_cold, tt and ff_hot. Energy per bit on PRBS7: 13.07, 17.11 and 21.72 pJ at ss_cold, tt and ff_hot, so the stretch row is met at tt. The peak at ss_cold is 1.23 mA, under the plan's 2 mA, and the charge at tt and ff_hot is over the plan's 15 pC; neither is a row, and the rise holds with 10 ns to spare.
+   * - The varactor's loss is 2.6 to 3.5 uS on the default model and 139 to 204 uS under rfmode=1 as one instance, which would take the ss_cold amplitude toward 290 mV.
+     - serious
+     - Each half is 18 two-finger devices (10 um / 0.8 um), each in its own tapped well, with rfmode=1 in the schematic, so the rows simulate the split that is drawn.
+     - Varactor RF bench (``signoff sim`` on a copy of the varactor configuration, outside CI), loss at vtune 0.1 V, vdd/2 and vdd - 0.1 V at ss_cold: 2.4, 1.4 and 1.3 uS with rfmode=0; 132, 164 and 121 uS with rfmode=1 as one instance; 6.9, 83 and 28 uS finger by finger; 12, 88 and 32 uS as drawn; 9.8, 84 and 29 uS extracted. A hand estimate from the layout (channel L / (12 W mu Cox Vov) plus about 1 Ohm of gate path a half) gives about 29 uS at the high end. The ss_cold amplitude at band 15 is 319.0 mV under the most pessimistic description (one instance, schematic bank), 309.5 mV with the extracted bank. In CI the least amplitude is 328.8 mV at ss_cold.
+   * - The leaf schematics were typed out by a script as a grid of devices and labels, showed no topology, could not carry rfmode, and a fresh clone rewrote two of them on its first build.
+     - moderate
+     - Every leaf is drawn by hand in xschem with wires, and the script is gone.
+     - The CI run builds from a clean clone and leaves git status clean (git status listed no changed file after the run).
+   * - The standby figure counted the vdd supply only, while the band pins draw 270 nA at ff_hot.
+     - moderate
+     - The standby bench adds the magnitudes of the currents from vdd, the four band sources and the vtune source, at band 0 and band 15.
+     - standby_current row in CI: 0.354 to 0.619 uA at ff_hot over both bands.
+   * - The stress post flattened the committed schematic netlists, not what was simulated, so it would miss extracted devices.
+     - moderate
+     - The post reads the run folder's deck and cells (run.sp and cells.spice).
+     - gate_oxide row in CI, on the extracted cells: 1.441 V at ff_hot.
+   * - The pending reason for the kit-rule scripts said that there was no layout.
+     - minor
+     - The reason now says that no such script is written because signoff's DRC runs the kit's deck, which holds both rules.
+     - signoff/pending (kit_rule_scripts) and Rules measured by the project's own script.
+   * - A boost limiter on the tail reference (about 0.7 pF of gate) is pulled to vdd in every zero and needs about 24 ns to recover, so the boost misses its first half at ss_cold.
+     - serious
+     - The candidate was dropped. The boost draws no current from the tail reference.
+     - rise_time row in CI on the extracted cells: worst 19.89 ns at ss_cold (band 15, first edge after 2 us of idle), 10.76 ns at tt and 6.55 ns at ff_hot.
+   * - A diode-mirror boost without a resistor has no defined pulse length, and its charge spreads by 2.2 over the crossings.
+     - serious
+     - The rppd stays in the diode branch, the leak across the diode ends the pulse sooner at ff, and the drain rppd caps the peak near 2.5 mA.
+     - Boost block bench at the corners (above) and crossings (Crossing runs of release 2), overshoot row and rise row in CI.
+   * - The varactor's rfmode=1 loss depends on how the device is split into instances, and signoff simulates an extracted RF device finger by finger.
+     - serious
+     - Settled on the varactor RF bench (second row). The core pair, the tank switch, the bank switches and the boost were compared in the same way and stay at rfmode=0, since their worst rfmode=1 loss is 24 uS (core, one instance), 0.01 uS (switch off), a bank unit Q that moves by under 1%, and about 7 uS (boost).
+     - Block RF benches outside CI (``signoff sim`` with ``--at variant=0,1,2``). The project's own extraction keeps the schematic's split, 18 devices of two fingers a half, which reads within about 10% of the finger-by-finger loss, on the pessimistic side.
+   * - Extracted netlists with RF devices simulated finger by finger multiply every tank bench's time.
+     - serious
+     - The models configuration simulates the project's own extraction (``extracted``), in which ``layout/merge_fingers.py`` merges Magic's fingers back into the schematic's devices and leaves out wiring capacitors under 1 fF (design failures, Extracted netlists too slow for CI).
+     - Timed outside CI: the stress bench at ff_hot took 147 s with Magic's extraction of the core and switch against 43 s merged; the tuning bench with the extracted varactor 1040 s against 188 s. The whole CI run took 15.4 minutes on eight cores and 77.4 core-minutes (README, Simulation time).
+   * - A capacitance-only extraction hides the loop's series resistance, 37 uS for every 0.1 Ohm.
+     - serious
+     - The loop is budgeted at 0.15 Ohm. The bench fixture carries the undrawn pad trunks, 2 squares of TopMetal2 over TopMetal1 a pin (13.7 mOhm each, 27 mOhm for the pair). The bank's pin straps, weighted by the share of the tank current that each carries at band 15, count 0.052 Ohm for both pins (0.066 Ohm at the high sheet corner). The core's and the switch's buses carry only their own current, about 6% of the tank's, and count about 0.003 Ohm. The varactor's trunk lands on its MIM plate. The sum is about 0.08 to 0.10 Ohm.
+     - Tuning bench in CI with the fixture's trunks: the least amplitude 328.8 mV at ss_cold.
+   * - Magic's per-finger extraction of the core reads a differential capacitance of 502 fF, the merged netlist 380 fF and the schematic 421 fF, because the kit's model gives each instance its own fringe term.
+     - minor
+     - None. The difference is 0.12 pF of the 7.3 pF tank, about 0.8% of the carrier, and the tuning range keeps more than 2% of margin at both ends.
+     - Core block bench (``signoff sim``, tt). tuning rows in CI: the range holding 416 MHz reaches 387.6 MHz at ff_hot and 438.0 MHz at ss_cold.
+   * - The carrier moves by more than 3 MHz over the ones of PRBS7 from 15 ns after each rising edge.
+     - moderate
+     - Partly: the new boost took it from 10.3 MHz to 3.5 MHz at tt. It follows the envelope as it settles, and at ss_cold long ones drift by a further 2.6 MHz as the varactor gates recover behind their 150 kOhm bias.
+     - carrier_spread row in CI: 6.93, 3.47 and 5.67 MHz at ss_cold, tt and ff_hot. Missed, listed in signoff/pending.
+   * - The core's small-signal negative conductance is 2.42 mS at ss_cold, under the 3.5 mS that the rise budget's loop gain of 3.5 asks.
+     - moderate
+     - None kept (design failures, Core loop gain under its budget).
+     - osc_core configuration in CI (negative_conductance row): missed at every corner, listed in signoff/pending. The rise it serves is met.
+   * - The extracted bank adds 56 to 60 uS of loss with every unit off (1.7 to 2.0 uS on the schematic), from the resistor bars' own end capacitances on the nodes between bars, and the varactor reads 84 to 88 uS at its vtune midpoint at ss_cold, both above their shares of the loss budget.
+     - moderate
+     - None. A 100 kOhm bank resistor lowered the ss_cold amplitude at band 15 from 335.8 to 324.8 mV (scratch copy), so 200 kOhm was kept. The amplitude row holds with these losses.
+     - Bank block bench in CI and the tuning bench (above).
+
+Crossing runs of release 2
+--------------------------
+
+Every block bench was run once outside CI at the three crossings on its cell's extracted layout, with ``signoff sim`` on copies of the cells' configurations whose corners were the crossings. The edges bench of the whole macro was run the same way with the six drawn cells extracted. Figures are for the drawn cells of the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - ss, 0 C, 1.08 V, res and cap bcs
+     - ff, 85 C, 1.08 V, res and cap bcs
+     - ff, 85 C, 1.32 V, res and cap wcs
+   * - boost: peak (mA), charge (pC), time above 520 uA (ns)
+     - 1.42, 11.9, 9.7
+     - 1.82, 17.5, 12.1
+     - 2.10, 25.4, 15.9
+   * - tail: current (uA), time to 90% (ns)
+     - 216, 3.96
+     - 260, 3.34
+     - 291, 3.07
+   * - core: negative conductance (mS), tail headroom (V)
+     - 2.42, 0.19
+     - 2.29, 0.50
+     - 2.48, 0.73
+   * - switch: on resistance (Ohm)
+     - 81.6
+     - 27.9
+     - 11.8
+   * - bank: MSB unit Q, LSB step (pF)
+     - 131, 0.147
+     - 123, 0.148
+     - 120, 0.187
+   * - varactor: swing (pF)
+     - 0.319
+     - 0.317
+     - 0.358
+   * - macro, edges bench: worst rise (ns), worst fall (ns), largest envelope over steady
+     - 16.6, 1.78, 1.17
+     - 9.5, 1.19, 1.32
+     - 8.9, 2.02, 1.51
+
+The boost's charge spread over the corners and crossings is 25.4 over 11.9, 2.1. At the fast crossing with wcs passives the boost charge (25.4 pC) is just over the boost row's 25 pC and the largest envelope (1.507) just over the overshoot row's 1.5. Neither crossing is a row; both misses are listed in signoff/pending (crossings). The core's conductance misses its row at every crossing as at every corner.
+
+Crossing runs of release 1
+--------------------------
 
 The edges, tuning and stress benches were run once outside CI at three crossings of the specification's ranges, with the corner lines of a ``signoff sim`` deck changed by hand and the same measurement code. Figures are from the schematic.
 
@@ -145,12 +265,12 @@ The edges, tuning and stress benches were run once outside CI at three crossings
      - 247, 3.00
      - 286, 2.80
 
-The first of these crossings failed the rise before the boost was changed (39.7 ns on band 15 after idle); the cause and the fix are in the design failures. The crossing cases are not rows of the configuration, because each would add a corner to every row and take the CI run past its 60 core-minutes. The other blocks have no bench of their own yet, so their shortest benches have not been run at the crossings; this stays in signoff/pending.
+The first of these crossings failed the rise before the boost was changed (39.7 ns on band 15 after idle); the cause and the fix are in the design failures. The crossing cases are not rows of the configuration, because each would add a corner to every row and take the CI run past its 60 core-minutes. In release 1 the other blocks had no bench of their own. Release 2 runs every block bench at the crossings (Crossing runs of release 2).
 
 Power-up and an open bias input
 -------------------------------
 
-The supply (and the digital core's supply) was ramped from 0 V to vdd in 1 us at tt, ss_cold and ff_hot, once with data held high through the ramp, once with data held low, and once with data high and the ibias pin left open (1 GOhm to ground in place of the bias mirror). The run outside CI went on to 2.6 us, with data low from 2.0 to 2.2 us in the cases with data high. Figures are from the schematic.
+These runs were made with the cells of release 1 and have not been repeated on the drawn cells. The supply (and the digital core's supply) was ramped from 0 V to vdd in 1 us at tt, ss_cold and ff_hot, once with data held high through the ramp, once with data held low, and once with data high and the ibias pin left open (1 GOhm to ground in place of the bias mirror). The run outside CI went on to 2.6 us, with data low from 2.0 to 2.2 us in the cases with data high. Figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +302,8 @@ With data high through the ramp the oscillator starts without a data edge and se
 Planted faults
 --------------
 
+Each fault is rerun by CI on every landing. Results are from the CI run of release 2.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 30 40
@@ -189,14 +311,20 @@ Planted faults
    * - Fault
      - Row that must fail
      - Result
-   * - Boost gate resistor returned to vss instead of vdd
+   * - Boost differentiator resistor returned to vss instead of the mirror diode, in schematic and layout alike
      - standby_current at ff_hot
-     - caught: 38.3 uA against 2 uA in the CI run of 2026-12-24 on commit 54139b0; CI reruns it on every landing.
-   * - Boost clamp driven by kick instead of hold
+     - caught: 742 uA against 2 uA.
+   * - The boost's hold pin wired to kick in the level above
      - gate_oxide at ff_hot
-     - not caught: in the same CI run the boost PMOS's gate-to-drain peak rose from 1.381 V to 1.537 V, under 1.65 V, because kick rises over several ns through its weak pull-up. A listed miss in signoff/pending.
+     - not caught: 1.600 V, gate to drain of the leak across the boost diode, under 1.65 V, because the mirror boost lifts no gate above vdd. A listed miss in signoff/pending.
+   * - The same slip
+     - rise_time
+     - not caught as signoff counts it: the boost never fires, the rise at tt is 62.5 ns, and at ss_cold the envelope never reaches 90% within a one, so the edges post stops with an error, which is no catch. A listed miss in signoff/pending.
+   * - The tank switch's via loop one strip short (layout)
+     - LVS of tank_switch
+     - caught: LVS finds a second switch device on a floating strip.
 
 Rules measured by the project's own script
 ------------------------------------------
 
-The specification asks for two of the kit's layout rules (LU.b and the wide-line spacing on Metal1 to Metal5 and TopMetal2) to be measured by a script of the project's own. There is no layout in this release, so no such script has been written or run. It is listed in signoff/pending (kit_rule_scripts).
+The specification asks for two of the kit's layout rules (LU.b and the wide-line spacing on Metal1 to Metal5 and TopMetal2) to be measured by a script of the project's own. No such script is written, because signoff's DRC runs the kit's deck, which holds both rules, and the project writes no check that signoff makes. Every drawn cell passes that deck. The item stays in signoff/pending (kit_rule_scripts) with this reason.

@@ -46,6 +46,11 @@ The release 1 boost kicked its PMOS gate from vdd to near vss, so its current fo
 
 The kept circuit adds an always-on PMOS (0.5 um / 0.5 um, gate on vss) across the diode, which ends the pulse earlier at ff than at ss, and a 370 Ohm rppd in series with the boost device, which leaves it too little drain voltage above about 2.5 mA.
 
+Envelope peak over 1.5 at ff_hot once every cell was extracted
+--------------------------------------------------------------
+
+With every drawn cell extracted, the edges bench gave an envelope peak of 1.530 times steady at ff_hot on band 0, against the overshoot row's 1.5 (1.445 with only the boost and tail mirror extracted). The leak across the boost diode sets how early the pulse ends at ff, so it was made stronger. Trials with the boost on its schematic and the other cells extracted gave, as ff_hot peak and ss_cold rise: 1.508 and 19.5 ns with the leak at 0.5 um / 0.5 um, 1.396 and 28.4 ns at 0.8 um / 0.5 um, 1.470 and 21.4 ns at 0.6 um / 0.5 um, 1.451 and 22.6 ns at 0.65 um / 0.5 um, and 1.458 and 21.5 ns at 0.5 um / 0.4 um. A 470 Ohm drain resistor in place of 370 Ohm was tried first and gave 23.2 ns at ss_cold for little gain at ff. The 0.5 um / 0.4 um leak was kept, which in CI gives 1.480 at ff_hot and a rise of 19.9 ns at ss_cold, extracted.
+
 Boost device leakage
 --------------------
 
@@ -54,7 +59,7 @@ With the boost device at l = 0.13 um the boost cell leaked 0.24 uA at ff_hot in 
 Tank switch too weak at ss_cold
 -------------------------------
 
-The 40 um switch of release 1 read 214 Ohm at ss_cold on its new block bench (gate at vdd, tank at 0.45 V), against the 100 Ohm that the fall time budget asks for. At ss and 0 C, with its source 0.45 V above its body, about 0.63 V of gate drive is barely above threshold. The switch was widened to 105 um in 21 fingers (odd, so antp and antn see the same diffusion), which gives 81.6 Ohm at ss_cold, extracted. Its driver was kept, because its edge is still 110 ps at ss_cold with the larger gate.
+The 40 um switch of release 1 read 214 Ohm at ss_cold on its new block bench (gate at vdd, tank at 0.45 V), against the 100 Ohm that the fall time budget asks for. At ss and 0 C, with its source 0.45 V above its body, about 0.63 V of gate drive is barely above threshold. The switch was widened to 105 um in 21 fingers (odd, so antp and antn see the same diffusion), which gives 81.6 Ohm at ss_cold, extracted. Its driver was kept, because its edge is still 110 ps at ss_cold with the larger gate (a driver deck in a scratch copy, on the schematic).
 
 Core loop gain under its budget
 -------------------------------

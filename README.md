@@ -15,32 +15,55 @@ outrun-tank is an on-off keyed transmitter macro in IHP SG13G2 for the 413 to 41
   vtune ----------------------- varactor -------+------ antn --+
 ```
 
+| osc_core | tank_switch | tail_mirror |
+|---|---|---|
+| ![osc_core](doc/layout_osc_core.png) | ![tank_switch](doc/layout_tank_switch.png) | ![tail_mirror](doc/layout_tail_mirror.png) |
+| **boost** | **cap_bank** | **varactor** |
+| ![boost](doc/layout_boost.png) | ![cap_bank](doc/layout_cap_bank.png) | ![varactor](doc/layout_varactor.png) |
+
+The six analog cells are drawn by Magic Tcl scripts in `layout/` and checked in DRC and LVS by CI. data_driver stays a schematic with its wire loads. The pictures are written from the built layouts by `make plots` (`layout/png.py`).
+
 ## Results
 
-Every figure below is from the schematic (the xschem netlists with estimated wire loads, no layout), taken from the CI run `signoff run signoff/outrun_tank.toml` of 2026-12-24 on commit 54139b0. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
+Every figure below is from the CI run of `make check` in a clean clone on 2026-12-24 at commit 19340e9, with the six drawn cells simulated from their extracted layout and data_driver and the data buffer from their schematics. signoff labels a row "on the schematic" while any of its cells is a schematic, so the rows of the models configuration say so although the analog cells are extracted. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| rise time, data at 10% to envelope at 90%, worst edge (ns) | 35 or less | 4.25 | 10.29 | 1.83 |
-| rise time over 20 fixed-seed mismatch samples (ns) | 35 or less | 4.41 | | |
-| fall time, envelope 90% to 10%, worst edge (ns) | 8 or less | 1.47 | 2.80 | 1.83 |
-| 0.75 / (rise + fall), worst edges (Mb/s) | 16 or more | 131.1 | 57.3 | 205.0 |
+| rise time, data at 10% to envelope at 90%, worst edge (ns) | 35 or less | 10.76 | 19.89 | 6.55 |
+| rise time over 20 fixed-seed mismatch samples (ns) | 35 or less | 11.37 | | |
+| fall time, envelope 90% to 10%, worst edge (ns) | 8 or less | 1.78 | 2.25 | 2.06 |
+| 0.75 / (rise + fall), worst edges (Mb/s) | 16 or more | 59.8 | 33.9 | 87.1 |
 | PRBS7 bit errors at 16 Mb/s | 0 | 0 | 0 | 0 |
-| steady amplitude, every band and vtune end (mV peak) | 300 to 900 | 443 to 635 | 360 to 588 | 433 to 649 |
-| lowest frequency of the range holding 416 MHz (MHz) | 404 or less | 373.4 | 358.5 | 389.7 |
-| highest frequency of the range holding 416 MHz (MHz) | 428 or more | 458.4 | 444.7 | 471.9 |
-| average power, 1010 at 16 Mb/s, bias included (uW) | 750 or less | 554.9 | | |
-| standby current, bias included (uA) | 2 or less | | | 0.228 |
-| energy per bit on PRBS7, stretch (pJ) | 20 or less | 22.93 (missed) | | |
-| largest gate-oxide voltage, the project's own row (V) | 1.65 or less | | | 1.534 |
+| steady amplitude, every band and vtune end (mV peak) | 300 to 900 | 397 to 562 | 329 to 529 | 409 to 561 |
+| lowest frequency of the range holding 416 MHz (MHz) | 404 or less | 371.3 | 356.5 | 387.6 |
+| highest frequency of the range holding 416 MHz (MHz) | 428 or more | 452.1 | 438.0 | 465.9 |
+| average power, 1010 at 16 Mb/s, bias included (uW) | 750 or less | 368.4 | | |
+| standby current, every supplied pin, bands 0 and 15 (uA) | 2 or less | | | 0.62 |
+| energy per bit on PRBS7, stretch (pJ) | 20 or less | 17.11 | | |
+| largest gate-oxide voltage, the project's own row (V) | 1.65 or less | | | 1.441 |
+| largest envelope over a one against steady, the project's own row | 1.5 or less | 1.288 | 1.210 | 1.480 |
+| carrier spread over the ones of PRBS7, the project's own row (MHz) | 3 or less | 3.47 (missed) | 6.93 (missed) | 5.67 (missed) |
 | model rise time against the transistors (%) | 15 or less | not built | | |
 | 20 Mb/s eye on the model, stretch (%) | 0 or more | not built | | |
 
-The PRBS7 eye height is 99.9% of the steady amplitude at tt, 100.0% at ss_cold and 100.1% at ff_hot, and the energy per bit is 14.2 pJ at ss_cold and 34.3 pJ at ff_hot (the same run). The energy per bit at tt misses its stretch limit because the boost charge that the first edge after idle needs at ss with bcs passives is larger at tt; this is recorded in the design failures. The envelope model of release 3 is not built yet, so its two rows are open in `signoff/pending` with every other part of the specification that is not built yet: the layout and its extraction, the rest of the planted faults, the rest of the crossing runs and the datasheet.
+Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and one block row on its extracted layout. All six are clean in DRC and matched in LVS.
+
+| configuration | row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| boost | charge per edge (pC) | 12.5 to 25 | 17.26 | 13.79 | 22.11 |
+| tail_mirror | tail at 90% after en rises (ns) | 4.5 or less | 3.46 | 3.98 | 3.06 |
+| osc_core | negative conductance at 416 MHz (mS) | 3.5 or more | 2.61 (missed) | 2.42 (missed) | 2.48 (missed) |
+| tank_switch | on resistance at 0.45 V (Ohm) | 100 or less | 20.8 | 81.6 | 11.8 |
+| cap_bank | MSB unit Q at 416 MHz | 60 or more | 141 | 100 | 160 |
+| varactor | differential swing over vtune (pF) | 0.26 or more | 0.344 | 0.358 | 0.317 |
+
+The PRBS7 eye height is 99.0% of the steady amplitude at tt, 99.8% at ss_cold and 99.6% at ff_hot, and the energy per bit is 13.1 pJ at ss_cold and 21.7 pJ at ff_hot (the same run). The boost peaks at 1.23, 1.78 and 2.46 mA at ss_cold, tt and ff_hot, and its charge spreads by 1.6 over the corners and 2.1 over the corners and crossings (design review, Crossing runs of release 2).
+
+Three figures are missed and stand in `signoff/pending` with their causes: the carrier spread, which follows the envelope as it settles and, at ss_cold, the varactor gates' slow bias recovery; the core's negative conductance, which the tail current limits; and the two crossing figures of the boost at the fast, hot, high-supply crossing with wcs passives. The envelope model of release 3, its two rows, the second circuit fault, the error budget and the datasheet are not built yet and are listed there too. The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
 
 ![PRBS7 envelope at tt](doc/prbs_envelope.png)
 
-The envelope of v(antp) - v(antn) over the PRBS7 period at tt, with data in grey, from the prbs run of the same CI run, drawn by the prbs post with `--plot`. Each rising edge overshoots while the boost lasts and settles to the steady amplitude.
+The envelope of v(antp) - v(antn) over the PRBS7 period at tt, with data in grey, from the prbs run of the same CI run, drawn by the prbs post with `--plot`. Each rising edge peaks at up to 1.29 times the steady amplitude while the boost lasts and settles within about 30 ns.
 
 ## Use
 
@@ -50,63 +73,81 @@ The main job simulates one PRBS7 period at 16 Mb/s at the typical corner, prints
 make demo
 ```
 
-The tests of the measurement code:
+The tests of the measurement code and of the netlist merge:
 
 ```
 make test
 ```
 
-Both install the Python packages they need (`requirements.txt`) into the `python3` on the path. The whole check that CI runs, the tests and then `signoff run` on every configuration in `signoff/`, is `make check` (or `.ci/run`). One bench at one corner, while designing, is `make bench BENCH=edges CORNER=ss_cold`.
+Both install the Python packages they need (`requirements.txt`) into the `python3` on the path. The whole check that CI runs, the tests and then `signoff run` on every configuration in `signoff/`, is `make check` (or `.ci/run`). One bench at one corner, while designing, is `make bench BENCH=edges CORNER=ss_cold` (with `CONFIG=signoff/boost.toml BENCH=boost` for a block bench).
 
-The project needs the chip machine's tools where they lie: ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row at its corners and ends on one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`, which CI prints.
+The project needs the chip machine's tools where they lie: ngspice 45, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row at its corners and ends on one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`, which CI prints.
 
 ## Design
 
 | cell | ports | contents |
 |---|---|---|
-| data_driver | vdd vss data en enb swb kick hold | inverter chains from data; hold leads kick on both edges because kick is driven from hold; off output devices stacked |
-| tail_mirror | vdd vss ibias en enb tail | PMOS reference diode and 13-finger tail (260 uA from 20 uA), reference branch cut by a transmission gate and gate pulled to vdd while data is low |
-| osc_core | tail vss antp antn | cross-coupled NMOS pair (200 um / 0.2 um) to vss and PMOS pair (100 um / 0.2 um) from the tail |
-| boost | vdd vss kick hold antp | 0.73 pF cap_cmim from kick to the gate, 38 kOhm rppd to vdd, 30 um PMOS into antp, clamp PMOS on hold |
-| tank_switch | swb vss antp antn | one 40 um NMOS across the tank |
-| cap_bank | vss vdd band0 band1 band2 band3 antp antn | 4.8 pF fixed cap_cmim and four binary units (series NMOS between two cap_cmim, pull-downs to vss, off nodes held on their pin through 200 kOhm); vdd is not used |
-| varactor | vss vtune antp antn | two 180 um / 0.8 um PMOS with source, drain and well on vtune, gates coupled through 2.6 pF cap_cmim and biased from vss through 150 kOhm rppd |
+| data_driver | vdd vss data en enb swb kick hold | inverter chains from data; hold leads kick on both edges because kick is driven from hold; off output devices stacked; wire loads on its outputs (not drawn) |
+| tail_mirror | vdd vss ibias en enb tail | one row of 1 um / 0.3 um PMOS fingers, 26 for the tail and 2 for the reference diode in the middle (260 uA from 20 uA), a dummy at each end; reference branch cut by a transmission gate and gate pulled to vdd while data is low |
+| osc_core | tail vss antp antn | cross-coupled NMOS pair (200 um / 0.2 um) to vss and PMOS pair (100 um / 0.2 um) from the tail, interdigitated in units of four fingers with dummies |
+| boost | vdd vss kick hold antp | 2.2 pF cap_cmim from kick through 1.4 kOhm rppd into a PMOS diode (5 um / 0.18 um), mirrored 24 times (120 um) into antp through a 370 Ohm rppd; an always-on 0.5 um / 0.4 um PMOS across the diode; clamp PMOS on hold |
+| tank_switch | swb vss antp antn | one 105 um / 0.13 um NMOS in 21 fingers across the tank |
+| cap_bank | vss vdd band0 band1 band2 band3 antp antn | 4.8 pF fixed cap_cmim and four binary units (series NMOS between two cap_cmim, pull-downs to vss, off nodes held on their pin through 200 kOhm), mirrored about the antp and antn axis; vdd is not used |
+| varactor | vss vtune antp antn | 18 two-finger PMOS a half (10 um / 0.8 um, rfmode=1), each in its own tapped well, with source, drain and well on vtune, gates coupled through 2.66 pF cap_cmim and biased from vss through 150 kOhm rppd |
 
-The leaf schematics in `xschem/` are typed out by `xschem/draw.py` from the cell lists in `xschem/cells/`, each device with the reason for its size beside it; the build netlists them with xschem into `build/xschem/`. The level above them is hand-written SPICE in `spice/ook_tx.spice`. The benches in `benches/` are plain ngspice decks. They share `benches/fixture.spice`: the antenna (20 nH with the series resistance that gives Q = 30 at 416 MHz), 0.3 pF from each antenna pin to ground, ibias drawn by an NMOS mirror of a 20 uA reference, vtune through 10 kOhm, the band bits from the rails through 1 kOhm, and data from the kit's `sg13g2_buf_2` driven by a PWL with 100 ps edges. No bench sets an initial condition, and the oscillator starts only from the boost. The PRBS7 stimulus `benches/prbs7_data.spice` is generated by `benches/prbs7_stimulus.py`.
+The leaf schematics in `xschem/` are drawn by hand, each device with the reason for its size beside it; the build netlists them with xschem into `build/xschem/`. The level above them is hand-written SPICE in `spice/ook_tx.spice`. The layouts in `layout/` are short Magic Tcl scripts that place the kit's devices with its generators and wire them by hand; the build writes their GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves out of rppd (`layout/extblock.py`).
+
+The models configuration simulates each drawn cell from the project's own extraction (`extracted`), which `layout/merge_fingers.py` makes from Magic's: the drawn fingers are merged back into the schematic's devices, with their summed widths and junction areas, and Magic's wiring capacitors are kept down to 1 fF. Magic extracts every finger as a device of its own, which made each bench 3.5 to 5.5 times slower (design failures, Extracted netlists too slow for CI). signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance.
+
+The benches in `benches/` are plain ngspice decks. They share `benches/fixture.spice`: the antenna (20 nH with the series resistance that gives Q = 30 at 416 MHz), 0.3 pF from each antenna pad to ground, a pad trunk of 2 squares of TopMetal2 over TopMetal1 (13.7 mOhm) from each pad to the macro, ibias drawn by an NMOS mirror of a 20 uA reference, vtune through 10 kOhm, the band bits from the rails through 1 kOhm, and data from the kit's `sg13g2_buf_2` driven by a PWL with 100 ps edges. No bench sets an initial condition, and the oscillator starts only from the boost. The PRBS7 stimulus `benches/prbs7_data.spice` is generated by `benches/prbs7_stimulus.py`.
 
 | bench | stimulus | figures |
 |---|---|---|
-| edges | band 0 and band 15: 2 us low, a 400 ns one, then 0 1 0 1 0 at 62.5 ns | rise_ns and fall_ns of every edge, rate_mbps |
-| prbs | 1 us low, then one PRBS7 period (x^7 + x^6 + 1) at 16 Mb/s | bit_errors, eye_height_pct, energy_pj_per_bit |
+| edges | band 0 and band 15: 2 us low, a 400 ns one, then 0 1 0 1 0 at 62.5 ns | rise_ns and fall_ns of every edge, rate_mbps, peak_ratio of every one |
+| prbs | 1 us low, then one PRBS7 period (x^7 + x^6 + 1) at 16 Mb/s | bit_errors, eye_height_pct, energy_pj_per_bit, carrier_spread_mhz |
 | tuning | data high, every band at vtune 0.1 V, vdd/2 and vdd - 0.1 V | amplitude_mv of every setting, f_low_mhz, f_high_mhz |
 | power | 1010 at 16 Mb/s, eight periods after 1 us | average_uw |
-| standby | a 100 ns one, then 3 us low, read over the last 500 ns | current_ua |
-| stress | band 0 and band 15, vtune high: 2 us low, a 150 ns one, a single zero and one | oxide_v, the largest voltage across any gate oxide, and the boost PMOS's boost_vgd_v and boost_vgs_v |
+| standby | band 0 and band 15: a 100 ns one, then 3 us low, read over the last 500 ns | current_ua, the sum of the magnitudes of the currents from vdd, the four band sources and the vtune source |
+| stress | band 0 and band 15, vtune high: 2 us low, a 150 ns one, a single zero and one | oxide_v, the largest voltage across any gate oxide of the simulated netlist, and the boost transistors' largest gate-to-drain and gate-to-source voltages |
 
-The measurement code is the Python package `outrun_tank` (numpy and scipy). It reads ngspice binary raw files, takes the envelope of v(antp) - v(antn) as the magnitude of the analytic signal after a zero-phase band-pass of 150 MHz to 1 GHz, times rises from data at 10% of vdd to the envelope at 90% of its steady amplitude and falls from 90% to 10%, and slices the PRBS7 envelope once a bit at the phase of the widest eye against half the steady amplitude. The steady amplitude is the median envelope over the last 100 ns of the longest one. Bad input (a truncated or garbled raw file, a missing vector, an edge that never comes) ends with a message and a non-zero exit, and no figure is printed.
+| block bench | configuration | figure |
+|---|---|---|
+| boost | boost | peak, charge per edge and time above twice the tail current, into a tank node loaded as the core loads it |
+| tail | tail_mirror | time from en to 90% of the tail current, with the core pair as the load |
+| osc_core_gneg | osc_core | differential negative conductance at 416 MHz with the tail of a 13 to 1 mirror |
+| tank_switch_ron | tank_switch | on resistance with the gate at vdd and the tank at 0.45 V |
+| cap_bank_q | cap_bank | MSB unit Q, steps and off-state loss at 416 MHz |
+| varactor_swing | varactor | differential capacitance and loss at both vtune ends |
+
+The RF benches (`*_rf.spice`) compare each cell under the kit's models with rfmode=0, rfmode=1 as one instance and rfmode=1 finger by finger; no row uses them (design review, Findings of release 2).
+
+The measurement code is the Python package `outrun_tank` (numpy and scipy). It reads ngspice binary raw files, takes the envelope of v(antp) - v(antn) as the magnitude of the analytic signal after a zero-phase band-pass of 150 MHz to 1 GHz, times rises from data at 10% of vdd to the envelope at 90% of its steady amplitude and falls from 90% to 10%, and slices the PRBS7 envelope once a bit at the phase of the widest eye against half the steady amplitude. The steady amplitude is the median envelope over the last 100 ns of the longest one. The peak ratio is the largest envelope inside a one over the steady amplitude. The carrier spread is the range of the frequencies of every run of four carrier cycles inside the ones of PRBS7, from 15 ns after each rising edge. Bad input (a truncated or garbled raw file, a missing vector, an edge that never comes) ends with a message and a non-zero exit, and no figure is printed.
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project before it reruns the row named in the fault's entry of `signoff/outrun_tank.toml`.
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project before it reruns the row named in the fault's entry.
 
-| fault | slip | row that must fail |
-|---|---|---|
-| gate_resistor_to_vss | the boost gate resistor returned to vss instead of vdd, so the clamp fights it in standby | standby_current at ff_hot |
-| clamp_on_kick | the boost clamp driven by kick instead of hold | gate_oxide at ff_hot; a listed miss, because the slow rise of kick keeps the boost gate-to-drain peak at 1.537 V |
+| fault | configuration | slip | row that must fail |
+|---|---|---|---|
+| gate_resistor_to_vss | outrun_tank | the boost's differentiator resistor returned to vss instead of the mirror diode, in schematic and layout alike | standby_current at ff_hot: caught, 742 uA |
+| clamp_on_kick | outrun_tank | the boost's hold pin wired to kick in the level above | gate_oxide at ff_hot: a listed miss, 1.600 V |
+| clamp_on_kick_rise | outrun_tank | the same slip | rise_time: a listed miss; the rise at tt is 62.5 ns, but at ss_cold the envelope never reaches 90% and the post stops with an error, which signoff counts as no catch |
+| switch_strip_short | tank_switch | the switch's via loop one strip short, so the last strip floats | LVS: caught |
 
-The second circuit fault, which must move a figure of the envelope model, and the layout fault come with the model and the layout.
+The second circuit fault, which must move a figure of the envelope model, comes with the model of release 3.
 
 ## Simulation time
 
-The CPU time of each bench at typical, in the same CI run, read from the times of its run folder (each ngspice run is one thread, with eight runs side by side on eight cores, so a run alone is about a fifth faster):
+The CPU time of each bench in the same CI run, read from the times of its run folder (each ngspice run is one thread, with runs side by side on eight cores):
 
-| bench | CPU time |
-|---|---|
-| edges (band 0 and band 15, 2.71 us each) | 84 s |
-| prbs (9.0 us) | 189 s |
-| tuning (48 settings of 160 ns) | 238 s |
-| power | 40 s |
-| standby (run at ff_hot only) | 35 s |
-| stress (run at ff_hot only) | 57 s |
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| edges (band 0 and band 15, 2.71 us each) | 119 s | 114 s | 115 s |
+| edges, each of 20 mismatch samples at tt | 110 s on average | | |
+| prbs (9.0 us) | 225 s | 162 s | 209 s |
+| tuning (48 settings of 160 ns) | 278 s | 250 s | 293 s |
+| power | 51 s | | |
+| standby | | | 90 s |
+| stress | | | 74 s |
 
-The PRBS7 run stays within 10 minutes of one core at every corner (189 s at tt, the longest). The whole CI run took 9.5 minutes on eight cores and 54.5 core-minutes of user time, within the 60 core-minutes that a machine of two cores allows. The figure moves by several percent from run to run on this machine: the run before, with 10 to 20 ns longer settling tails on the tuning, edges and prbs records, took 61.1 core-minutes, and those tails were then trimmed. The edges bench runs 23 times (three corners and 20 mismatch samples) and takes about half of it.
+The PRBS7 run stays within 10 minutes of one core at every corner (225 s at tt, the longest). The whole CI run took 15.4 minutes on eight cores and 77.4 core-minutes of user and system time (`/usr/bin/time` around `.ci/run`), within the 30 minutes and 90 core-minutes allowed; three edges runs at the crossings ran beside it for part of that time. The models configuration took 13.5 minutes of it, and the six configurations of the drawn cells about 1.5 minutes, with their DRC, LVS and extraction. The edges bench runs 23 times (three corners and 20 mismatch samples) and takes about half of the CPU time.
