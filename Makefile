@@ -28,7 +28,7 @@ build/xschem/%.spice: xschem/%.sch
 layouts: $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 # magic leaves EXTBlock out of its rppd cells
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl layout/extblock.py
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1; }

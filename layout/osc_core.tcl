@@ -1,18 +1,7 @@
 load osc_core -silent
 box 0 0 0 0
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 # one unit of 5 um fingers centred on x y, in its own tie ring
 proc unit {type name nf x y} {

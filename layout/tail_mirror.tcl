@@ -1,18 +1,7 @@
 load tail_mirror -silent
 box 0 0 0 0
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 # kit device centred on x y, gates joined top and bottom, no vias of its own
 proc place {type name w l nf x y} {

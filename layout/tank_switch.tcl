@@ -1,18 +1,7 @@
 load tank_switch -silent
 box 0 0 0 0
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 # switch, 21 fingers of 5 um, substrate ring on vss
 magic::gencell sg13g2::sg13_lv_nmos msw w 5 l 0.13 nf 21 m 1 guard 1 topc 1 botc 1 \
