@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. The record of that review (Design review of the architecture) says that each finding was checked by recomputing its numbers and that the plan was changed as its fix says. After release 1 was simulated, the boost, the models at the carrier and the layout were reviewed again (Review of the release 2 changes). The status column says which run covers each finding, whether that run has been made, and what it gave.
 
-The tables of release 1 keep the figures of its CI run (``signoff run signoff/outrun_tank.toml`` of 2026-12-24 on commit 54139b0, schematic), with the boost of release 1, and are not brought up to date. The tables of release 2 give the current state. Their figures come from the CI run of release 2 (``make check`` in a clean clone on 2026-12-24, commit 19340e9), in which the six drawn cells are simulated from their extracted layout and data_driver from its schematic with wire loads, unless a row names another run. A run named ``signoff sim`` was made with ``signoff sim CONFIG BENCH --corner CORNER`` on 2026-12-24.
+The tables of release 1 keep the figures of its CI run (``signoff run signoff/outrun_tank.toml`` of 2026-12-24 on commit 54139b0, schematic), with the boost of release 1, and are not brought up to date. The tables of release 2 give the current state. Their figures come from the CI run of release 2 (``make check`` in a clean clone on 2026-12-24, commit da3464c), in which the six drawn cells are simulated from their extracted layout and data_driver from its schematic with wire loads, unless a row names another run. A run named ``signoff sim`` was made with ``signoff sim CONFIG BENCH --corner CORNER`` on 2026-12-24.
 
 Findings on the plan
 --------------------
@@ -157,7 +157,7 @@ The first six rows are the findings that reading the release 1 records gave, the
    * - Extracted netlists with RF devices simulated finger by finger multiply every tank bench's time.
      - serious
      - The models configuration simulates the project's own extraction (``extracted``), in which ``layout/merge_fingers.py`` merges Magic's fingers back into the schematic's devices and leaves out wiring capacitors under 1 fF (design failures, Extracted netlists too slow for CI).
-     - Timed outside CI: the stress bench at ff_hot took 147 s with Magic's extraction of the core and switch against 43 s merged; the tuning bench with the extracted varactor 1040 s against 188 s. The whole CI run took 15.4 minutes on eight cores and 77.4 core-minutes (README, Simulation time).
+     - Timed outside CI: the stress bench at ff_hot took 147 s with Magic's extraction of the core and switch against 43 s merged; the tuning bench with the extracted varactor 1040 s against 188 s. The whole CI run took 13.2 minutes on eight cores and 69.2 core-minutes (README, Simulation time).
    * - A capacitance-only extraction hides the loop's series resistance, 37 uS for every 0.1 Ohm.
      - serious
      - The loop is budgeted at 0.15 Ohm. The bench fixture carries the undrawn pad trunks, 2 squares of TopMetal2 over TopMetal1 a pin (13.7 mOhm each, 27 mOhm for the pair). The bank's pin straps, weighted by the share of the tank current that each carries at band 15, count 0.052 Ohm for both pins (0.066 Ohm at the high sheet corner). The core's and the switch's buses carry only their own current, about 6% of the tank's, and count about 0.003 Ohm. The varactor's trunk lands on its MIM plate. The sum is about 0.08 to 0.10 Ohm.

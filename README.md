@@ -25,7 +25,7 @@ The six analog cells are drawn by Magic Tcl scripts in `layout/` and checked in 
 
 ## Results
 
-Every figure below is from the CI run of `make check` in a clean clone on 2026-12-24 at commit 19340e9, with the six drawn cells simulated from their extracted layout and data_driver and the data buffer from their schematics. signoff labels a row "on the schematic" while any of its cells is a schematic, so the rows of the models configuration say so although the analog cells are extracted. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
+Every figure below is from the CI run of `make check` in a clean clone on 2026-12-24 at commit da3464c, with the six drawn cells simulated from their extracted layout and data_driver and the data buffer from their schematics. signoff labels a row "on the schematic" while any of its cells is a schematic, so the rows of the models configuration say so although the analog cells are extracted. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -142,12 +142,12 @@ The CPU time of each bench in the same CI run, read from the times of its run fo
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| edges (band 0 and band 15, 2.71 us each) | 119 s | 114 s | 115 s |
-| edges, each of 20 mismatch samples at tt | 110 s on average | | |
-| prbs (9.0 us) | 225 s | 162 s | 209 s |
-| tuning (48 settings of 160 ns) | 278 s | 250 s | 293 s |
-| power | 51 s | | |
-| standby | | | 90 s |
-| stress | | | 74 s |
+| edges (band 0 and band 15, 2.71 us each) | 90 s | 88 s | 85 s |
+| edges, each of 20 mismatch samples at tt | 86 s on average | | |
+| prbs (9.0 us) | 209 s | 165 s | 201 s |
+| tuning (48 settings of 160 ns) | 266 s | 235 s | 279 s |
+| power | 52 s | | |
+| standby | | | 85 s |
+| stress | | | 68 s |
 
-The PRBS7 run stays within 10 minutes of one core at every corner (225 s at tt, the longest). The whole CI run took 15.4 minutes on eight cores and 77.4 core-minutes of user and system time (`/usr/bin/time` around `.ci/run`), within the 30 minutes and 90 core-minutes allowed; three edges runs at the crossings ran beside it for part of that time. The models configuration took 13.5 minutes of it, and the six configurations of the drawn cells about 1.5 minutes, with their DRC, LVS and extraction. The edges bench runs 23 times (three corners and 20 mismatch samples) and takes about half of the CPU time.
+The PRBS7 run stays within 10 minutes of one core at every corner (209 s at tt, the longest). The whole CI run took 13.2 minutes on eight cores and 69.2 core-minutes of user and system time (`/usr/bin/time` around `.ci/run`), within the 30 minutes and 90 core-minutes allowed. The models configuration took 11.7 minutes of it, with its three planted faults, and the six configurations of the drawn cells about 1.3 minutes, with their DRC, LVS and extraction. A run at commit 19340e9, with the same circuits and figures, took 15.4 minutes and 77.4 core-minutes with three other simulations beside it, so the figure moves with the load of the machine. The edges bench runs 23 times (three corners and 20 mismatch samples) and takes about half of the CPU time.
