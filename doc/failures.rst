@@ -51,6 +51,11 @@ Envelope peak over 1.5 at ff_hot once every cell was extracted
 
 With every drawn cell extracted, the edges bench gave an envelope peak of 1.530 times steady at ff_hot on band 0, against the overshoot row's 1.5 (1.445 with only the boost and tail mirror extracted). The leak across the boost diode sets how early the pulse ends at ff, so it was made stronger. Trials with the boost on its schematic and the other cells extracted gave, as ff_hot peak and ss_cold rise: 1.508 and 19.5 ns with the leak at 0.5 um / 0.5 um, 1.396 and 28.4 ns at 0.8 um / 0.5 um, 1.470 and 21.4 ns at 0.6 um / 0.5 um, 1.451 and 22.6 ns at 0.65 um / 0.5 um, and 1.458 and 21.5 ns at 0.5 um / 0.4 um. A 470 Ohm drain resistor in place of 370 Ohm was tried first and gave 23.2 ns at ss_cold for little gain at ff. The 0.5 um / 0.4 um leak was kept, which in CI gives 1.480 at ff_hot and a rise of 19.9 ns at ss_cold, extracted.
 
+Carrier spread over its row
+---------------------------
+
+The carrier_spread row (four-cycle groups over the ones of PRBS7, from 15 ns after each rising edge) reads 3.47 MHz at tt, 6.93 MHz at ss_cold and 5.67 MHz at ff_hot in the CI run at commit da3464c, against 3 MHz. The frequency follows the envelope as it settles after each rising edge, so the boost redesign took it from 10.3 MHz at tt, and at ss_cold long ones drift by a further 2.6 MHz while the varactor gates recover behind their 150 kOhm bias. No further fix is in place. A smaller bias resistor would shorten the recovery but add loss across the tank, so the row stays open in signoff/pending.
+
 Boost device leakage
 --------------------
 

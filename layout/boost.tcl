@@ -3,15 +3,6 @@ box 0 0 0 0
 
 source [file join [file dirname [info script]] shapes.tcl]
 
-proc centre {name x y} {
-    select cell $name
-    set b [box values]
-    set dx [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 2.0}]
-    set dy [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]
-    move ${dx}um ${dy}um
-    select clear
-}
-
 # kit PMOS centred on x y, gates joined top and bottom, no vias of its own
 proc pmos {name w l nf x y} {
     box 0 0 0 0

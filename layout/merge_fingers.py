@@ -8,8 +8,9 @@ junction areas of its drawn fingers. A schematic device with m copies keeps
 them, each with its share. Resistors, MIM capacitors and wiring capacitors of
 1 fF or more pass through unchanged. Smaller wiring capacitors are left out,
 because on the nodes between resistor bars they set time constants of a few ps
-that hold the time step down, and together they are about 2% of a cell's wiring. A drawn finger that no schematic device accounts for is an
-error, except a dummy whose drain, gate and source are one net.
+that hold the time step down, and together they are about 2% of a cell's
+wiring. A drawn finger that no schematic device accounts for is an error,
+except a dummy whose drain, gate and source are one net.
 
 usage: merge_fingers.py EXTRACTED SCHEMATIC OUTPUT
 """

@@ -10,3 +10,12 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
     select clear
 }
+
+proc centre {name x y} {
+    select cell $name
+    set b [box values]
+    set dx [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    set dy [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]
+    move ${dx}um ${dy}um
+    select clear
+}

@@ -8,12 +8,7 @@ proc place {type name w l nf x y} {
     box 0 0 0 0
     magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 guard 1 topc 1 botc 1 \
         viasrc 0 viadrn 0 viagate 0 conn_gates 1 gate_ring 0 full_metal 1 doports 0
-    select cell $name
-    set b [box values]
-    set dx [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 2.0}]
-    set dy [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]
-    move ${dx}um ${dy}um
-    select clear
+    centre $name $x $y
 }
 
 proc via {x y} {
