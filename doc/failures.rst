@@ -76,6 +76,19 @@ Extracted netlists too slow for CI
 
 Magic extracts every finger as a device of its own (128 devices for the core in place of 4). With only the core and the switch extracted, the stress bench took 147 s of CPU at ff_hot against 42 s on the schematic, and the extracted varactor (72 RF fingers) made the tuning bench 5.5 times slower. The models configuration therefore simulates the project's own extraction, in which ``layout/merge_fingers.py`` merges the drawn fingers back into the schematic's devices and keeps Magic's wiring capacitors. The bank was still 2.3 times slower with it (32 s against 14 s for two tuning settings at tt), because capacitors of a few tenths of a fF on the nodes between its rppd bars set time constants of a few ps. Wiring capacitors under 1 fF (25 fF of the bank's 1243 fF) are now left out, which gives 15 s, and moved the frequency at band 15 at ss_cold by 0.03 MHz and the amplitude by 0.3 mV.
 
+Envelope model rise against the transistors
+-------------------------------------------
+
+The model bench compares the envelope model's rise with a transient of the whole macro on the first edge after 2 us of idle at band 15. Each attempt below changed the model's equations and the block simulations behind them, never a fitted number. The figures are from ``signoff sim signoff/outrun_tank.toml model`` runs on 2026-12-24 with the drawn cells extracted, where the transistors rise in 10.76 ns at tt.
+
+#. The plan's form, with the limit at 4/pi of the tail current, the boost's 2/pi share added to the drive from the start and one G_neg from the AC run of the core, gave 5.54 ns at tt (48% short). The envelope grew in a straight line from zero, while the transistors show a kick of about 50 mV and then exponential growth.
+#. The boost edge was made a kick into the resonant mode (the dI_b/dt term), the 2/pi share was added only to the limit, and G_neg was read from an AC table over the tail current and an extra current through the NMOS pair. This gave 7.06 ns (34% short). The kick matched the transistors, and G_neg rose from 2.5 mS to 8.5 mS while the boost flowed, but the model settled at 353 mV against 399 mV.
+#. The limit was taken from the pair's describing function, the in-phase fundamental that a sine across the running core draws (1.15 times 4/pi of the tail current at 0.4 V), which gave 8.37 ns (22% short).
+#. A common-mode state was added, with the tank nodes' capacitance to ground (17 pF at band 15, most of it the bank's capacitors through their pull-downs) and the NMOS pair's sink current from a ramp of the tank cells, and G_neg followed the NMOS current. The common mode rose to 0.4 V in 3.5 ns as in the transistors, but the rise came out at 15.9 to 17.6 ns (48 to 64% long). The DC sink current at the mean common mode understates the pair's current while it swings, so the growth stalled for too long. The state was removed again.
+#. The describing function was measured over the boost current as well (0 to 3 mA into antp), without the common-mode state. This is the model that is kept. It gives 8.99 ns at tt (16.5% short), 14.33 ns against 19.89 ns at ss_cold (28.0% short) and 5.49 ns against 6.55 ns at ff_hot (16.2% short).
+
+Between 7 and 20 ns after the edge at tt the in-phase drive that the transistors' envelope needs (2C dA/dt + A/R_tank) lies within 3 to 8% of the describing function at the same amplitude and boost current. The remaining error is in the first 5 ns, while the boost and tail currents charge the common-mode capacitance before the NMOS pair conducts, and it is largest at ss_cold, where that takes longest. model_rise_agreement stays on signoff/pending with these figures.
+
 Layout faults met while drawing
 -------------------------------
 

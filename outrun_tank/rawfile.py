@@ -88,7 +88,7 @@ def _parse_header(path, lines):
 
 def _parse_count(path, fields, key, minimum):
     text = fields[key]
-    if not text.isdigit() or int(text) < minimum:
+    if not (text.isascii() and text.isdigit()) or int(text) < minimum:
         raise RawFileError(f"{path}: '{key}: {text}' is not a count of at least {minimum}")
     return int(text)
 

@@ -1,6 +1,6 @@
 import numpy as np
 
-from outrun_tank.prbs import prbs7
+from outrun_tank.prbs import prbs7, prbs15
 
 
 def longest_run(bits, value):
@@ -41,3 +41,13 @@ def test_recurrence():
     bits = prbs7(300)
 
     assert np.array_equal(bits[7:], bits[:-7] ^ bits[1:-6])
+
+
+def test_prbs15_period_and_runs():
+    bits = prbs15(2 * 32767)
+
+    assert np.array_equal(bits[:32767], bits[32767:])
+    assert not np.array_equal(bits[:32767], np.roll(bits[:32767], 1))
+    assert np.count_nonzero(bits[:32767]) == 16384
+    assert longest_run(bits[:32767], 1) == 15
+    assert longest_run(bits[:32767], 0) == 14

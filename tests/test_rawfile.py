@@ -82,6 +82,7 @@ def test_missing_binary_line_fails(raw_path):
     "old, new, message",
     [
         (b"No. Points: 50", b"No. Points: 5O", "not a count"),
+        (b"No. Points: 50", "No. Points: 5\u00b2".encode(), "not a count"),
         (b"No. Points: 50", b"No. Points: 60", "truncated"),
         (b"No. Variables: 6", b"No. Variables: 7", "announces 7 variables but lists 6"),
         (b"Flags: real", b"Flags: complex", "only 'real'"),

@@ -1,0 +1,353 @@
+import math
+import os
+import re
+import subprocess
+import sys
+import resource
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .envelope import differential_envelope
+from .errors import MeasurementError
+from .prbs import prbs7, prbs15
+from .rawfile import read_raw
+from .slicer import slice_pattern
+from .timing import Pulse, data_pulses, edge_times, longest_pulse, rise_time, steady_amplitude
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+BANDS = (0, 7, 15)
+TANK_FIGURES = ("tail_a", "common_mode_v", "f0_hz", "slope_s_per_hz", "g_tank_s", "g_core_s")
+NOISE_FIGURES = ("noise_released_uv", "noise_shorted_uv", "noise_released_density_nv")
+TANK_LINE = re.compile(r"figure (\d+) (\S+) (\S+) (\w+) (\S+)")
+PAIR_LINE = re.compile(r"figure (\S+) (\S+) (\w+) (\S+)")
+PRINTED = re.compile(r"(\w+) = (\S+)")
+INCLUDE = re.compile(r"\.include\s+(\S+)", re.IGNORECASE)
+SWITCH_OFFSET = 0.01
+IDLE = 1e-6
+EYE_PERIODS = 16
+PRBS15_STRETCH = 4095
+NOISE_SEED = 7
+CURVES = "model_curves.npz"
+
+
+@dataclass
+class Setting:
+    folder: Path
+    header: Path
+    netlist: Path
+    supply: float
+    seed: int
+
+
+def setting_from_environment():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"{', '.join(missing)} not set, the model runs under signoff")
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a voltage") from None
+    seed = os.environ.get("SIGNOFF_SEED") or "0"
+    if not seed.isdigit():
+        raise MeasurementError(f"SIGNOFF_SEED={seed!r} is not a count")
+    return Setting(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                   Path(os.environ["SIGNOFF_NETLIST"]), supply, int(seed))
+
+
+def run_deck(setting, name):
+    """Writes benches/model/NAME.spice with the corner's header and cells and runs it in the run folder."""
+    template = DECKS / f"{name}.spice"
+    lines = template.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line.strip())
+        if match and not Path(match[1]).is_absolute():
+            line = f".include {ROOT / match[1]}"
+        body.append(line)
+    deck = setting.folder / f"{name}.sp"
+    deck.write_text("\n".join([lines[0], f'.include "{setting.header}"', f'.include "{setting.netlist}"', *body, ""]))
+
+    log = setting.folder / f"{name}.log"
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    trouble = [line for line in text.splitlines()
+               if line.lstrip().lower().startswith(("error", "simulation interrupted", "doanalyses"))
+               or "timestep too small" in line.lower()]
+    if result.returncode or trouble:
+        shown = "; ".join(trouble[:3]) or f"exit status {result.returncode}"
+        raise MeasurementError(f"{name} deck failed ({shown}), see {log}")
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime
+    print(f"{name} deck: {seconds:.1f} s of CPU", file=sys.stderr)
+    return text
+
+
+def printed_figures(text, pattern, deck):
+    """Every 'figure POINT... NAME VALUE' line of a deck's log, with the point and the value as numbers."""
+    figures = []
+    for line in text.splitlines():
+        match = pattern.fullmatch(line.strip())
+        if match:
+            *point, name, value = match.groups()
+            try:
+                figures.append(((*map(float, point), name), float(value)))
+            except ValueError:
+                raise MeasurementError(f"{deck} deck printed {line.strip()!r}, not numbers") from None
+    return figures
+
+
+def tank_parameters(setting):
+    found = {(int(band), scale, boost, name): value
+             for (band, scale, boost, name), value in printed_figures(run_deck(setting, "tank"), TANK_LINE, "tank")}
+    scales = sorted({point[1] for point in found})
+    boosts = sorted({point[2] for point in found})
+    if len(scales) < 2 or len(boosts) < 2 or 1.0 not in scales or 0.0 not in boosts:
+        raise MeasurementError(f"tank deck swept tail scales {scales} and boost currents {boosts}")
+    missing = [f"{name} at band {band}, tail scale {scale}, boost {boost} A"
+               for band in BANDS for scale in scales for boost in boosts for name in TANK_FIGURES
+               if (band, scale, boost, name) not in found]
+    if missing:
+        raise MeasurementError(f"tank deck printed no {'; '.join(missing[:4])} ({len(missing)} missing)")
+
+    tanks = {}
+    for band in BANDS:
+        nominal = {name: found[band, 1.0, 0.0, name] for name in TANK_FIGURES}
+        tails = np.array([found[band, scale, 0.0, "tail_a"] for scale in scales])
+        if np.any(np.diff(tails) <= 0):
+            raise MeasurementError(f"tail current does not rise with the bias at band {band}: {tails}")
+        gain = np.array([[-found[band, scale, boost, "g_core_s"] for boost in boosts] for scale in scales])
+        tanks[band] = model.Tank(
+            capacitance=nominal["slope_s_per_hz"] / (2 * math.pi) / 2,
+            resistance=1 / nominal["g_tank_s"],
+            negative_conductance=-nominal["g_core_s"],
+            frequency=nominal["f0_hz"],
+            gain_tail=tails,
+            gain_boost=np.array(boosts),
+            gain=gain,
+            pair_amplitude=None,
+            pair_boost=None,
+            pair_current=None,
+            pair_tail=None,
+        )
+    pair = pair_curve(setting)
+    for tank in tanks.values():
+        tank.pair_amplitude, tank.pair_boost, tank.pair_current, tank.pair_tail = pair
+    tail = found[15, 1.0, 0.0, "tail_a"]
+    return tanks, tail
+
+
+def pair_curve(setting):
+    found = dict(printed_figures(run_deck(setting, "pair"), PAIR_LINE, "pair"))
+    boosts = sorted({point[0] for point in found})
+    amplitudes = sorted({point[1] for point in found})
+    missing = [f"{name} at {amplitude} V and {boost} A" for boost in boosts for amplitude in amplitudes
+               for name in ("current_a", "tail_a") if (boost, amplitude, name) not in found]
+    if len(amplitudes) < 4 or len(boosts) < 2 or boosts[0] != 0 or missing:
+        raise MeasurementError(f"pair deck gave {len(amplitudes)} amplitudes and boost currents {boosts}, "
+                               f"missing {', '.join(missing[:4])}")
+    current = np.array([[found[boost, amplitude, "current_a"] for amplitude in amplitudes] for boost in boosts])
+    if not current[0, 0] > 0:
+        raise MeasurementError(f"the pair draws {current[0, 0]:.3g} A in phase at {amplitudes[0]} V, it has no gain")
+    tail = float(np.mean([found[0.0, amplitude, "tail_a"] for amplitude in amplitudes]))
+    return np.array(amplitudes), np.array(boosts), current, tail
+
+
+def response(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    delay = np.concatenate([[0.0], time[inside] - start])
+    level = np.concatenate([[np.interp(start, time, values)], values[inside]])
+    return model.Response(delay, level)
+
+
+def drive_waveforms(setting):
+    run_deck(setting, "drive")
+    record = read_raw(setting.folder / "drive.raw")
+    time = record.time
+    pulses = data_pulses(time, record.vector("v(data)"), np.full(len(time), setting.supply))
+    if len(pulses) != 1 or not math.isfinite(pulses[0].fall):
+        raise MeasurementError(f"drive record holds {len(pulses)} data pulses, expected one that ends")
+    pulse = pulses[0]
+    tail = record.vector("i(vtail_sense)")
+    boost = record.vector("i(vboost_sense)")
+    gate = record.vector("v(swb)")
+
+    run_deck(setting, "switch")
+    switch = read_raw(setting.folder / "switch.raw")
+    conductance = (switch.vector("i(vantn)") - switch.vector("i(vantp)")) / (2 * SWITCH_OFFSET)
+    sweep = switch.vector("v(swb)")
+    if np.any(np.diff(sweep) <= 0):
+        raise MeasurementError("switch gate sweep does not rise monotonically")
+
+    end = time[-1]
+    return model.Drive(
+        tail_on=response(time, tail, pulse.rise, pulse.fall),
+        tail_off=response(time, tail, pulse.fall, end),
+        boost_on=response(time, boost, pulse.rise, pulse.fall),
+        boost_off=response(time, boost, pulse.fall, end),
+        gate_on=response(time, gate, pulse.rise, pulse.fall),
+        gate_off=response(time, gate, pulse.fall, end),
+        switch_gate=sweep,
+        switch_conductance=np.maximum(conductance, 0.0),
+    )
+
+
+def noise_floor(setting):
+    text = run_deck(setting, "noise")
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.fullmatch(line.strip())
+        if match and match[1] in NOISE_FIGURES:
+            found[match[1]] = float(match[2])
+    missing = [name for name in NOISE_FIGURES if name not in found]
+    if missing:
+        raise MeasurementError(f"noise deck printed no {', '.join(missing)}")
+    return found
+
+
+def transistor_edges(setting):
+    run_deck(setting, "macro")
+    record = read_raw(setting.folder / "macro.raw")
+    grid, envelope = differential_envelope(record.time, record.vector("v(antp)"), record.vector("v(antn)"))
+    pulses = data_pulses(record.time, record.vector("v(data)"), record.vector("v(vdd)"))
+    amplitude = steady_amplitude(grid, envelope, longest_pulse(pulses))
+    rises, falls = edge_times(grid, envelope, pulses, amplitude)
+    return pulses, grid, envelope, amplitude, rises[0], falls[0]
+
+
+def model_edges(tank, drive, pulses, stop, floor):
+    rises = [pulse.rise for pulse in pulses]
+    falls = [pulse.fall for pulse in pulses]
+    result = model.simulate(tank, drive, rises, falls, stop, floor)
+    amplitude = steady_amplitude(result.time, result.amplitude, longest_pulse(pulses))
+    rise_values, fall_values = edge_times(result.time, result.amplitude, pulses, amplitude)
+    return result, amplitude, rise_values[0], fall_values[0]
+
+
+@dataclass
+class Eye:
+    height_pct: float
+    phase_ns: float
+    errors: int
+    bits: int
+    amplitude: float
+    time: np.ndarray
+    envelope: np.ndarray
+
+
+def pattern_eye(tank, drive, bits, bit_period, floor, seed):
+    start = IDLE
+    rises, falls = model.bit_edges(bits, start, bit_period)
+    stop = start + (len(bits) + 2) * bit_period
+    result = model.simulate(tank, drive, rises, falls, stop, floor)
+    envelope = model.with_noise(result.amplitude, floor, seed)
+
+    pulses = [Pulse(float(rise), float(fall)) for rise, fall in zip(rises, falls)]
+    amplitude = steady_amplitude(result.time, envelope, longest_pulse(pulses))
+    sliced = slice_pattern(result.time, envelope, start, bit_period, np.asarray(bits), amplitude)
+    return Eye(100 * sliced.opening / amplitude, sliced.offset * 1e9, sliced.errors, len(bits), amplitude,
+               result.time, envelope)
+
+
+def save_curves(path, pulse, grid, envelope, amplitude, edges, model_amplitude, eyes):
+    """Envelopes around the compared edge and the folded eyes, normalised, for the datasheet's plots."""
+    window = (pulse.rise - 10e-9, pulse.fall + 40e-9)
+    inside = (grid >= window[0]) & (grid <= window[1])
+    modelled = (edges.time >= window[0]) & (edges.time <= window[1])
+    curves = {
+        "transistor_time": grid[inside][::10] - pulse.rise,
+        "transistor_envelope": envelope[inside][::10] / amplitude,
+        "model_time": edges.time[modelled] - pulse.rise,
+        "model_envelope": edges.amplitude[modelled] / model_amplitude,
+        "fall_delay": np.array([pulse.fall - pulse.rise]),
+    }
+    for name, (eye, period) in eyes.items():
+        later = eye.time >= IDLE
+        curves[f"{name}_phase"] = np.mod(eye.time[later][::10] - IDLE, 2 * period)
+        curves[f"{name}_envelope"] = eye.envelope[later][::10] / eye.amplitude
+    np.savez_compressed(path, **curves)
+
+
+def main():
+    try:
+        setting = setting_from_environment()
+        tanks, tail = tank_parameters(setting)
+        drive = drive_waveforms(setting)
+        noise = noise_floor(setting)
+        floor = noise["noise_released_uv"] * 1e-6
+
+        pulses, grid, envelope, amplitude, transistor_rise, transistor_fall = transistor_edges(setting)
+        edges, model_amplitude, model_rise, model_fall = model_edges(tanks[15], drive, pulses, grid[-1], floor)
+        if not transistor_rise > 0:
+            raise MeasurementError(f"transistor rise of {transistor_rise * 1e9:.3f} ns leaves nothing to compare")
+
+        seed = NOISE_SEED + setting.seed
+        long_prbs7 = np.tile(prbs7(), EYE_PERIODS)
+        eye20 = pattern_eye(tanks[15], drive, long_prbs7, 50e-9, floor, seed)
+        eye16 = pattern_eye(tanks[15], drive, long_prbs7, 62.5e-9, floor, seed + 1)
+        eye16_band7 = pattern_eye(tanks[7], drive, prbs7(), 62.5e-9, floor, seed + 2)
+        stretch20 = pattern_eye(tanks[15], drive, prbs15(PRBS15_STRETCH), 50e-9, floor, seed + 3)
+        save_curves(setting.folder / CURVES, pulses[0], grid, envelope, amplitude, edges, model_amplitude,
+                    {"eye20": (eye20, 50e-9), "eye16": (eye16, 62.5e-9)})
+    except MeasurementError as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+
+    figures = [
+        ("rise_error_pct", 100 * abs(model_rise - transistor_rise) / transistor_rise),
+        ("rise_difference_pct", 100 * (model_rise - transistor_rise) / transistor_rise),
+        ("model_rise_ns", model_rise * 1e9),
+        ("transistor_rise_ns", transistor_rise * 1e9),
+        ("model_fall_ns", model_fall * 1e9),
+        ("transistor_fall_ns", transistor_fall * 1e9),
+        ("model_steady_mv", model_amplitude * 1e3),
+        ("transistor_steady_mv", amplitude * 1e3),
+        ("eye20_height_pct", eye20.height_pct),
+        ("eye20_phase_ns", eye20.phase_ns),
+        ("eye20_bit_errors", eye20.errors),
+        ("eye20_prbs15_height_pct", stretch20.height_pct),
+        ("eye20_prbs15_bit_errors", stretch20.errors),
+        ("eye16_height_pct", eye16.height_pct),
+        ("eye16_phase_ns", eye16.phase_ns),
+        ("eye16_bit_errors", eye16.errors),
+        ("eye16_band7_height_pct", eye16_band7.height_pct),
+        ("eye16_band7_bit_errors", eye16_band7.errors),
+        ("noise_floor_uv", noise["noise_released_uv"]),
+        ("noise_shorted_uv", noise["noise_shorted_uv"]),
+        ("tail_ua", tail * 1e6),
+        ("boost_charge_pc", np.trapezoid(drive.boost_on.values, drive.boost_on.delay) * 1e12),
+        ("boost_peak_ma", drive.boost_on.values.max() * 1e3),
+        ("switch_ron_ohm", 1 / drive.switch(setting.supply)),
+    ]
+    for band in BANDS:
+        tank = tanks[band]
+        figures += [
+            (f"c_tank_pf_band{band}", tank.capacitance * 1e12),
+            (f"f_tank_mhz_band{band}", tank.frequency / 1e6),
+            (f"gneg_ms_band{band}", tank.negative_conductance * 1e3),
+            (f"r_tank_ohm_band{band}", tank.resistance),
+        ]
+    figures += [("r_tank_ohm", tanks[band].resistance) for band in BANDS]
+
+    lines = []
+    for name, value in figures:
+        if isinstance(value, (int, np.integer)):
+            lines.append(f"{name} = {value}")
+        elif not np.isfinite(value):
+            print(f"model: error: {name} came out as {value}", file=sys.stderr)
+            return 1
+        else:
+            lines.append(f"{name} = {value:.6g}")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

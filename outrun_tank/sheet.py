@@ -1,0 +1,147 @@
+import argparse
+import re
+import tomllib
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasurementError
+
+CORNERS = ("ss_cold", "tt", "ff_hot")
+COLOURS = {"ss_cold": "tab:blue", "tt": "tab:green", "ff_hot": "tab:red"}
+TUNING_LINE = re.compile(r"f_band(\d+)_vt(\d)_mhz = (\S+)")
+SIZE_INCHES = (6, 3.2)
+DOTS_PER_INCH = 100
+
+
+def figure():
+    try:
+        from matplotlib.figure import Figure
+    except ImportError:
+        raise MeasurementError("the datasheet plots need matplotlib, which is not installed") from None
+    return Figure(figsize=SIZE_INCHES, dpi=DOTS_PER_INCH, layout="tight")
+
+
+def save(plot, path):
+    try:
+        plot.savefig(path)
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot write the plot ({error.strerror})") from None
+    print(f"wrote {path}")
+
+
+def load_curves(run, corner):
+    path = run / "spec" / "model" / corner / "model_curves.npz"
+    try:
+        with np.load(path) as curves:
+            return {name: curves[name] for name in curves.files}
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def tuning_points(run, corner):
+    path = run / "spec" / "tuning" / corner / "post.log"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from None
+    points = {}
+    for line in lines:
+        match = TUNING_LINE.fullmatch(line.strip())
+        if match:
+            points[int(match[1]), int(match[2])] = float(match[3])
+    missing = [(band, point) for band in range(16) for point in range(3) if (band, point) not in points]
+    if missing:
+        raise MeasurementError(f"{path}: no frequency for {len(missing)} band and vtune settings, first {missing[0]}")
+    return points
+
+
+def edges_plot(run, output):
+    plot = figure()
+    axes = plot.subplots()
+    for corner in CORNERS:
+        curves = load_curves(run, corner)
+        axes.plot(curves["transistor_time"] * 1e9, curves["transistor_envelope"], color=COLOURS[corner],
+                  linewidth=1.0, label=f"{corner} extracted")
+        axes.plot(curves["model_time"] * 1e9, curves["model_envelope"], color=COLOURS[corner], linewidth=0.8,
+                  linestyle="--", label=f"{corner} model")
+    fall = float(curves["fall_delay"][0]) * 1e9
+    axes.set_xlim(-5, 60)
+    axes.set_xlabel("time after the data edge (ns)")
+    axes.set_ylabel("envelope / steady amplitude")
+    axes.axhline(0.9, color="0.8", linewidth=0.6)
+    axes.axhline(0.1, color="0.8", linewidth=0.6)
+    axes.legend(fontsize=7, ncol=2)
+    save(plot, output / "datasheet_rise.png")
+
+    plot = figure()
+    axes = plot.subplots()
+    for corner in CORNERS:
+        curves = load_curves(run, corner)
+        axes.plot(curves["transistor_time"] * 1e9 - fall, curves["transistor_envelope"], color=COLOURS[corner],
+                  linewidth=1.0, label=f"{corner} extracted")
+        axes.plot(curves["model_time"] * 1e9 - fall, curves["model_envelope"], color=COLOURS[corner],
+                  linewidth=0.8, linestyle="--", label=f"{corner} model")
+    axes.set_xlim(-2, 10)
+    axes.set_xlabel("time after the falling data edge (ns)")
+    axes.set_ylabel("envelope / steady amplitude")
+    axes.legend(fontsize=7, ncol=2)
+    save(plot, output / "datasheet_fall.png")
+
+
+def corner_supplies(path=Path("signoff/outrun_tank.corners.toml")):
+    try:
+        corners = tomllib.loads(path.read_text())["corner"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read the corners ({error})") from None
+    return {corner["name"]: float(corner["vdd"]) for corner in corners}
+
+
+def tuning_plot(run, output):
+    supplies = corner_supplies()
+    plot = figure()
+    axes = plot.subplots()
+    for corner in CORNERS:
+        points = tuning_points(run, corner)
+        supply = supplies[corner]
+        vtune = [0.1 + point * (supply - 0.2) / 2 for point in range(3)]
+        for band in range(16):
+            axes.plot(vtune, [points[band, point] for point in range(3)], color=COLOURS[corner], linewidth=0.7,
+                      marker=".", markersize=3, label=corner if band == 0 else None)
+    axes.axhspan(404, 428, color="0.9")
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("carrier (MHz)")
+    axes.legend(fontsize=7)
+    save(plot, output / "datasheet_tuning.png")
+
+
+def eye_plot(run, output, name, period):
+    plot = figure()
+    axes = plot.subplots()
+    curves = load_curves(run, "tt")
+    axes.plot(curves[f"{name}_phase"] * 1e9, curves[f"{name}_envelope"], ",", color="tab:green", alpha=0.3)
+    axes.set_xlim(0, 2 * period * 1e9)
+    axes.set_xlabel("time in two bit periods (ns)")
+    axes.set_ylabel("envelope / steady amplitude")
+    save(plot, output / f"datasheet_{name}.png")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m outrun_tank.sheet")
+    parser.add_argument("run", type=Path, help="signoff's folder of the models configuration")
+    parser.add_argument("output", type=Path, help="folder for the PNG files")
+    options = parser.parse_args(arguments)
+    try:
+        edges_plot(options.run, options.output)
+        tuning_plot(options.run, options.output)
+        eye_plot(options.run, options.output, "eye16", 62.5e-9)
+        eye_plot(options.run, options.output, "eye20", 50e-9)
+    except MeasurementError as error:
+        print(f"sheet: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,204 @@
+import math
+
+import numpy as np
+import pytest
+
+from outrun_tank import model, model_bench
+from outrun_tank.errors import MeasurementError
+
+CAPACITANCE = 8e-12
+RESISTANCE = 1000.0
+FREQUENCY = 1 / (2 * math.pi * math.sqrt(model.LANTENNA * CAPACITANCE))
+STEP = 10e-12
+
+
+def tank(gain=0.0, limit=1.0, resistance=RESISTANCE, boost_gain=None):
+    """A tank whose pair has a flat gain and a flat limited drive, unless a boost raises its gain."""
+    boosts = np.array([0.0, 1e-3])
+    gain_by_boost = [gain, gain if boost_gain is None else boost_gain]
+    return model.Tank(
+        capacitance=CAPACITANCE,
+        resistance=resistance,
+        negative_conductance=gain,
+        frequency=FREQUENCY,
+        gain_tail=np.array([0.0, 1e-3]),
+        gain_boost=boosts,
+        gain=np.array([gain_by_boost, gain_by_boost]),
+        pair_amplitude=np.array([1e-3, 2.0]),
+        pair_boost=boosts,
+        pair_current=np.array([[limit, limit], [limit, limit]]),
+        pair_tail=1e-3,
+    )
+
+
+def run(tank_model, count, tail=1e-3, boost=0.0, switch=0.0, floor=0.0):
+    return model.integrate(tank_model, np.full(count, tail), np.full(count, boost), np.full(count, switch),
+                           STEP, floor)
+
+
+def test_growth_rate_follows_net_conductance():
+    gain = 3e-3
+    amplitude = run(tank(gain=gain), 2000, floor=1e-6)
+
+    expected = (gain - 1 / RESISTANCE) / (2 * CAPACITANCE)
+    measured = math.log(amplitude[-1] / amplitude[1000]) / (1000 * STEP)
+    assert measured == pytest.approx(expected, rel=1e-3)
+
+
+def test_limited_pair_settles_at_drive_times_resistance():
+    limit = 300e-6
+    amplitude = run(tank(gain=10e-3, limit=limit), 40000, floor=1e-3)
+
+    assert amplitude[-1] == pytest.approx(limit * RESISTANCE, rel=2e-3)
+
+
+def test_boost_share_raises_the_limit_only_while_it_flows():
+    amplitude = run(tank(gain=10e-3, limit=300e-6), 40000, boost=0.5e-3, floor=1e-3)
+
+    # the flat table gives the boost no share of its own, so the level is the tail's
+    assert amplitude[-1] == pytest.approx(0.3, rel=2e-3)
+
+
+def test_switch_decay_underdamped_and_overdamped():
+    light = 1e-3
+    rate = model.decay_conductance(light, CAPACITANCE) / (2 * CAPACITANCE)
+    assert rate == pytest.approx(light / (2 * CAPACITANCE))
+
+    heavy = 0.2
+    alpha = heavy / (2 * CAPACITANCE)
+    omega = 1 / math.sqrt(model.LANTENNA * CAPACITANCE)
+    slow = alpha - math.sqrt(alpha ** 2 - omega ** 2)
+    assert model.decay_conductance(heavy, CAPACITANCE) / (2 * CAPACITANCE) == pytest.approx(slow)
+
+    # a harder short rings down more slowly once past critical damping
+    assert model.decay_conductance(0.4, CAPACITANCE) < model.decay_conductance(0.2, CAPACITANCE)
+
+
+def test_decay_through_the_switch():
+    switch = 5e-3
+    amplitude = model.integrate(tank(gain=0.0, limit=0.0), np.zeros(600), np.zeros(600), np.full(600, switch),
+                                STEP, 0.0, start=0.3)
+
+    expected = (1 / RESISTANCE + switch) / (2 * CAPACITANCE)
+    measured = math.log(amplitude[100] / amplitude[500]) / (400 * STEP)
+    assert measured == pytest.approx(expected, rel=1e-3)
+
+
+def test_boost_edge_kicks_half_the_step_into_the_tank():
+    count = 3000
+    boost = np.zeros(count)
+    boost[100:] = 1e-3
+    amplitude = model.integrate(tank(gain=0.0, limit=0.0, resistance=1e9), np.zeros(count), boost,
+                                np.zeros(count), STEP, 0.0)
+
+    characteristic = math.sqrt(model.LANTENNA / CAPACITANCE)
+    assert amplitude[-1] == pytest.approx(0.5e-3 * characteristic, rel=0.03)
+
+
+def test_noise_floor_holds_the_envelope_up():
+    amplitude = run(tank(gain=0.0, limit=0.0), 1000, tail=0.0, switch=0.05, floor=20e-6)
+    assert amplitude.min() == pytest.approx(20e-6)
+
+
+def test_bit_edges_in_both_orders():
+    rises, falls = model.bit_edges([0, 1, 1, 0, 1, 0], 1e-6, 50e-9)
+    assert list(rises) == pytest.approx([1.05e-6, 1.2e-6])
+    assert list(falls) == pytest.approx([1.15e-6, 1.25e-6])
+
+    rises, falls = model.bit_edges([1, 0, 0, 1], 0.0, 10e-9)
+    assert list(rises) == pytest.approx([0.0, 30e-9])
+    assert list(falls) == pytest.approx([10e-9, 40e-9])
+
+
+def test_drive_waveforms_pick_the_edge_that_came_last():
+    ramp = model.Response(np.array([0.0, 10e-9]), np.array([0.0, 1.0]))
+    flat = model.Response(np.array([0.0, 10e-9]), np.array([2.0, 2.0]))
+    drive = model.Drive(ramp, flat, ramp, flat, ramp, flat, np.array([0.0, 1.0]), np.array([0.0, 1.0]))
+
+    time = np.array([0.0, 5e-9, 25e-9, 35e-9])
+    tail, boost, switch = model.drive_waveforms(drive, time, [0.0, 30e-9], [20e-9])
+    assert list(tail) == pytest.approx([0.0, 0.5, 2.0, 0.5])
+
+
+def test_noise_is_seeded():
+    quiet = np.zeros(20000)
+    first = model.with_noise(quiet, 1e-3, 3)
+    second = model.with_noise(quiet, 1e-3, 3)
+    other = model.with_noise(quiet, 1e-3, 4)
+
+    assert np.array_equal(first, second)
+    assert not np.array_equal(first, other)
+    assert math.sqrt(np.mean(first ** 2)) == pytest.approx(math.sqrt(2) * 1e-3, rel=0.03)
+
+
+def test_tank_with_no_capacitance_fails():
+    broken = tank()
+    broken.capacitance = 0.0
+    with pytest.raises(MeasurementError):
+        run(broken, 10)
+
+
+TANK_TEXT = """
+figure {band} {scale} {boost} tail_a {tail}
+figure {band} {scale} {boost} common_mode_v 0.32
+figure {band} {scale} {boost} f0_hz 4.0e+08
+figure {band} {scale} {boost} slope_s_per_hz 1.0e-10
+figure {band} {scale} {boost} g_tank_s 0.001
+figure {band} {scale} {boost} g_core_s -0.0025
+"""
+
+
+def tank_output(skip=None, garble=None):
+    lines = []
+    for band in model_bench.BANDS:
+        for scale, tail in ((0, 1e-8), (1, 2.6e-4)):
+            for boost in (0, 1e-3):
+                text = TANK_TEXT.format(band=band, scale=scale, boost=boost, tail=tail)
+                lines += [line for line in text.splitlines() if line and line.split()[4] != skip]
+    if garble:
+        lines[3] = lines[3].rsplit(" ", 1)[0] + " " + garble
+    return "\n".join(lines)
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    pair = (np.array([0.1, 0.2, 0.3, 0.4]), np.array([0.0, 1e-3]), np.ones((2, 4)) * 3e-4, 2.6e-4)
+    monkeypatch.setattr(model_bench, "pair_curve", lambda setting: pair)
+    return model_bench.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 0)
+
+
+def test_tank_parameters_from_the_deck(monkeypatch, bench):
+    monkeypatch.setattr(model_bench, "run_deck", lambda setting, name: tank_output())
+    tanks, tail = model_bench.tank_parameters(bench)
+
+    assert tail == pytest.approx(2.6e-4)
+    assert tanks[15].capacitance == pytest.approx(1e-10 / (4 * math.pi))
+    assert tanks[15].resistance == pytest.approx(1000.0)
+    assert tanks[15].negative_conductance == pytest.approx(2.5e-3)
+
+
+@pytest.mark.parametrize("skip", ["g_tank_s", "slope_s_per_hz"])
+def test_tank_parameters_missing_figure_fails(monkeypatch, bench, skip):
+    monkeypatch.setattr(model_bench, "run_deck", lambda setting, name: tank_output(skip=skip))
+    with pytest.raises(MeasurementError, match=skip):
+        model_bench.tank_parameters(bench)
+
+
+def test_tank_parameters_garbled_number_fails(monkeypatch, bench):
+    monkeypatch.setattr(model_bench, "run_deck", lambda setting, name: tank_output(garble="1.0e-1O"))
+    with pytest.raises(MeasurementError, match="not numbers"):
+        model_bench.tank_parameters(bench)
+
+
+def test_noise_floor_needs_every_figure(monkeypatch, bench):
+    text = "noise_released_uv = 21.3\nnoise_shorted_uv = \nnoise_released_density_nv = 0.81\n"
+    monkeypatch.setattr(model_bench, "run_deck", lambda setting, name: text)
+    with pytest.raises(MeasurementError, match="noise_shorted_uv"):
+        model_bench.noise_floor(bench)
+
+
+def test_bench_needs_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(MeasurementError, match="SIGNOFF_DIR"):
+        model_bench.setting_from_environment()
