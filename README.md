@@ -43,8 +43,9 @@ Every figure below is from the CI run of `make check` in a clean clone on 2026-1
 | largest gate-oxide voltage, the project's own row (V) | 1.65 or less | | | 1.441 |
 | largest envelope over a one against steady, the project's own row | 1.5 or less | 1.288 | 1.210 | 1.480 |
 | carrier spread over the ones of PRBS7, the project's own row (MHz) | 3 or less | 3.47 (missed) | 6.93 (missed) | 5.67 (missed) |
-| model rise time against the transistors (%) | 15 or less | not built | | |
-| 20 Mb/s eye on the model, stretch (%) | 0 or more | not built | | |
+| model rise time against the extracted transistors, band 15 after idle (%) | 15 or less | 16.5 (missed) | 28.0 (missed) | 16.2 (missed) |
+| 20 Mb/s eye on the model, PRBS7 over 16 periods, stretch (%) | 0 or more | 99.97 | 99.97 | 99.96 |
+| model rise, band 15 after idle, the project's own row (ns) | 35 or less | 8.99 | 14.33 | 5.49 |
 
 Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and one block row on its extracted layout. All six are clean in DRC and matched in LVS.
 
@@ -134,7 +135,13 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | clamp_on_kick_rise | outrun_tank | the same slip | rise_time: a listed miss; the rise at tt is 62.5 ns, but at ss_cold the envelope never reaches 90% and the post stops with an error, which signoff counts as no catch |
 | switch_strip_short | tank_switch | the switch's via loop one strip short, so the last strip floats | LVS: caught |
 
-The second circuit fault, which must move a figure of the envelope model, comes with the model of release 3.
+| kick_from_data | outrun_tank | the kick inverter driven from data_b instead of hold, so kick rises with data and the boost never fires | model_rise: caught, 91.7 to 150.2 ns (commit aaa46b6 CI run); under the slip the model still agrees with the transistors within 0.5 to 9.5% |
+
+## Envelope model
+
+`outrun_tank/model.py` integrates the complex envelope of v(antp) - v(antn) (2 C da/dt = (I1/A - 1/R_tank - G_switch) a + the boost edge's kick), with I1 = min(G_neg A, the pair's measured limited drive). `outrun_tank/model_bench.py` is the command bench `model` of the models configuration. At each corner it simulates the drawn cells in `benches/model/` (tank AC over bands 0, 7 and 15 with G_neg over tail and boost current, the pair's describing function over amplitude and boost current, the driver, tail and boost waveforms after an idle, the switch conductance against its gate, a `.noise` floor estimate with the sparse solver) and one transient of the whole macro, and prints the rise against the transistors and the eyes of long PRBS7 (16 periods) and PRBS15 (4095 bits) at 16 and 20 Mb/s. The noise floor (about 20 uV) is an estimate, since ngspice has no periodic noise analysis. Five attempts at the rise agreement are recorded in doc/failures.rst (Envelope model rise against the transistors). `make sheet` writes the datasheet curves from the last signoff run.
+
+The raw-file reader in `outrun_tank/rawfile.py` is kept. The source of the Python libraries that read raw files was read but not run, and only spicelib among them reads ngspice binary transient data. It accepts a header that announces more variables than it lists, values that are not finite and a time vector that runs backwards, finds a truncated data section only when a trace is first read, and gives a bare ValueError for a garbled point count, while the tests require each of these cases to stop with a message that names the file.
 
 ## Simulation time
 
@@ -150,4 +157,4 @@ The CPU time of each bench in the same CI run, read from the times of its run fo
 | standby | | | 85 s |
 | stress | | | 68 s |
 
-The PRBS7 run stays within 10 minutes of one core at every corner (209 s at tt, the longest). The whole CI run took 13.2 minutes on eight cores and 69.2 core-minutes of user and system time (`/usr/bin/time` around `.ci/run`), within the 30 minutes and 90 core-minutes allowed. The models configuration took 11.7 minutes of it, with its three planted faults, and the six configurations of the drawn cells about 1.3 minutes, with their DRC, LVS and extraction. A run at commit 19340e9, with the same circuits and figures, took 15.4 minutes and 77.4 core-minutes with three other simulations beside it, so the figure moves with the load of the machine. The edges bench runs 23 times (three corners and 20 mismatch samples) and takes about half of the CPU time.
+The CI run at commit aaa46b6 (2026-12-24, clean clone, empty HOME) took 16.4 minutes on eight cores and 89.0 core-minutes, within 30 minutes and just within 90 core-minutes; the model bench took 119 s at tt, 247 s at ss_cold (166 s of it in the tank AC deck) and 109 s at ff_hot. The figures of the tables above that are not model rows are from the run at da3464c; the same rows at aaa46b6 gave the same values. The PRBS7 run stays within 10 minutes of one core at every corner (209 s at tt, the longest). The whole CI run took 13.2 minutes on eight cores and 69.2 core-minutes of user and system time (`/usr/bin/time` around `.ci/run`), within the 30 minutes and 90 core-minutes allowed. The models configuration took 11.7 minutes of it, with its three planted faults, and the six configurations of the drawn cells about 1.3 minutes, with their DRC, LVS and extraction. A run at commit 19340e9, with the same circuits and figures, took 15.4 minutes and 77.4 core-minutes with three other simulations beside it, so the figure moves with the load of the machine. The edges bench runs 23 times (three corners and 20 mismatch samples) and takes about half of the CPU time.
