@@ -60,7 +60,7 @@ Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and 
 
 The PRBS7 eye height is 99.0% of the steady amplitude at tt, 99.8% at ss_cold and 99.6% at ff_hot, and the energy per bit is 13.1 pJ at ss_cold and 21.7 pJ at ff_hot (the same run). The boost peaks at 1.23, 1.78 and 2.46 mA at ss_cold, tt and ff_hot, and its charge spreads by 1.6 over the corners and 2.1 over the corners and crossings (design review, Crossing runs of release 2).
 
-Three figures are missed and stand in `signoff/pending` with their causes: the carrier spread, which follows the envelope as it settles and, at ss_cold, the varactor gates' slow bias recovery; the core's negative conductance, which the tail current limits; and the two crossing figures of the boost at the fast, hot, high-supply crossing with wcs passives. The envelope model of release 3, its two rows, the second circuit fault, the error budget and the datasheet are not built yet and are listed there too. The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
+Three figures are missed and stand in `signoff/pending` with their causes: the carrier spread, which follows the envelope as it settles and, at ss_cold, the varactor gates' slow bias recovery; the core's negative conductance, which the tail current limits; and the two crossing figures of the boost at the fast, hot, high-supply crossing with wcs passives. The model's rise agreement is missed at every corner (16.2 to 28.0%) and stands there with its five recorded attempts. The error budget and the datasheet are not written and are listed there too. The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
 
 ![PRBS7 envelope at tt](doc/prbs_envelope.png)
 
