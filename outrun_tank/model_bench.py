@@ -12,6 +12,7 @@ import numpy as np
 from . import model
 from .envelope import differential_envelope
 from .errors import MeasurementError
+from .post import format_figure
 from .prbs import prbs7, prbs15
 from .rawfile import read_raw
 from .slicer import slice_pattern
@@ -336,15 +337,11 @@ def main():
         ]
     figures += [("r_tank_ohm", tanks[band].resistance) for band in BANDS]
 
-    lines = []
-    for name, value in figures:
-        if isinstance(value, (int, np.integer)):
-            lines.append(f"{name} = {value}")
-        elif not np.isfinite(value):
-            print(f"model: error: {name} came out as {value}", file=sys.stderr)
-            return 1
-        else:
-            lines.append(f"{name} = {value:.6g}")
+    try:
+        lines = [format_figure(name, value) for name, value in figures]
+    except MeasurementError as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
     print("\n".join(lines))
     return 0
 
