@@ -11,7 +11,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PRBS_RUN := build/signoff/outrun_tank.sim.prbs/spec/prbs/tt
 
-.PHONY: all setup netlists layouts merged plots sheet stimulus bench demo test signoff check clean
+.PHONY: all setup netlists layouts merged plots sheet budget stimulus bench demo test signoff check clean
 
 all: netlists layouts merged stimulus
 
@@ -48,9 +48,15 @@ plots: $(DRAWN:%=doc/layout_%.png)
 doc/layout_%.png: build/layout/%.gds layout/png.py
 	$(KLAYOUT_PYTHON) layout/png.py $< $@
 
-# the datasheet's curves in doc/ are written from the last signoff run of the models configuration
+# the datasheet's curves in doc/ are written from a whole signoff run of the models configuration
+SHEET_RUN ?= build/signoff/outrun_tank
+
 sheet:
-	$(PYTHON) -m outrun_tank.sheet build/signoff/outrun_tank doc
+	$(PYTHON) -m outrun_tank.sheet $(SHEET_RUN) doc
+
+# supply, temperature, extraction and mismatch runs behind the error budget, outside CI
+budget: netlists layouts merged stimulus
+	budget/run.sh
 
 stimulus: benches/prbs7_data.spice
 

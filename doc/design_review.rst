@@ -179,6 +179,40 @@ The first six rows are the findings that reading the release 1 records gave, the
      - None. A 100 kOhm bank resistor lowered the ss_cold amplitude at band 15 from 335.8 to 324.8 mV (scratch copy), so 200 kOhm was kept. The amplitude row holds with these losses.
      - Bank block bench in CI and the tuning bench (above).
 
+Findings of release 3
+---------------------
+
+These were found by the envelope model and the runs of the error budget (Error budget, Runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 28 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - The lowest amplitude, 328.8 mV at ss_cold on band 15 with vtune high, is about two standard deviations of mismatch above the 300 mV limit. Over 20 samples it spans 304.9 to 362.9 mV (sigma 14.7 mV). The spread follows the tail current, which the 13 to 1 mirror sets from a reference diode of two 1 um by 0.3 um fingers.
+     - moderate
+     - None yet. A larger reference and tail at the same ratio would match better but add gate capacitance to the node whose settling the tail's 4.5 ns row bounds.
+     - amplitude_mismatch run of ``make budget`` (outside CI). The amplitude row, which judges the corners, is met in CI.
+   * - The tuning bench at tt and 1.32 V stops at band 14 with vtune high on its first time step ('timestep too small' at the thermal node of one bank resistor), so that setting has no figure.
+     - moderate
+     - None. The same bench runs at ff_hot (1.32 V) and at every CI corner, and the 47 other settings of that run read 425.4 to 584.6 mV.
+     - vdd_high run of ``make budget`` (outside CI). Not mended.
+   * - The model's rise is 16.2 to 28.0% shorter than the transistors' on the first edge after idle at band 15, against the 15% of the specification.
+     - moderate
+     - None kept after five attempts (design failures, Envelope model rise against the transistors). The rise is signed off on the transistors.
+     - model_rise_agreement row in CI: missed at every corner, listed in signoff/pending.
+   * - The model's fall is 1.61, 3.25 and 3.55 ns at tt, ss_cold and ff_hot, against 1.78, 2.25 and 2.06 ns on the transistors. Past critical damping the model's switch decays with the slower natural root, which lengthens the fall at ss_cold and ff_hot.
+     - minor
+     - None. No row uses the model's fall, and the long PRBS eyes stay above 99.9% at every corner.
+     - Model bench in CI (model_fall_ns against transistor_fall_ns). Not a row.
+   * - The energy per bit is 21.7 pJ at ff_hot and 20.3 pJ at tt with 1.32 V, over the 20 pJ that the specification asks at typical as a stretch target.
+     - minor
+     - None. The row is judged at typical, where it is 17.1 pJ.
+     - energy_per_bit row in CI (tt), prbs bench at ff_hot in CI and the vdd_high run of ``make budget``.
+
 Crossing runs of release 2
 --------------------------
 

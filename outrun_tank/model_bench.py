@@ -206,7 +206,10 @@ def noise_floor(setting):
     for line in text.splitlines():
         match = PRINTED.fullmatch(line.strip())
         if match and match[1] in NOISE_FIGURES:
-            found[match[1]] = float(match[2])
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasurementError(f"noise deck printed {line.strip()!r}, not a number") from None
     missing = [name for name in NOISE_FIGURES if name not in found]
     if missing:
         raise MeasurementError(f"noise deck printed no {', '.join(missing)}")
@@ -237,7 +240,6 @@ class Eye:
     height_pct: float
     phase_ns: float
     errors: int
-    bits: int
     amplitude: float
     time: np.ndarray
     envelope: np.ndarray
@@ -253,8 +255,8 @@ def pattern_eye(tank, drive, bits, bit_period, floor, seed):
     pulses = [Pulse(float(rise), float(fall)) for rise, fall in zip(rises, falls)]
     amplitude = steady_amplitude(result.time, envelope, longest_pulse(pulses))
     sliced = slice_pattern(result.time, envelope, start, bit_period, np.asarray(bits), amplitude)
-    return Eye(100 * sliced.opening / amplitude, sliced.offset * 1e9, sliced.errors, len(bits), amplitude,
-               result.time, envelope)
+    return Eye(100 * sliced.opening / amplitude, sliced.offset * 1e9, sliced.errors, amplitude, result.time,
+               envelope)
 
 
 def save_curves(path, pulse, grid, envelope, amplitude, edges, model_amplitude, eyes):
@@ -295,6 +297,7 @@ def main():
         eye16 = pattern_eye(tanks[15], drive, long_prbs7, 62.5e-9, floor, seed + 1)
         eye16_band7 = pattern_eye(tanks[7], drive, prbs7(), 62.5e-9, floor, seed + 2)
         stretch20 = pattern_eye(tanks[15], drive, prbs15(PRBS15_STRETCH), 50e-9, floor, seed + 3)
+        stretch16 = pattern_eye(tanks[15], drive, prbs15(PRBS15_STRETCH), 62.5e-9, floor, seed + 4)
         save_curves(setting.folder / CURVES, pulses[0], grid, envelope, amplitude, edges, model_amplitude,
                     {"eye20": (eye20, 50e-9), "eye16": (eye16, 62.5e-9)})
     except MeasurementError as error:
@@ -318,6 +321,8 @@ def main():
         ("eye16_height_pct", eye16.height_pct),
         ("eye16_phase_ns", eye16.phase_ns),
         ("eye16_bit_errors", eye16.errors),
+        ("eye16_prbs15_height_pct", stretch16.height_pct),
+        ("eye16_prbs15_bit_errors", stretch16.errors),
         ("eye16_band7_height_pct", eye16_band7.height_pct),
         ("eye16_band7_bit_errors", eye16_band7.errors),
         ("noise_floor_uv", noise["noise_released_uv"]),

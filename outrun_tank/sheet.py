@@ -116,12 +116,38 @@ def tuning_plot(run, output):
     save(plot, output / "datasheet_tuning.png")
 
 
+def sampling_phase(run, name):
+    path = run / "spec" / "model" / "tt" / "command.log"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from None
+    match = re.search(rf"^{name}_phase_ns = (\S+)$", text, re.MULTILINE)
+    if not match:
+        raise MeasurementError(f"{path}: no {name}_phase_ns line")
+    return float(match[1])
+
+
 def eye_plot(run, output, name, period):
+    from matplotlib.collections import LineCollection
+
+    curves = load_curves(run, "tt")
+    phase = curves[f"{name}_phase"] * 1e9
+    envelope = curves[f"{name}_envelope"]
+
+    # one trace for every two-bit window, split where the folded time wraps
+    starts = np.flatnonzero(np.diff(phase) < 0) + 1
+    traces = [np.column_stack(piece) for piece in zip(np.split(phase, starts), np.split(envelope, starts))
+              if len(piece[0]) > 1]
+
     plot = figure()
     axes = plot.subplots()
-    curves = load_curves(run, "tt")
-    axes.plot(curves[f"{name}_phase"] * 1e9, curves[f"{name}_envelope"], ",", color="tab:green", alpha=0.3)
+    axes.add_collection(LineCollection(traces, colors="tab:green", linewidths=0.4, alpha=0.15))
+    for offset in (0, period * 1e9):
+        axes.axvline(sampling_phase(run, name) + offset, color="0.5", linewidth=0.6, linestyle=":")
+    axes.axhline(0.5, color="0.8", linewidth=0.6)
     axes.set_xlim(0, 2 * period * 1e9)
+    axes.set_ylim(-0.05, 1.6)
     axes.set_xlabel("time in two bit periods (ns)")
     axes.set_ylabel("envelope / steady amplitude")
     save(plot, output / f"datasheet_{name}.png")

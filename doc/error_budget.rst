@@ -1,0 +1,315 @@
+Error budget
+============
+
+Each main figure of the transmitter is split below into the shares that move it away from its typical value: process corner, supply, temperature, mismatch, extraction and the envelope model's own error. The typical value is the tt corner (1.2 V, 27 C) with the six drawn cells extracted. The corners change process, passives, supply and temperature together, so the supply and temperature shares are measured on their own at tt, and the part of a corner that they do not explain is process and passives. The shares are not strictly additive. The margin is the distance from the worst corner to the specification's limit, and is then set against the mismatch spread, which no corner contains.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - run
+     - what
+     - made by
+   * - CI
+     - every bench of the models configuration at tt, ss_cold and ff_hot, 20 fixed-seed mismatch samples of the edges bench at tt, and the block benches of the drawn cells
+     - ``.ci/run`` in a clean clone, 2026-12-24, commit aaa46b6
+   * - vdd_low, vdd_high
+     - edges, prbs and tuning benches at tt with vdd at 1.08 V and 1.32 V
+     - ``make budget``, 2026-12-24, commit 11c7ffc
+   * - temp_cold, temp_hot
+     - the same benches at tt at 0 C and 85 C
+     - as above
+   * - schematic
+     - the same benches at tt with every cell from its schematic
+     - as above
+   * - carrier_corners, carrier_supply, carrier_temperature, carrier_schematic
+     - the carrier bench (band 7, vtune = vdd / 2, data held high, frequency over 20 cycles from 95 ns) at the three corners, at 1.08 V and 1.32 V, at 0 C and 85 C, and on the schematics at the three corners
+     - ``make budget``, 2026-12-24, commit 9148fe7 with the carrier bench and budget script committed beside this document
+   * - carrier_mismatch, power_mismatch
+     - 20 fixed-seed mismatch samples at tt of the carrier bench and of the power bench (1010 at 16 Mb/s)
+     - as above
+   * - amplitude_mismatch
+     - 20 fixed-seed mismatch samples of the carrier bench at ss_cold, band 15, vtune 0.98 V, the setting with the lowest amplitude of the tuning bench
+     - as above
+
+The circuits, benches and extraction of the four commits are the same. Commits 9148fe7 and aaa46b6 add only the envelope model and its benches to 11c7ffc. The model figures are those of the model bench in the CI run. The runs of ``make budget`` are written by ``budget/run.sh``.
+
+Rise time
+---------
+
+Data at 10% to the envelope at 90% of its steady amplitude, worst edge of bands 0 and 15, with the first edge after 2 us of idle. The limit is 35 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - share
+     - condition
+     - rise (ns)
+     - against tt (ns)
+     - run
+   * - typical
+     - tt
+     - 10.76
+     -
+     - CI
+   * - corner
+     - ss_cold / ff_hot
+     - 19.89 / 6.55
+     - +9.13 / -4.21
+     - CI
+   * - supply
+     - tt at 1.08 V / 1.32 V
+     - 13.85 / 8.87
+     - +3.09 / -1.89
+     - vdd_low, vdd_high
+   * - temperature
+     - tt at 0 C / 85 C
+     - 10.86 / 10.62
+     - +0.10 / -0.14
+     - temp_cold, temp_hot
+   * - process and passives
+     - ss_cold less its supply and temperature shares
+     -
+     - about +5.9
+     -
+   * - mismatch
+     - 20 samples at tt: range, mean and standard deviation
+     - 10.37 to 11.37, mean 10.83, sigma 0.22
+     - -0.39 to +0.61
+     - CI
+   * - extraction
+     - tt, schematic against extracted
+     - 11.08
+     - extracted is 0.32 faster
+     - schematic
+   * - model
+     - band 15, first edge after idle, model against extracted at tt / ss_cold / ff_hot
+     - 8.99 / 14.33 / 5.49 against 10.76 / 19.89 / 6.55
+     - -16.5% / -28.0% / -16.2%
+     - CI
+
+The margin is 15.1 ns at ss_cold, the worst corner, and 14.4 ns after three standard deviations of the tt mismatch. Supply is the largest single share at tt, because the boost's pulse and the tail current both grow with vdd. The model rises faster than the transistors at every corner and misses its own 15% row (design failures, Envelope model rise against the transistors). A rise predicted by the model alone would be optimistic by up to 28%, so the rise is signed off on the transistors, and the model serves the long PRBS eyes, where the eye stays open by a wide margin.
+
+Fall time
+---------
+
+Envelope from 90% to 10% of its steady amplitude, worst edge of bands 0 and 15. The limit is 8 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - share
+     - condition
+     - fall (ns)
+     - against tt (ns)
+     - run
+   * - typical
+     - tt
+     - 1.78
+     -
+     - CI
+   * - corner
+     - ss_cold / ff_hot
+     - 2.25 / 2.06
+     - +0.47 / +0.28
+     - CI
+   * - supply
+     - tt at 1.08 V / 1.32 V
+     - 1.40 / 1.59
+     - -0.38 / -0.19
+     - vdd_low, vdd_high
+   * - temperature
+     - tt at 0 C / 85 C
+     - 2.05 / 1.31
+     - +0.27 / -0.47
+     - temp_cold, temp_hot
+   * - mismatch
+     - 20 samples at tt
+     - 1.67 to 1.74, mean 1.72, sigma 0.016
+     - -0.11 to -0.04
+     - CI
+   * - extraction
+     - tt, schematic against extracted
+     - 1.17
+     - extracted is 0.61 slower
+     - schematic
+   * - model
+     - band 15, the fall after the compared one, at tt / ss_cold / ff_hot
+     - 1.61 / 3.25 / 3.55 against 1.78 / 2.25 / 2.06
+     - -9.8% / +44.6% / +72.5%
+     - CI
+
+The margin is 5.75 ns. The fall does not move smoothly with its conditions. The transistor envelope falls to 12 to 15% of its steady amplitude within about 1 ns and then decays more slowly, so the 10% point lands on that slow part and a small change in the decay moves the figure by up to 0.6 ns (both supply ends give a shorter fall than 1.2 V, and every mismatch sample a shorter one than the nominal run). The model's fall is close at tt and much too slow at ss_cold and ff_hot, where its switch conductance is past critical damping and the slower natural root sets the decay. It does not explain the fall, and no row uses its fall.
+
+Amplitude
+---------
+
+Steady peak differential amplitude. The tuning bench reads every band at vtune 0.1 V, vdd / 2 and vdd - 0.1 V, and the range over those 48 settings is given. The limits are 300 and 900 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - share
+     - condition
+     - amplitude (mV)
+     - against tt (mV)
+     - run
+   * - typical
+     - tt
+     - 397.0 to 562.1
+     -
+     - CI
+   * - corner
+     - ss_cold / ff_hot
+     - 328.8 to 528.9 / 409.4 to 561.2
+     - lowest -68.2 / +12.4
+     - CI
+   * - supply
+     - tt at 1.08 V / 1.32 V
+     - 369.7 to 537.9 / 425.4 to 584.6
+     - lowest -27.3 / +28.4
+     - vdd_low, vdd_high
+   * - temperature
+     - tt at 0 C / 85 C
+     - 402.6 to 571.9 / 383.6 to 537.0
+     - lowest +5.6 / -13.4
+     - temp_cold, temp_hot
+   * - mismatch
+     - 20 samples at tt, band 7, vtune = vdd / 2
+     - 429.0 to 476.5, sigma 12.1
+     - sigma 2.7%
+     - carrier_mismatch
+   * - mismatch
+     - 20 samples at ss_cold, band 15, vtune 0.98 V
+     - 304.9 to 362.9, mean 328.3, sigma 14.7
+     - sigma 4.5%
+     - amplitude_mismatch
+   * - extraction
+     - tt, schematic against extracted
+     - 406.2 to 615.5
+     - extracted is 9.2 lower at the lowest and 53.4 at the highest
+     - schematic
+   * - model
+     - band 15, steady after the compared edge, model against extracted at tt / ss_cold / ff_hot
+     - 415.6 / 324.1 / 414.8 against 399.5 / 320.2 / 409.4
+     - +4.0% / +1.2% / +1.3%
+     - CI
+
+At 1.32 V the tuning bench stopped at band 14 with vtune high, on its first time step, with 'timestep too small' at the thermal node of one bank resistor. The other 47 settings had been written, and the range above is read from them with the tuning bench's own measurement, outside signoff. The run gives no figure for that setting.
+
+The lower limit binds. The margin is 28.8 mV at ss_cold, band 15, vtune high, which is only about 2 standard deviations of the mismatch at that setting, and the lowest of its 20 samples is 304.9 mV. The row judges the amplitude at the corners only, so it is met, but 2 to 3% of parts at that corner would fall under 300 mV if the spread is normal. The spread follows the tail current (the supply power with data high moves by sigma 3.6% over the same samples), which the 13 to 1 tail mirror sets from a reference diode of two 1 um by 0.3 um fingers. The upper limit has a margin of 338 mV at the corners and of 315 mV against the highest figure of any run (584.6 mV at tt and 1.32 V).
+
+Carrier frequency
+-----------------
+
+Carrier at band 7 with vtune = vdd / 2 and data held high. No limit applies to one setting. The specification's limit is the tuning range, which must cover 404 to 428 MHz at every corner, and the margins of that range are given below the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - share
+     - condition
+     - carrier (MHz)
+     - against tt (MHz)
+     - run
+   * - typical
+     - tt
+     - 406.12
+     -
+     - carrier_corners
+   * - corner
+     - ss_cold / ff_hot
+     - 395.90 / 420.52
+     - -10.22 / +14.40
+     - carrier_corners
+   * - supply
+     - tt at 1.08 V / 1.32 V, vtune following vdd / 2
+     - 408.06 / 405.25
+     - +1.94 / -0.87
+     - carrier_supply
+   * - temperature
+     - tt at 0 C / 85 C
+     - 406.94 / 405.02
+     - +0.82 / -1.10
+     - carrier_temperature
+   * - process and passives
+     - corners less their supply and temperature shares
+     -
+     - about -13.0 / +16.4
+     -
+   * - mismatch
+     - 20 samples at tt
+     - 405.68 to 406.44, mean 406.06, sigma 0.21
+     - -0.44 to +0.32
+     - carrier_mismatch
+   * - extraction
+     - schematic against extracted at tt / ss_cold / ff_hot
+     - 409.82 / 399.28 / 424.01
+     - extracted is 3.70 / 3.38 / 3.49 lower
+     - carrier_schematic
+   * - model
+     - tank resonance from the model's AC deck at tt / ss_cold / ff_hot
+     - 406.03 / 391.10 / 423.52
+     - -0.02% / -1.2% / +0.7%
+     - CI
+
+The continuous range that holds 416 MHz reaches down to 387.6 MHz at ff_hot and up to 438.0 MHz at ss_cold (CI, tuning bench), so it covers 404 to 428 MHz with 16.4 MHz to spare at the low end and 10.0 MHz at the high end. Process and passives are by far the largest share, then extraction (the wiring and pad capacitance that the layout adds), while supply, temperature and mismatch together stay within about 3 MHz. The band code must be chosen on each part for the same reason (datasheet, Choosing the band and vtune).
+
+Energy per bit
+--------------
+
+Supply energy from vdd and the bias input over the PRBS7 run at 16 Mb/s, per bit. The stretch limit is 20 pJ at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - share
+     - condition
+     - energy (pJ)
+     - against tt (pJ)
+     - run
+   * - typical
+     - tt
+     - 17.11
+     -
+     - CI
+   * - corner
+     - ss_cold / ff_hot
+     - 13.07 / 21.72
+     - -4.04 / +4.61
+     - CI
+   * - supply
+     - tt at 1.08 V / 1.32 V
+     - 14.14 / 20.31
+     - -2.97 / +3.20
+     - vdd_low, vdd_high
+   * - temperature
+     - tt at 0 C / 85 C
+     - 16.72 / 18.00
+     - -0.39 / +0.89
+     - temp_cold, temp_hot
+   * - mismatch
+     - 20 samples at tt of the average power for 1010 at 16 Mb/s, scaled to the energy per bit
+     - 356.2 to 377.1 uW, mean 366.7, sigma 5.66 (1.5%), which scales to 16.54 to 17.51 pJ
+     - -0.57 to +0.41, sigma 0.26
+     - power_mismatch
+   * - extraction
+     - tt, schematic against extracted
+     - 17.13
+     - extracted is 0.02 lower
+     - schematic
+   * - model
+     - the envelope model has no supply current
+     -
+     - not modelled
+     -
+
+The margin at tt is 2.89 pJ. The mismatch share is taken from the power bench, because no PRBS7 run was made per mismatch sample. Both figures are set by the same tail and boost currents, and PRBS7 has 64 ones in 127 bits against the half of 1010. Supply is the largest share, since the tail current, the boost charge and the driver's switching energy all grow with vdd. At ff_hot and at tt with 1.32 V the figure is over 20 pJ. The row is a stretch target at typical and gates nothing, and it is met there.
+
+Eye at 16 Mb/s
+--------------
+
+The model's eye over one PRBS7 period at band 7 is 99.98% of the steady amplitude at tt, 99.99% at ss_cold and 99.98% at ff_hot, against 99.02%, 99.76% and 99.65% on the extracted transistors (CI, prbs bench). The model's eye is open wider by 0.2 to 1.0 points. Its envelope carries no ripple from the carrier, and its noise floor (about 20 uV) is small against the slicer's half amplitude. Both eyes are far from closing, so this error does not change a decision.

@@ -25,7 +25,7 @@ The six analog cells are drawn by Magic Tcl scripts in `layout/` and checked in 
 
 ## Results
 
-Every figure below is from the CI run of `make check` in a clean clone on 2026-12-24 at commit da3464c, with the six drawn cells simulated from their extracted layout and data_driver and the data buffer from their schematics. signoff labels a row "on the schematic" while any of its cells is a schematic, so the rows of the models configuration say so although the analog cells are extracted. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
+Every figure below is from the CI run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24 at commit aaa46b6, with the six drawn cells simulated from their extracted layout and data_driver and the data buffer from their schematics. signoff labels a row "on the schematic" while any of its cells is a schematic, so the rows of the models configuration say so although the analog cells are extracted. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -60,11 +60,13 @@ Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and 
 
 The PRBS7 eye height is 99.0% of the steady amplitude at tt, 99.8% at ss_cold and 99.6% at ff_hot, and the energy per bit is 13.1 pJ at ss_cold and 21.7 pJ at ff_hot (the same run). The boost peaks at 1.23, 1.78 and 2.46 mA at ss_cold, tt and ff_hot, and its charge spreads by 1.6 over the corners and 2.1 over the corners and crossings (design review, Crossing runs of release 2).
 
-Three figures are missed and stand in `signoff/pending` with their causes: the carrier spread, which follows the envelope as it settles and, at ss_cold, the varactor gates' slow bias recovery; the core's negative conductance, which the tail current limits; and the two crossing figures of the boost at the fast, hot, high-supply crossing with wcs passives. The model's rise agreement is missed at every corner (16.2 to 28.0%) and stands there with its five recorded attempts. The error budget and the datasheet are not written and are listed there too. The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
+Three figures are missed and stand in `signoff/pending` with their causes: the carrier spread, which follows the envelope as it settles and, at ss_cold, the varactor gates' slow bias recovery; the core's negative conductance, which the tail current limits; and the two crossing figures of the boost at the fast, hot, high-supply crossing with wcs passives. The model's rise agreement is missed at every corner (16.2 to 28.0%) and stands there with its five recorded attempts. The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
 
 ![PRBS7 envelope at tt](doc/prbs_envelope.png)
 
 The envelope of v(antp) - v(antn) over the PRBS7 period at tt, with data in grey, from the prbs run of the same CI run, drawn by the prbs post with `--plot`. Each rising edge peaks at up to 1.29 times the steady amplitude while the boost lasts and settles within about 30 ns.
+
+The datasheet in `doc/` (outrun-tank OOK transmitter) gives the pins, operating conditions, the electrical table over the corners with each figure's source, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier and energy per bit into the shares of process, supply, temperature, mismatch, extraction and the model. Its main finding is that the lowest amplitude, 328.8 mV at ss_cold on band 15 with vtune high, lies only about two standard deviations of mismatch (14.7 mV) above the 300 mV limit. The amplitude row judges the corners and is met, so this stands as a finding of the design review (Findings of release 3) and not as a pending row.
 
 ## Use
 
@@ -134,12 +136,11 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | clamp_on_kick | outrun_tank | the boost's hold pin wired to kick in the level above | gate_oxide at ff_hot: a listed miss, 1.600 V |
 | clamp_on_kick_rise | outrun_tank | the same slip | rise_time: a listed miss; the rise at tt is 62.5 ns, but at ss_cold the envelope never reaches 90% and the post stops with an error, which signoff counts as no catch |
 | switch_strip_short | tank_switch | the switch's via loop one strip short, so the last strip floats | LVS: caught |
-
 | kick_from_data | outrun_tank | the kick inverter driven from data_b instead of hold, so kick rises with data and the boost never fires | model_rise: caught, 91.7 to 150.2 ns (commit aaa46b6 CI run); under the slip the model still agrees with the transistors within 0.5 to 9.5% |
 
 ## Envelope model
 
-`outrun_tank/model.py` integrates the complex envelope of v(antp) - v(antn) (2 C da/dt = (I1/A - 1/R_tank - G_switch) a + the boost edge's kick), with I1 = min(G_neg A, the pair's measured limited drive). `outrun_tank/model_bench.py` is the command bench `model` of the models configuration. At each corner it simulates the drawn cells in `benches/model/` (tank AC over bands 0, 7 and 15 with G_neg over tail and boost current, the pair's describing function over amplitude and boost current, the driver, tail and boost waveforms after an idle, the switch conductance against its gate, a `.noise` floor estimate with the sparse solver) and one transient of the whole macro, and prints the rise against the transistors and the eyes of long PRBS7 (16 periods) and PRBS15 (4095 bits) at 16 and 20 Mb/s. The noise floor (about 20 uV) is an estimate, since ngspice has no periodic noise analysis. Five attempts at the rise agreement are recorded in doc/failures.rst (Envelope model rise against the transistors). `make sheet` writes the datasheet curves from the last signoff run.
+`outrun_tank/model.py` integrates the complex envelope of v(antp) - v(antn) (2 C da/dt = (I1/A - 1/R_tank - G_switch) a + the boost edge's kick), with I1 = min(G_neg A, the pair's measured limited drive). `outrun_tank/model_bench.py` is the command bench `model` of the models configuration. At each corner it simulates the drawn cells in `benches/model/` (tank AC over bands 0, 7 and 15 with G_neg over tail and boost current, the pair's describing function over amplitude and boost current, the driver, tail and boost waveforms after an idle, the switch conductance against its gate, a `.noise` floor estimate with the sparse solver) and one transient of the whole macro, and prints the rise against the transistors and the eyes of long PRBS7 (16 periods) and PRBS15 (4095 bits) at 16 and 20 Mb/s. The noise floor (about 20 uV) is an estimate, since ngspice has no periodic noise analysis. Five attempts at the rise agreement are recorded among the design failures (Envelope model rise against the transistors). `make sheet SHEET_RUN=FOLDER` writes the datasheet's curves into `doc/` from the run folder of a whole signoff run of the models configuration. `make budget` makes the supply, temperature, schematic and mismatch runs behind the error budget (`budget/run.sh`, four runs side by side), outside CI.
 
 The raw-file reader in `outrun_tank/rawfile.py` is kept. The source of the Python libraries that read raw files was read but not run, and only spicelib among them reads ngspice binary transient data. It accepts a header that announces more variables than it lists, values that are not finite and a time vector that runs backwards, finds a truncated data section only when a trace is first read, and gives a bare ValueError for a garbled point count, while the tests require each of these cases to stop with a message that names the file.
 
