@@ -260,6 +260,13 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
      - 99.97
      - %
      - model
+   * - 16 Mb/s eye height, PRBS15 stretch of 4095 bits
+     - as above; ``signoff sim`` of the model bench at commit 3a644f4, 2026-12-24
+     - 99.96 (ss_cold)
+     - 99.97
+     - 99.97
+     - %
+     - model
    * - 20 Mb/s eye height, long PRBS7 (16 periods)
      - band 15, noise floor included, 0 bit errors
      - 99.96 (ff_hot)
@@ -311,9 +318,29 @@ The curves are written by ``make sheet SHEET_RUN=FOLDER`` (``outrun_tank/sheet.p
 
    The same at 20 Mb/s.
 
-.. figure:: layout_osc_core.png
+The six drawn cells, from their GDS:
 
-   Layout of osc_core. The other five drawn cells are pictured in the README.
+.. list-table::
+   :header-rows: 1
+
+   * - osc_core
+     - tank_switch
+     - tail_mirror
+   * - .. image:: layout_osc_core.png
+          :width: 200
+     - .. image:: layout_tank_switch.png
+          :width: 200
+     - .. image:: layout_tail_mirror.png
+          :width: 200
+   * - boost
+     - cap_bank
+     - varactor
+   * - .. image:: layout_boost.png
+          :width: 200
+     - .. image:: layout_cap_bank.png
+          :width: 200
+     - .. image:: layout_varactor.png
+          :width: 200
 
 Choosing the band and vtune
 ---------------------------
@@ -341,4 +368,4 @@ The band must therefore be chosen on each part, with the carrier measured by the
 Not characterised
 -----------------
 
-The following have not been simulated or measured, and no figure is given for them: phase noise and the transmitted spectrum (occupied bandwidth, spurs and the MedRadio emission mask), ESD robustness of antp and antn, antennas other than 20 nH with a Q of 30 and pads other than 0.3 pF, supply ripple and ground bounce, data rates above 16 Mb/s on transistors (20 Mb/s is shown on the model only), duty cycles other than PRBS7, 1010 and single edges, ageing, and the macro's own top-level layout (the six analog cells are drawn, data_driver and the level above are not). The noise floor is an estimate. Mismatch was simulated at tt only, for the rise and fall, the amplitude, the carrier and the average power (error budget).
+The following have not been simulated or measured, and no figure is given for them: phase noise and the transmitted spectrum (occupied bandwidth, spurs and the MedRadio emission mask), ESD robustness of antp and antn, antennas other than 20 nH with a Q of 30 and pads other than 0.3 pF, supply ripple and ground bounce, data rates above 16 Mb/s on transistors (20 Mb/s is shown on the model only), duty cycles other than PRBS7, 1010 and single edges, ageing, and the macro's own top-level layout (the six analog cells are drawn, data_driver and the level above are not). The noise floor is an estimate. Mismatch was simulated at tt for the rise, the fall, the amplitude, the carrier and the average power, and at ss_cold for the amplitude at band 15 with vtune high (error budget).

@@ -172,7 +172,7 @@ The first six rows are the findings that reading the release 1 records gave, the
      - carrier_spread row in CI: 6.93, 3.47 and 5.67 MHz at ss_cold, tt and ff_hot. Missed, listed in signoff/pending.
    * - The core's small-signal negative conductance is 2.42 mS at ss_cold, under the 3.5 mS that the rise budget's loop gain of 3.5 asks.
      - moderate
-     - None kept (design failures, Core loop gain under its budget).
+     - None kept after three attempts (design failures, Core loop gain under its budget). The row needs more tail current than the energy per bit allows at tt or more pair capacitance than the tuning range allows at ss_cold.
      - osc_core configuration in CI (negative_conductance row): missed at every corner, listed in signoff/pending. The rise it serves is met.
    * - The extracted bank adds 56 to 60 uS of loss with every unit off (1.7 to 2.0 uS on the schematic), from the resistor bars' own end capacitances on the nodes between bars, and the varactor reads 84 to 88 uS at its vtune midpoint at ss_cold, both above their shares of the loss budget.
      - moderate

@@ -27,7 +27,7 @@ Runs
      - as above
    * - carrier_corners, carrier_supply, carrier_temperature, carrier_schematic
      - the carrier bench (band 7, vtune = vdd / 2, data held high, frequency over 20 cycles from 95 ns) at the three corners, at 1.08 V and 1.32 V, at 0 C and 85 C, and on the schematics at the three corners
-     - ``make budget``, 2026-12-24, commit 9148fe7 with the carrier bench and budget script committed beside this document
+     - ``make budget``, 2026-12-24, on commit 9148fe7 with the carrier bench of commit 3a644f4
    * - carrier_mismatch, power_mismatch
      - 20 fixed-seed mismatch samples at tt of the carrier bench and of the power bench (1010 at 16 Mb/s)
      - as above

@@ -54,7 +54,14 @@ With every drawn cell extracted, the edges bench gave an envelope peak of 1.530 
 Carrier spread over its row
 ---------------------------
 
-The carrier_spread row (four-cycle groups over the ones of PRBS7, from 15 ns after each rising edge) reads 3.47 MHz at tt, 6.93 MHz at ss_cold and 5.67 MHz at ff_hot in the CI run at commit da3464c, against 3 MHz. The frequency follows the envelope as it settles after each rising edge, so the boost redesign took it from 10.3 MHz at tt, and at ss_cold long ones drift by a further 2.6 MHz while the varactor gates recover behind their 150 kOhm bias. No further fix is in place. A smaller bias resistor would shorten the recovery but add loss across the tank, so the row stays open in signoff/pending.
+The carrier_spread row (four-cycle groups over the ones of PRBS7, from 15 ns after each rising edge) reads 3.47 MHz at tt, 6.93 MHz at ss_cold and 5.67 MHz at ff_hot in the CI run at commit da3464c, against 3 MHz. The frequency follows the envelope as it settles after each rising edge, so the boost redesign took it from 10.3 MHz at tt, and at ss_cold long ones drift by a further 2.6 MHz while the varactor gates recover behind their 150 kOhm bias. No further fix is in place. A smaller bias resistor would shorten the recovery but add loss across the tank.
+
+Two more attempts were made on the varactor's schematic in a scratch branch, against a baseline of the same benches on the unchanged schematics (``signoff sim`` with ``--schematic`` and ``--samples 0``, 2026-12-24), where the row read 3.07, 6.60 and 6.17 MHz at tt, ss_cold and ff_hot. Scratch decks that also saved the varactor gates, vtune and the tank common mode split the baseline first. At ss_cold about 4.3 MHz is the slow drift: each rising edge lifts the tank common mode from 0 to about 0.28 V, the coupling capacitors carry it onto the varactor gates, and the 150 kOhm bias brings them back over about 1 us, so the first one after the idle starts at 399.5 MHz and later ones at 395.3 MHz. Inside each one the carrier moves by a further 1.7 MHz as the common mode settles and as vtune, which the varactor's channels kick to 0.92 V on every rising edge, returns through its 10 kOhm source. At ff_hot there is no drift, and every one climbs by about 4.2 MHz while the envelope falls from its overshoot to steady. Scratch runs with a linear varactor, ideal bank switches or an ideal tank switch kept that figure (4.3 to 5.1 MHz), so it lies in the core pair's own capacitance, which was not isolated.
+
+* An 80 kOhm rppd from each tank pin to its varactor gate, beside the 150 kOhm to vss, rests the gate at 0.65 of the tank common mode, about where the coupling puts it on a rising edge, so the gate no longer recovers slowly. It gave 3.76, 1.68 and 4.95 MHz. ss_cold was met, but tt grew because the rest point is too high there.
+* A 22 pF cap_cmim behind 500 Ohm from vtune to vss inside the cell, on top of the gate bias, takes the kick off vtune (its peak after the first edge fell from 0.98 to 0.78 V at tt). Placed straight on vtune it also loaded the common mode at twice the carrier and lowered the band 0 amplitude at ff_hot from 559 to 525 mV, hence the resistor. It gave 3.08, 1.07 and 4.38 MHz, with every other row that was run still met on the schematic, but added about 14400 um2 of MIM and raised the ff_hot overshoot on the schematic from 1.398 to 1.418, where the extracted baseline already reads 1.480 against the 1.5 limit.
+
+The same work found a fault in the measurement. The zero-phase band-pass before the zero crossings spreads the tank's collapse after each data fall back in time, and the last four-cycle group of each one read 1.14 MHz low to 1.72 MHz high, depending on the carrier's phase at the edge. A synthetic steady 416 MHz tone that collapses in the same way read up to 2.1 MHz of spread. The groups now end 5 ns before each data fall, which leaves that tone under 0.15 MHz, and a test holds it (tests of the carrier measurement). Neither varactor attempt was kept, since neither meets the row at every corner and both need the varactor redrawn. The row stays open in signoff/pending with three recorded attempts.
 
 Boost device leakage
 --------------------
@@ -69,7 +76,14 @@ The 40 um switch of release 1 read 214 Ohm at ss_cold on its new block bench (ga
 Core loop gain under its budget
 -------------------------------
 
-The core's block bench gives a small-signal negative conductance of 2.42 mS at ss_cold, 2.62 mS at tt and 2.48 mS at ff_hot (extracted), against the 3.5 mS that a loop gain of 3.5 across a 1.0 kOhm tank needs. The tail delivers only 208 uA at ss_cold with 0.19 V of headroom, and the NMOS pair already runs in weak inversion (gm/Id about 29), so no resizing of the pair alone reaches the figure. A trial in a scratch copy with an 18-finger tail and both pairs widened gave 3.61 mS at ss_cold but 801 mV at ff_hot, a tuning top of 432.4 MHz at ss_cold and a slower rise, so it was not kept. The row stays open in signoff/pending, and the rise, which the loop gain budget serves, is met at every corner.
+The core's block bench gives a small-signal negative conductance of 2.42 mS at ss_cold, 2.62 mS at tt and 2.48 mS at ff_hot (extracted), against the 3.5 mS that a loop gain of 3.5 across a 1.0 kOhm tank needs. The tail delivers only 208 uA at ss_cold with 0.19 V of headroom, and the NMOS pair already runs in weak inversion (gm/Id about 29), so no resizing of the pair alone reaches the figure. A trial in a scratch copy with an 18-finger tail and both pairs widened gave 3.61 mS at ss_cold but 801 mV at ff_hot, a tuning top of 432.4 MHz at ss_cold and a slower rise, so it was not kept.
+
+Two more attempts were made on the schematics in a scratch branch, each against a baseline run of the same benches on the unchanged schematics (``signoff sim`` with ``--schematic`` and ``--samples 0``, 2026-12-24). The bench's conductance equals (gm_n + gm_p - gds_n - gds_p) / 2 from the operating points within 0.1%, so the figure is set by the pairs' gm and nothing else. At 85 C even a very wide pair stays below a gm/Id of about 22 (NMOS) and 19 (PMOS), so 3.5 mS at ff_hot needs about 370 to 390 uA of tail, 16 or 17 fingers in place of 13. A shorter NMOS pair does not help in this kit, because its threshold rises as the gate gets shorter (0.426 V at 0.2 um and 0.492 V at 0.13 um, ss_cold) and takes tail headroom.
+
+* A 16-finger tail (16 to 1) with the PMOS pair at 400 um / 0.13 um, sized for gm, and the NMOS pair at 300 um / 0.2 um gave 3.65, 3.81 and 3.51 mS at ss_cold, tt and ff_hot, against 2.42, 2.61 and 2.48 mS in the baseline. Every other row that was run held, but only just: the tuning top at ss_cold fell from 444.4 to 428.35 MHz (0.35 MHz over its limit) because the core's capacitance doubled from 421 to 859 fF, the tail took 4.30 ns to 90% at ss_cold against the 4.5 ns row, and the energy per bit at tt rose from 17.1 to 19.6 pJ. In the baseline the step from schematic to extracted cost 6.4 MHz of tuning top and 0.45 ns of tail time, so the drawn cells would very likely miss both rows. The carrier spread at tt grew from 3.07 to 4.26 MHz.
+* A 17-finger tail with smaller pairs (PMOS 240 um / 0.13 um, NMOS 240 um / 0.2 um), to spend current in place of capacitance, gave 3.54, 3.78 and 3.53 mS and kept 8.2 MHz of tuning top at ss_cold, but the energy per bit at tt rose to 20.24 pJ, over its 20 pJ, the amplitude at ff_hot to 751 mV, the rise at ss_cold to 24.2 ns and the carrier spread at tt to 5.77 MHz.
+
+Neither was kept. The row needs more tail current than the energy per bit allows at tt, or more pair capacitance than the tuning range allows at ss_cold, with only a narrow point between them (about 16.5 fingers with 280 um pairs, predicted from a block sweep and not run on the macro). It stays open in signoff/pending with three recorded attempts, and the rise, which the loop gain budget serves, is met at every corner.
 
 Extracted netlists too slow for CI
 ----------------------------------

@@ -8,6 +8,10 @@ from .timing import rising_crossings
 SETTLE = 15e-9
 GROUP_CYCLES = 4
 
+# the zero-phase band-pass spreads the tank's collapse about 5 ns back from the data fall,
+# so groups that reach into it read the filter's ringing and not the carrier
+FILTER_GUARD = 5e-9
+
 
 def group_frequencies(crossings, cycles=GROUP_CYCLES):
     """Frequency of every run of CYCLES consecutive carrier periods."""
@@ -17,19 +21,20 @@ def group_frequencies(crossings, cycles=GROUP_CYCLES):
     return cycles / spans
 
 
-def carrier_frequencies(grid, carrier, pulses, settle=SETTLE, cycles=GROUP_CYCLES):
-    """Group frequencies of the carrier inside every data pulse, from SETTLE after its rise."""
+def carrier_frequencies(grid, carrier, pulses, settle=SETTLE, cycles=GROUP_CYCLES, guard=FILTER_GUARD):
+    """Group frequencies of the carrier inside every data pulse, from SETTLE after its rise to GUARD before its fall."""
     found = []
     for pulse in pulses:
         if not math.isfinite(pulse.fall):
             raise MeasurementError(f"data pulse at {pulse.rise * 1e9:.3f} ns never falls")
         start = pulse.rise + settle
-        inside = (grid >= start) & (grid <= pulse.fall)
+        stop = pulse.fall - guard
+        inside = (grid >= start) & (grid <= stop)
         crossings = rising_crossings(grid[inside], carrier[inside], 0.0)
         frequencies = group_frequencies(crossings, cycles)
         if not len(frequencies):
             raise MeasurementError(
-                f"fewer than {cycles + 1} carrier cycles between {start * 1e9:.3f} and {pulse.fall * 1e9:.3f} ns"
+                f"fewer than {cycles + 1} carrier cycles between {start * 1e9:.3f} and {stop * 1e9:.3f} ns"
             )
         found.append(frequencies)
     if not found:

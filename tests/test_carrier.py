@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from outrun_tank.carrier import carrier_frequencies, carrier_spread, group_frequencies, peak_ratio
+from outrun_tank.envelope import differential_carrier
 from outrun_tank.errors import MeasurementError
 from outrun_tank.timing import Pulse
 
@@ -48,9 +49,25 @@ def test_settling_window_is_left_out():
     assert carrier_spread(carrier_frequencies(grid, carrier, PULSES, settle=0.0)) > 10e6
 
 
+@pytest.mark.parametrize("phase", [0.0, 1.71, 2.85, 4.0, 5.71])
+def test_collapse_after_the_fall_reads_no_spread_through_the_band_pass(phase):
+    # a steady 416 MHz tone whose tank collapses 1 ns after each data fall
+    grid = np.arange(0.0, 600e-9, STEP)
+    amplitude = np.zeros_like(grid)
+    for pulse in PULSES:
+        amplitude[(grid >= pulse.rise) & (grid < pulse.fall + 1e-9)] = 0.45
+        after = (grid >= pulse.fall + 1e-9) & (grid < pulse.fall + 20e-9)
+        amplitude[after] = 0.45 * np.exp(-(grid[after] - pulse.fall - 1e-9) / 0.5e-9)
+    differential = amplitude * np.sin(2 * np.pi * 416e6 * grid + phase)
+    filtered_grid, carrier = differential_carrier(grid, differential / 2, -differential / 2)
+
+    assert carrier_spread(carrier_frequencies(filtered_grid, carrier, PULSES)) < 0.2e6
+    assert carrier_spread(carrier_frequencies(filtered_grid, carrier, PULSES, guard=0.0)) > 0.45e6
+
+
 def test_a_one_without_carrier_fails():
     grid, carrier = keyed_carrier(PULSES[:1], (416e6,))
-    with pytest.raises(MeasurementError, match="carrier cycles between 315.000 and 425.000 ns"):
+    with pytest.raises(MeasurementError, match="carrier cycles between 315.000 and 420.000 ns"):
         carrier_frequencies(grid, carrier, PULSES, settle=SETTLE)
 
 
