@@ -166,10 +166,10 @@ The first six rows are the findings that reading the release 1 records gave, the
      - minor
      - None. The difference is 0.12 pF of the 7.3 pF tank, about 0.8% of the carrier, and the tuning range keeps more than 2% of margin at both ends.
      - Core block bench (``signoff sim``, tt). tuning rows in CI: the range holding 416 MHz reaches 387.6 MHz at ff_hot and 438.0 MHz at ss_cold.
-   * - The carrier moves by more than 3 MHz over the ones of PRBS7 from 15 ns after each rising edge.
+   * - The carrier moves by more than 3 MHz over the ones of PRBS7 from 15 ns after each rising edge to 5 ns before each fall.
      - moderate
      - Partly: the new boost took it from 10.3 MHz to 3.5 MHz at tt. It follows the envelope as it settles, and at ss_cold long ones drift by a further 2.6 MHz as the varactor gates recover behind their 150 kOhm bias.
-     - carrier_spread row in CI: 6.93, 3.47 and 5.67 MHz at ss_cold, tt and ff_hot. Missed, listed in signoff/pending.
+     - carrier_spread row: 6.20, 2.73 and 4.35 MHz at ss_cold, tt and ff_hot (prbs bench, ``signoff sim`` at commit 7d639cc, after the measurement fix in the design failures, Carrier spread over its row). Missed at ss_cold and ff_hot, listed in signoff/pending, with three recorded attempts.
    * - The core's small-signal negative conductance is 2.42 mS at ss_cold, under the 3.5 mS that the rise budget's loop gain of 3.5 asks.
      - moderate
      - None kept after three attempts (design failures, Core loop gain under its budget). The row needs more tail current than the energy per bit allows at tt or more pair capacitance than the tuning range allows at ss_cold.

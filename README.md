@@ -42,7 +42,7 @@ Every figure below is from the CI run of `.ci/run` in a clean clone with an empt
 | energy per bit on PRBS7, stretch (pJ) | 20 or less | 17.11 | | |
 | largest gate-oxide voltage, the project's own row (V) | 1.65 or less | | | 1.441 |
 | largest envelope over a one against steady, the project's own row | 1.5 or less | 1.288 | 1.210 | 1.480 |
-| carrier spread over the ones of PRBS7, the project's own row (MHz) | 3 or less | 3.47 (missed) | 6.93 (missed) | 5.67 (missed) |
+| carrier spread over the ones of PRBS7, the project's own row (MHz), from a later run (below) | 3 or less | 2.73 | 6.20 (missed) | 4.35 (missed) |
 | model rise time against the extracted transistors, band 15 after idle (%) | 15 or less | 16.5 (missed) | 28.0 (missed) | 16.2 (missed) |
 | 20 Mb/s eye on the model, PRBS7 over 16 periods, stretch (%) | 0 or more | 99.97 | 99.97 | 99.96 |
 | model rise, band 15 after idle, the project's own row (ns) | 35 or less | 8.99 | 14.33 | 5.49 |
@@ -60,7 +60,7 @@ Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and 
 
 The PRBS7 eye height is 99.0% of the steady amplitude at tt, 99.8% at ss_cold and 99.6% at ff_hot, and the energy per bit is 13.1 pJ at ss_cold and 21.7 pJ at ff_hot (the same run). The boost peaks at 1.23, 1.78 and 2.46 mA at ss_cold, tt and ff_hot, and its charge spreads by 1.6 over the corners and 2.1 over the corners and crossings (design review, Crossing runs of release 2).
 
-Three figures are missed and stand in `signoff/pending` with their causes: the carrier spread, which follows the envelope as it settles and, at ss_cold, the varactor gates' slow bias recovery; the core's negative conductance, which the tail current limits; and the two crossing figures of the boost at the fast, hot, high-supply crossing with wcs passives. The model's rise agreement is missed at every corner (16.2 to 28.0%) and stands there with its five recorded attempts. The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
+Three figures are missed and stand in `signoff/pending` with their causes: the carrier spread at ss_cold and ff_hot, from the varactor gates' slow bias recovery at ss_cold and the settling after the overshoot at ff_hot (its figures are from `signoff sim` of the prbs bench at commit 7d639cc, which ended the carrier's groups 5 ns before each fall; the other prbs figures were unchanged); the core's negative conductance, which the tail current limits; and the two crossing figures of the boost at the fast, hot, high-supply crossing with wcs passives. The model's rise agreement is missed at every corner (16.2 to 28.0%) and stands there with its five recorded attempts. The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
 
 ![PRBS7 envelope at tt](doc/prbs_envelope.png)
 
@@ -124,7 +124,7 @@ The benches in `benches/` are plain ngspice decks. They share `benches/fixture.s
 
 The RF benches (`*_rf.spice`) compare each cell under the kit's models with rfmode=0, rfmode=1 as one instance and rfmode=1 finger by finger; no row uses them (design review, Findings of release 2).
 
-The measurement code is the Python package `outrun_tank` (numpy and scipy). It reads ngspice binary raw files, takes the envelope of v(antp) - v(antn) as the magnitude of the analytic signal after a zero-phase band-pass of 150 MHz to 1 GHz, times rises from data at 10% of vdd to the envelope at 90% of its steady amplitude and falls from 90% to 10%, and slices the PRBS7 envelope once a bit at the phase of the widest eye against half the steady amplitude. The steady amplitude is the median envelope over the last 100 ns of the longest one. The peak ratio is the largest envelope inside a one over the steady amplitude. The carrier spread is the range of the frequencies of every run of four carrier cycles inside the ones of PRBS7, from 15 ns after each rising edge. Bad input (a truncated or garbled raw file, a missing vector, an edge that never comes) ends with a message and a non-zero exit, and no figure is printed.
+The measurement code is the Python package `outrun_tank` (numpy and scipy). It reads ngspice binary raw files, takes the envelope of v(antp) - v(antn) as the magnitude of the analytic signal after a zero-phase band-pass of 150 MHz to 1 GHz, times rises from data at 10% of vdd to the envelope at 90% of its steady amplitude and falls from 90% to 10%, and slices the PRBS7 envelope once a bit at the phase of the widest eye against half the steady amplitude. The steady amplitude is the median envelope over the last 100 ns of the longest one. The peak ratio is the largest envelope inside a one over the steady amplitude. The carrier spread is the range of the frequencies of every run of four carrier cycles inside the ones of PRBS7, from 15 ns after each rising edge to 5 ns before each fall. The band-pass is zero-phase, so it spreads the tank's collapse a few nanoseconds back from the fall, and groups there read its ringing and not the carrier. Bad input (a truncated or garbled raw file, a missing vector, an edge that never comes) ends with a message and a non-zero exit, and no figure is printed.
 
 ## Planted faults
 
