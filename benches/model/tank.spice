@@ -1,5 +1,9 @@
 * model tank: capacitance, loss and core negative conductance at the carrier for bands 0, 7 and 15
 .param band=15 vtune_v={vdd/2} tail_scale=1 boost_current=0
+* a teraohm from every node to ground, because at ss_cold the operating point finds the
+* internal nodes of the bank's extracted rppd singular and spends minutes on the retries
+.option rshunt=1e12
+
 .param fcarrier=416e6 lantenna=20n qantenna=30
 .param rantenna={2*3.14159265*fcarrier*lantenna/qantenna}
 .param rtrunk={2/(1/0.011+1/0.018)}
