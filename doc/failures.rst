@@ -90,6 +90,15 @@ Extracted netlists too slow for CI
 
 Magic extracts every finger as a device of its own (128 devices for the core in place of 4). With only the core and the switch extracted, the stress bench took 147 s of CPU at ff_hot against 42 s on the schematic, and the extracted varactor (72 RF fingers) made the tuning bench 5.5 times slower. The models configuration therefore simulates the project's own extraction, in which ``layout/merge_fingers.py`` merges the drawn fingers back into the schematic's devices and keeps Magic's wiring capacitors. The bank was still 2.3 times slower with it (32 s against 14 s for two tuning settings at tt), because capacitors of a few tenths of a fF on the nodes between its rppd bars set time constants of a few ps. Wiring capacitors under 1 fF (25 fF of the bank's 1243 fF) are now left out, which gives 15 s, and moved the frequency at band 15 at ss_cold by 0.03 MHz and the amplitude by 0.3 mV.
 
+CI over its CPU budget
+----------------------
+
+The whole CI run at commit d23e038 took 21.5 minutes on eight cores and 115.7 core-minutes (``/usr/bin/time`` around ``.ci/run`` in a clean clone on 2026-12-24), against the 90 core-minutes of the architecture (outrun-tank architecture, Simulation). The run at aaa46b6 had taken 89.0 with the same circuits and decks. Every bench took about 1.4 times as long as before, and the edges bench alone at tt, with nothing beside it, took 131 s against 85 to 90 s a corner in the run at da3464c, so most of the rise is the machine's.
+
+#. The model's tank deck spent 198 s of CPU at ss_cold, where the operating point of each of its 75 points stalled on singular internal nodes of the bank's extracted rppd. A teraohm from every node to ground (``.option rshunt``) takes it to 32 s, and the model bench printed the same figures at all three corners. The CI run at 5d1d254 still took 115.5 core-minutes, because the other benches ran up to 10% slower than in the d23e038 run.
+
+Nothing else was cut. The edges bench, run for three corners and 20 mismatch samples, is about 40% of the CPU time, and its 2 us of idle before the first edge and its 60 ps step are those of the design review and the architecture. ngspice's KLU solver was tried on 300 ns of the edges deck and stopped with a time step too small within the first picosecond, at the data driver. ci_core_minutes stays on signoff/pending.
+
 Envelope model rise against the transistors
 -------------------------------------------
 

@@ -25,7 +25,7 @@ The six analog cells are drawn by Magic Tcl scripts in `layout/` and checked in 
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24 at commit aaa46b6, with the six drawn cells simulated from their extracted layout and data_driver and the data buffer from their schematics. signoff labels a row "on the schematic" while any of its cells is a schematic, so the rows of the models configuration say so although the analog cells are extracted. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
+Every figure below is from the CI run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24 at commit aaa46b6, with the six drawn cells simulated from their extracted layout and data_driver and the data buffer from their schematics. signoff labels a row "on the schematic" while any of its cells is a schematic, so the rows of the models configuration say so although the analog cells are extracted. The CI run at commit 5d1d254, which changed only the model's tank deck, gave the same value in every cell of both tables, the carrier spread included. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below is from the CI run of `.ci/run` in a clean clone with an empt
 | energy per bit on PRBS7, stretch (pJ) | 20 or less | 17.11 | | |
 | largest gate-oxide voltage, the project's own row (V) | 1.65 or less | | | 1.441 |
 | largest envelope over a one against steady, the project's own row | 1.5 or less | 1.288 | 1.210 | 1.480 |
-| carrier spread over the ones of PRBS7, the project's own row (MHz), from a later run (below) | 3 or less | 2.73 | 6.20 (missed) | 4.35 (missed) |
+| carrier spread over the ones of PRBS7, the project's own row (MHz), from the 5d1d254 run | 3 or less | 2.73 | 6.20 (missed) | 4.35 (missed) |
 | model rise time against the extracted transistors, band 15 after idle (%) | 15 or less | 16.5 (missed) | 28.0 (missed) | 16.2 (missed) |
 | 20 Mb/s eye on the model, PRBS7 over 16 periods, stretch (%) | 0 or more | 99.97 | 99.97 | 99.96 |
 | model rise, band 15 after idle, the project's own row (ns) | 35 or less | 8.99 | 14.33 | 5.49 |
@@ -60,7 +60,7 @@ Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and 
 
 The PRBS7 eye height is 99.0% of the steady amplitude at tt, 99.8% at ss_cold and 99.6% at ff_hot, and the energy per bit is 13.1 pJ at ss_cold and 21.7 pJ at ff_hot (the same run). The boost peaks at 1.23, 1.78 and 2.46 mA at ss_cold, tt and ff_hot, and its charge spreads by 1.6 over the corners and 2.1 over the corners and crossings (design review, Crossing runs of release 2).
 
-Three figures are missed and stand in `signoff/pending` with their causes: the carrier spread at ss_cold and ff_hot, from the varactor gates' slow bias recovery at ss_cold and the settling after the overshoot at ff_hot (its figures are from `signoff sim` of the prbs bench at commit 7d639cc, which ended the carrier's groups 5 ns before each fall; the other prbs figures were unchanged); the core's negative conductance, which the tail current limits; and the two crossing figures of the boost at the fast, hot, high-supply crossing with wcs passives. The model's rise agreement is missed at every corner (16.2 to 28.0%) and stands there with its five recorded attempts. The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
+Three figures are missed and stand in `signoff/pending` with their causes: the carrier spread at ss_cold and ff_hot, from the varactor gates' slow bias recovery at ss_cold and the settling after the overshoot at ff_hot (its figures are from the CI run at 5d1d254, after commit 7d639cc ended the carrier's groups 5 ns before each fall); the core's negative conductance, which the tail current limits; and the two crossing figures of the boost at the fast, hot, high-supply crossing with wcs passives. The model's rise agreement is missed at every corner (16.2 to 28.0%) and stands there with its five recorded attempts. The CI run's CPU time, 115.5 core-minutes against the 90 that the architecture allows, stands there too (Simulation time). The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
 
 ![PRBS7 envelope at tt](doc/prbs_envelope.png)
 
@@ -146,16 +146,19 @@ The raw-file reader in `outrun_tank/rawfile.py` is kept. The source of the Pytho
 
 ## Simulation time
 
-The CPU time of each bench in the same CI run, read from the times of its run folder (each ngspice run is one thread, with runs side by side on eight cores):
+The CPU time of each bench in the CI run at commit 5d1d254, read from the times of its run folder (each ngspice run is one thread, with runs side by side on eight cores):
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| edges (band 0 and band 15, 2.71 us each) | 90 s | 88 s | 85 s |
-| edges, each of 20 mismatch samples at tt | 86 s on average | | |
-| prbs (9.0 us) | 209 s | 165 s | 201 s |
-| tuning (48 settings of 160 ns) | 266 s | 235 s | 279 s |
-| power | 52 s | | |
-| standby | | | 85 s |
-| stress | | | 68 s |
+| edges (band 0 and band 15, 2.71 us each) | 127 s | 131 s | 121 s |
+| edges, each of 20 mismatch samples at tt | 119 s on average | | |
+| prbs (9.0 us) | 293 s | 221 s | 283 s |
+| tuning (48 settings of 160 ns) | 358 s | 329 s | 381 s |
+| model (block decks, one transient of the macro, the model's eyes) | 172 s | 183 s | 157 s |
+| power | 67 s | | |
+| standby | | | 111 s |
+| stress | | | 98 s |
 
-The CI run at commit aaa46b6 (2026-12-24, clean clone, empty HOME) took 16.4 minutes on eight cores and 89.0 core-minutes, within 30 minutes and just within 90 core-minutes; the model bench took 119 s at tt, 247 s at ss_cold (166 s of it in the tank AC deck) and 109 s at ff_hot. The figures of the tables above that are not model rows are from the run at da3464c; the same rows at aaa46b6 gave the same values. The PRBS7 run stays within 10 minutes of one core at every corner (209 s at tt, the longest). The whole CI run took 13.2 minutes on eight cores and 69.2 core-minutes of user and system time (`/usr/bin/time` around `.ci/run`), within the 30 minutes and 90 core-minutes allowed. The models configuration took 11.7 minutes of it, with its three planted faults, and the six configurations of the drawn cells about 1.3 minutes, with their DRC, LVS and extraction. A run at commit 19340e9, with the same circuits and figures, took 15.4 minutes and 77.4 core-minutes with three other simulations beside it, so the figure moves with the load of the machine. The edges bench runs 23 times (three corners and 20 mismatch samples) and takes about half of the CPU time.
+That run (2026-12-24, clean clone, empty HOME, `/usr/bin/time` around `.ci/run`) took 20.5 minutes on eight cores and 115.5 core-minutes of user and system time. It is within the 30 minutes, but over the 90 core-minutes that the architecture allows (outrun-tank architecture, Simulation), and this stays on signoff/pending. The planted faults took 18.5 core-minutes of it, and the edges bench, which runs 23 times, about 40%. The PRBS7 run stays within 10 minutes of one core at every corner (293 s at tt, the longest).
+
+The same benches ran about 1.4 times faster in earlier CI runs. The run at aaa46b6 took 16.4 minutes and 89.0 core-minutes, and the release 2 run at da3464c took 13.2 minutes and 69.2 core-minutes, with the edges bench at 85 to 90 s a corner. The edges bench alone at tt, with nothing beside it, took 131 s on 2026-12-24 after the d23e038 run, and the circuits and decks of the edges, prbs and tuning benches are the same as at aaa46b6. A run at d23e038, before the model's tank deck was mended, took 21.5 minutes and 115.7 core-minutes. That deck took 198 s at ss_cold in the d23e038 run, most of it in retries of singular operating points, and takes 32 s now with a teraohm from every node to ground, with the same figures.
