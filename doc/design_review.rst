@@ -212,7 +212,7 @@ These were found by the envelope model, the runs of the error budget (Error budg
      - minor
      - None. The row is judged at typical, where it is 17.1 pJ.
      - energy_per_bit row in CI (tt), prbs bench at ff_hot in CI and the vdd_high run of ``make budget``.
-   * - The whole CI run takes 115.5 core-minutes on eight cores (20.5 minutes), over the 90 of the architecture. The same benches took 89.0 core-minutes at aaa46b6 and now each take about 1.4 times as long.
+   * - The whole CI run takes 115.5 core-minutes on eight cores (20.5 minutes), over the 90 of the architecture. The same benches took 89.0 core-minutes at aaa46b6 and now take 1.2 to 1.45 times as long.
      - minor
      - The model's tank deck no longer stalls on singular operating points at ss_cold (198 s to 32 s). Nothing else was cut (design failures, CI over its CPU budget).
      - CI run at 5d1d254 (README, Simulation time). ci_core_minutes is listed in signoff/pending.

@@ -93,7 +93,7 @@ Magic extracts every finger as a device of its own (128 devices for the core in 
 CI over its CPU budget
 ----------------------
 
-The whole CI run at commit d23e038 took 21.5 minutes on eight cores and 115.7 core-minutes (``/usr/bin/time`` around ``.ci/run`` in a clean clone on 2026-12-24), against the 90 core-minutes of the architecture (outrun-tank architecture, Simulation). The run at aaa46b6 had taken 89.0 with the same circuits and decks. Every bench took about 1.4 times as long as before, and the edges bench alone at tt, with nothing beside it, took 131 s against 85 to 90 s a corner in the run at da3464c, so most of the rise is the machine's.
+The whole CI run at commit d23e038 took 21.5 minutes on eight cores and 115.7 core-minutes (``/usr/bin/time`` around ``.ci/run`` in a clean clone on 2026-12-24), against the 90 core-minutes of the architecture (outrun-tank architecture, Simulation). The run at aaa46b6 had taken 89.0 with the same circuits and decks. Each bench took 1.2 to 1.45 times as long as in the earlier runs (edges 1.4, prbs 1.3, tuning 1.2), and the edges bench alone at tt, with nothing beside it, took 131 s against 85 to 90 s a corner in the run at da3464c, so most of the rise comes from the machine and not from the project.
 
 #. The model's tank deck spent 198 s of CPU at ss_cold, where the operating point of each of its 75 points stalled on singular internal nodes of the bank's extracted rppd. A teraohm from every node to ground (``.option rshunt``) takes it to 32 s, and the model bench printed the same figures at all three corners. The CI run at 5d1d254 still took 115.5 core-minutes, because the other benches ran up to 10% slower than in the d23e038 run.
 

@@ -161,4 +161,4 @@ The CPU time of each bench in the CI run at commit 5d1d254, read from the times 
 
 That run (2026-12-24, clean clone, empty HOME, `/usr/bin/time` around `.ci/run`) took 20.5 minutes on eight cores and 115.5 core-minutes of user and system time. It is within the 30 minutes, but over the 90 core-minutes that the architecture allows (outrun-tank architecture, Simulation), and this stays on signoff/pending. The planted faults took 18.5 core-minutes of it, and the edges bench, which runs 23 times, about 40%. The PRBS7 run stays within 10 minutes of one core at every corner (293 s at tt, the longest).
 
-The same benches ran about 1.4 times faster in earlier CI runs. The run at aaa46b6 took 16.4 minutes and 89.0 core-minutes, and the release 2 run at da3464c took 13.2 minutes and 69.2 core-minutes, with the edges bench at 85 to 90 s a corner. The edges bench alone at tt, with nothing beside it, took 131 s on 2026-12-24 after the d23e038 run, and the circuits and decks of the edges, prbs and tuning benches are the same as at aaa46b6. A run at d23e038, before the model's tank deck was mended, took 21.5 minutes and 115.7 core-minutes. That deck took 198 s at ss_cold in the d23e038 run, most of it in retries of singular operating points, and takes 32 s now with a teraohm from every node to ground, with the same figures.
+The same benches ran 1.2 to 1.45 times faster in earlier CI runs (edges 1.4, prbs 1.3, tuning 1.2). The run at aaa46b6 took 16.4 minutes and 89.0 core-minutes, and the release 2 run at da3464c took 13.2 minutes and 69.2 core-minutes, with the edges bench at 85 to 90 s a corner. The edges bench alone at tt, with nothing beside it, took 131 s on 2026-12-24 after the d23e038 run, and the circuits and decks of the edges, prbs and tuning benches are the same as at aaa46b6. A run at d23e038, before the model's tank deck was mended, took 21.5 minutes and 115.7 core-minutes. That deck took 198 s at ss_cold in the d23e038 run, most of it in retries of singular operating points, and takes 32 s now with a teraohm from every node to ground, with the same figures.
