@@ -134,6 +134,7 @@ def eye_plot(run, output, name, period):
     curves = load_curves(run, "tt")
     phase = curves[f"{name}_phase"] * 1e9
     envelope = curves[f"{name}_envelope"]
+    sampling = sampling_phase(run, name)
 
     # one trace for every two-bit window, split where the folded time wraps
     starts = np.flatnonzero(np.diff(phase) < 0) + 1
@@ -144,7 +145,7 @@ def eye_plot(run, output, name, period):
     axes = plot.subplots()
     axes.add_collection(LineCollection(traces, colors="tab:green", linewidths=0.4, alpha=0.15))
     for offset in (0, period * 1e9):
-        axes.axvline(sampling_phase(run, name) + offset, color="0.5", linewidth=0.6, linestyle=":")
+        axes.axvline(sampling + offset, color="0.5", linewidth=0.6, linestyle=":")
     axes.axhline(0.5, color="0.8", linewidth=0.6)
     axes.set_xlim(0, 2 * period * 1e9)
     axes.set_ylim(-0.05, 1.6)
