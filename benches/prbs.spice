@@ -1,8 +1,7 @@
-* prbs: one PRBS7 period at 16 Mb/s, decoded from the antenna envelope
+* prbs: one PRBS7 period at 16 Mb/s at the band and vtune that the search chose
 .include spice/ook_tx.spice
 .include benches/fixture.spice
 .include benches/prbs7_data.spice
-.param band=7 vtune_v={vdd/2}
 
 .save v(antp) v(antn) v(data) v(vdd) i(vsupply)
 .tran 60p 9000n 0 60p

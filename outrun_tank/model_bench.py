@@ -1,16 +1,13 @@
 import math
-import os
 import re
-import subprocess
 import sys
-import resource
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from . import model
 from .envelope import differential_envelope
+from .decks import ROOT, Setting, run_template, setting_from_environment  # noqa: F401
 from .errors import MeasurementError
 from .post import format_figure
 from .prbs import prbs7, prbs15
@@ -18,7 +15,6 @@ from .rawfile import read_raw
 from .slicer import slice_pattern
 from .timing import Pulse, data_pulses, edge_times, longest_pulse, rise_time, steady_amplitude
 
-ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 BANDS = (0, 7, 15)
 TANK_FIGURES = ("tail_a", "common_mode_v", "f0_hz", "slope_s_per_hz", "g_tank_s", "g_core_s")
@@ -26,7 +22,6 @@ NOISE_FIGURES = ("noise_released_uv", "noise_shorted_uv", "noise_released_densit
 TANK_LINE = re.compile(r"figure (\d+) (\S+) (\S+) (\w+) (\S+)")
 PAIR_LINE = re.compile(r"figure (\S+) (\S+) (\w+) (\S+)")
 PRINTED = re.compile(r"(\w+) = (\S+)")
-INCLUDE = re.compile(r"\.include\s+(\S+)", re.IGNORECASE)
 SWITCH_OFFSET = 0.01
 IDLE = 1e-6
 EYE_PERIODS = 16
@@ -35,60 +30,9 @@ NOISE_SEED = 7
 CURVES = "model_curves.npz"
 
 
-@dataclass
-class Setting:
-    folder: Path
-    header: Path
-    netlist: Path
-    supply: float
-    seed: int
-
-
-def setting_from_environment():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
-    if missing:
-        raise MeasurementError(f"{', '.join(missing)} not set, the model runs under signoff")
-    try:
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a voltage") from None
-    seed = os.environ.get("SIGNOFF_SEED") or "0"
-    if not seed.isdigit():
-        raise MeasurementError(f"SIGNOFF_SEED={seed!r} is not a count")
-    return Setting(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                   Path(os.environ["SIGNOFF_NETLIST"]), supply, int(seed))
-
-
 def run_deck(setting, name):
-    """Writes benches/model/NAME.spice with the corner's header and cells and runs it in the run folder."""
-    template = DECKS / f"{name}.spice"
-    lines = template.read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        match = INCLUDE.match(line.strip())
-        if match and not Path(match[1]).is_absolute():
-            line = f".include {ROOT / match[1]}"
-        body.append(line)
-    deck = setting.folder / f"{name}.sp"
-    deck.write_text("\n".join([lines[0], f'.include "{setting.header}"', f'.include "{setting.netlist}"', *body, ""]))
-
-    log = setting.folder / f"{name}.log"
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    trouble = [line for line in text.splitlines()
-               if line.lstrip().lower().startswith(("error", "simulation interrupted", "doanalyses"))
-               or "timestep too small" in line.lower()]
-    if result.returncode or trouble:
-        shown = "; ".join(trouble[:3]) or f"exit status {result.returncode}"
-        raise MeasurementError(f"{name} deck failed ({shown}), see {log}")
-    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime
-    print(f"{name} deck: {seconds:.1f} s of CPU", file=sys.stderr)
-    return text
+    """Runs benches/model/NAME.spice at the corner in the run folder."""
+    return run_template(setting, DECKS / f"{name}.spice", name)
 
 
 def printed_figures(text, pattern, deck):

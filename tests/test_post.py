@@ -174,8 +174,11 @@ def test_prbs_clean(tmp_path, monkeypatch, capsys):
     code, output, error = run(PRBS_ARGUMENTS + ["--plot", str(plot)], tmp_path, monkeypatch, capsys)
     assert code == 0, error
     pairs = dict(figures(output))
-    assert set(pairs) == {"bit_errors", "eye_height_pct", "energy_pj_per_bit", "carrier_spread_mhz"}
+    assert set(pairs) == {"bit_errors", "eye_height_pct", "energy_pj_per_bit", "carrier_spread_mhz",
+                          "carrier_low_mhz", "carrier_high_mhz"}
     assert pairs["carrier_spread_mhz"] < 0.5
+    assert pairs["carrier_low_mhz"] == pytest.approx(416, abs=0.25)
+    assert pairs["carrier_high_mhz"] == pytest.approx(416, abs=0.25)
     assert pairs["bit_errors"] == 0
     assert pairs["eye_height_pct"] > 90
     # 1 mA idle and 3 mA more while data is high (64 of 127 bits) from 1.2 V
@@ -184,6 +187,18 @@ def test_prbs_clean(tmp_path, monkeypatch, capsys):
     assert "decoded:  " + "".join(map(str, prbs7())) in error
     assert png_size(plot) == (800, 300)
     assert plot.stat().st_size < 100_000
+
+
+def test_prbs_carrier_band(tmp_path, monkeypatch, capsys):
+    vectors, _, _ = records.prbs_record(prbs7(), PRBS_KEYING, 414.2e6)
+    records.write_raw(tmp_path / "prbs.raw", vectors)
+
+    code, output, error = run(PRBS_ARGUMENTS, tmp_path, monkeypatch, capsys)
+    assert code == 0, error
+    pairs = dict(figures(output))
+    assert pairs["carrier_low_mhz"] == pytest.approx(414.2, abs=0.25)
+    assert pairs["carrier_high_mhz"] == pytest.approx(414.2, abs=0.25)
+    assert pairs["carrier_low_mhz"] <= pairs["carrier_high_mhz"]
 
 
 def test_prbs_flipped_bit(tmp_path, monkeypatch, capsys):
