@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .carrier import carrier_frequencies, carrier_spread, peak_ratio
+from .common_mode import SETTLE_BAND, common_mode, common_mode_step, running_value
 from .envelope import analytic_magnitude, differential_carrier, differential_envelope
 from .netlist import transistors
 from .oxide import gate_peaks, worst_oxide
@@ -17,7 +18,7 @@ from .prbs import prbs7
 from .rawfile import RawFileError, read_raw
 from .slicer import slice_pattern
 from .supply import delivered_power, energy
-from .timing import data_pulses, data_rate, edge_times, longest_pulse, steady_amplitude
+from .timing import STEADY_WINDOW, data_pulses, data_rate, edge_times, longest_pulse, steady_amplitude
 from .tuning import band_interval, continuous_range, oscillation_frequency, tail_amplitude
 
 EDGES_BANDS = (0, 15)
@@ -45,22 +46,47 @@ def edges(folder, options):
     for band in EDGES_BANDS:
         path = folder / f"edges_band{band}.raw"
         record = read_raw(path)
+        positive = record.vector("v(antp)")
+        negative = record.vector("v(antn)")
         data = record.vector("v(data)")
         supply = record.vector("v(vdd)")
+
+        def note(text):
+            print(f"band {band}, {text}", file=sys.stderr)
+
         with about(path):
             grid, envelope = antenna_envelope(record)
             pulses = data_pulses(record.time, data, supply)
-            amplitude = steady_amplitude(grid, envelope, longest_pulse(pulses))
-            rises, falls = edge_times(grid, envelope, pulses, amplitude)
+            longest = longest_pulse(pulses)
+            amplitude = steady_amplitude(grid, envelope, longest)
+            rises, falls = edge_times(grid, envelope, pulses, amplitude, note=note)
             rate = data_rate(rises, falls)
             peaks = [peak_ratio(grid, envelope, pulse, amplitude) for pulse in pulses]
+
+            # first one after the idle, timed from data at 10% as the rise is
+            first = pulses[0]
+            times, middle = common_mode(record.time, positive, negative)
+            step = common_mode_step(times, middle, first, running_value(times, middle, longest, STEADY_WINDOW))
+        if not step.settled:
+            note(f"one at {first.rise * 1e9:.1f} ns: common mode still more than {SETTLE_BAND * 1e3:.0f} mV "
+                 f"from its running value when data fell, settling taken as {step.settle * 1e9:.1f} ns")
 
         figures += [("rise_ns", rise * 1e9) for rise in rises]
         figures += [("fall_ns", fall * 1e9) for fall in falls]
         figures.append(("rate_mbps", rate / 1e6))
         figures += [("peak_ratio", peak) for peak in peaks]
         figures.append((f"steady_mv_band{band}", amplitude * 1e3))
+        figures.append(("cm_overshoot_mv", step.overshoot * 1e3))
+        figures.append(("cm_settle_ns", step.settle * 1e9))
     return figures
+
+
+def amplitude(folder, options):
+    path = folder / "amplitude.raw"
+    record = read_raw(path)
+    with about(path):
+        steady = tail_amplitude(*antenna_envelope(record))
+    return [("amplitude_mv", steady * 1e3)]
 
 
 def prbs(folder, options):
@@ -172,7 +198,7 @@ def stress(folder, options):
     return figures
 
 
-BENCHES = {"edges": edges, "prbs": prbs, "tuning": tuning, "stress": stress}
+BENCHES = {"edges": edges, "prbs": prbs, "tuning": tuning, "amplitude": amplitude, "stress": stress}
 
 
 def parser():
@@ -187,6 +213,7 @@ def parser():
     pattern.add_argument("--bit-ns", type=float, required=True, help="bit period")
     pattern.add_argument("--plot", type=Path, help="write the envelope and data to this PNG")
     benches.add_parser("tuning", parents=[common], help="tuning range and amplitude")
+    benches.add_parser("amplitude", parents=[common], help="steady amplitude at one setting")
     oxide = benches.add_parser("stress", parents=[common], help="worst gate-oxide voltage")
     oxide.add_argument("--netlist", type=Path, nargs="+", default=[Path("run.sp"), Path("cells.spice")],
                        help="files of the simulated deck and its cells, in the record folder unless absolute")

@@ -10,8 +10,14 @@ DATA_FALL_FRACTION = 0.9
 HIGH_FRACTION = 0.9
 LOW_FRACTION = 0.1
 STEADY_WINDOW = 100e-9
+# an oscillator that never starts leaves only numerical noise on the envelope
+STEADY_FLOOR = 1e-3
 # the envelope lags the data, so a rise may complete just after the data has fallen again
 RISE_SLACK = 5e-9
+
+
+class EnvelopeNeverHigh(MeasurementError):
+    """The envelope never reaches 0.9 A inside a data pulse."""
 
 
 @dataclass
@@ -78,7 +84,13 @@ def steady_amplitude(grid, envelope, pulse, window=STEADY_WINDOW):
     inside = (grid >= pulse.fall - window) & (grid <= pulse.fall)
     if not np.any(inside):
         raise MeasurementError(f"no envelope samples before the data fall at {pulse.fall * 1e9:.3f} ns")
-    return float(np.median(envelope[inside]))
+    amplitude = float(np.median(envelope[inside]))
+    if not amplitude >= STEADY_FLOOR:
+        raise MeasurementError(
+            f"no steady amplitude, the envelope's median is {amplitude * 1e3:.3g} mV over the last "
+            f"{window * 1e9:.0f} ns before the data fall at {pulse.fall * 1e9:.3f} ns"
+        )
+    return amplitude
 
 
 def rise_time(grid, envelope, pulse, amplitude, slack=RISE_SLACK):
@@ -86,7 +98,7 @@ def rise_time(grid, envelope, pulse, amplitude, slack=RISE_SLACK):
     deadline = pulse.fall + slack
     candidates = np.flatnonzero((grid >= pulse.rise) & (grid <= deadline) & (envelope >= level))
     if not len(candidates):
-        raise MeasurementError(
+        raise EnvelopeNeverHigh(
             f"envelope never reaches 0.9 A after the data rise at {pulse.rise * 1e9:.3f} ns "
             f"(searched up to {min(deadline, grid[-1]) * 1e9:.3f} ns)"
         )
@@ -107,7 +119,7 @@ def fall_time(grid, envelope, start, stop, amplitude):
 
     above = np.flatnonzero(envelope[first:last + 1] >= high)
     if not len(above):
-        raise MeasurementError(f"envelope never reaches 0.9 A in the pulse from {start * 1e9:.3f} ns")
+        raise EnvelopeNeverHigh(f"envelope never reaches 0.9 A in the pulse from {start * 1e9:.3f} ns")
     leaving = first + above[-1]
     if leaving == last:
         raise MeasurementError(f"envelope is still at 0.9 A or more at {grid[last] * 1e9:.3f} ns, it never falls")
@@ -121,19 +133,38 @@ def fall_time(grid, envelope, start, stop, amplitude):
     return crossing(grid, envelope, low, arriving - 1) - crossing(grid, envelope, high, leaving)
 
 
-def edge_times(grid, envelope, pulses, amplitude, slack=RISE_SLACK):
+def edge_times(grid, envelope, pulses, amplitude, slack=RISE_SLACK, note=None):
+    # with a note, a one that never reaches 0.9 A is a slow circuit and not a broken record: its rise is
+    # taken to the data fall, so the row fails with a figure, and its fall is left out if it has no 0.9 A point
     rises = []
     falls = []
     for number, pulse in enumerate(pulses):
         if not math.isfinite(pulse.fall):
             raise MeasurementError(f"data pulse at {pulse.rise * 1e9:.3f} ns never falls")
-        rises.append(rise_time(grid, envelope, pulse, amplitude, slack))
         stop = pulses[number + 1].rise if number + 1 < len(pulses) else math.inf
+
+        try:
+            rises.append(rise_time(grid, envelope, pulse, amplitude, slack))
+        except EnvelopeNeverHigh:
+            if note is None:
+                raise
+            rises.append(pulse.width)
+            note(f"one at {pulse.rise * 1e9:.1f} ns: envelope never reached 90% before data fell, "
+                 f"rise taken as {pulse.width * 1e9:.1f} ns to the data fall")
+            try:
+                falls.append(fall_time(grid, envelope, pulse.rise, stop, amplitude))
+            except EnvelopeNeverHigh:
+                note(f"one at {pulse.rise * 1e9:.1f} ns: no fall time, the envelope never reached 90% "
+                     f"before the next data rise")
+            continue
+
         falls.append(fall_time(grid, envelope, pulse.rise, stop, amplitude))
     return rises, falls
 
 
 def data_rate(rises, falls):
+    if not rises or not falls:
+        raise MeasurementError(f"{len(rises)} rise and {len(falls)} fall times, no data rate follows")
     slowest = max(rises) + max(falls)
     if slowest <= 0:
         raise MeasurementError("rise and fall times add up to nothing, no data rate follows")

@@ -18,6 +18,10 @@ EDGES_KEYING = {
     15: records.Keying(rise_taus=[4e-9, 4e-9, 4e-9, 16e-9], fall_taus=[4e-9, 1.5e-9, 1.5e-9, 1.5e-9]),
 }
 EDGES_CARRIER = {0: 370e6, 15: 470e6}
+EDGES_BUMP = {
+    0: records.CommonBump(peak=0.15, fall_tau=8e-9),
+    15: records.CommonBump(peak=0.06, fall_tau=30e-9),
+}
 PRBS_KEYING = records.Keying(amplitude=0.3, delay=2e-9, rise_taus=[6e-9], fall_taus=[2e-9])
 
 
@@ -46,10 +50,10 @@ def assert_failed(code, output, error, *phrases):
         assert phrase in error
 
 
-def write_edges(folder, keyings=EDGES_KEYING):
+def write_edges(folder, keyings=EDGES_KEYING, bumps=EDGES_BUMP):
     expected = {}
     for band, keying in keyings.items():
-        vectors, rises, falls = records.edges_record(keying, EDGES_CARRIER[band], seed=band)
+        vectors, rises, falls = records.edges_record(keying, EDGES_CARRIER[band], seed=band, bump=bumps[band])
         records.write_raw(folder / f"edges_band{band}.raw", vectors)
         expected[band] = (rises, falls)
     return expected
@@ -89,13 +93,57 @@ def test_edges_reports_every_edge(edges_folder, monkeypatch, capsys):
     assert not values(pairs, "amplitude_mv")
 
 
-def test_edges_expected_rise_never_comes(tmp_path, monkeypatch, capsys):
-    keyings = dict(EDGES_KEYING)
-    keyings[15] = records.Keying(rise_taus=[10e-9, 10e-9, 40e-9, 10e-9])
-    write_edges(tmp_path, keyings)
+@pytest.mark.parametrize("order", ["band 0 higher", "band 15 higher"])
+def test_edges_common_mode_of_first_one(order, tmp_path, monkeypatch, capsys):
+    bumps = dict(EDGES_BUMP)
+    if order == "band 15 higher":
+        bumps = {0: EDGES_BUMP[15], 15: EDGES_BUMP[0]}
+    write_edges(tmp_path, bumps=bumps)
 
     code, output, error = run(["edges"], tmp_path, monkeypatch, capsys)
-    assert_failed(code, output, error, "edges_band15.raw", "never reaches 0.9 A")
+    assert code == 0, error
+    pairs = figures(output)
+    assert values(pairs, "cm_overshoot_mv") == pytest.approx([1e3 * bumps[band].peak for band in (0, 15)], rel=0.03)
+    assert values(pairs, "cm_settle_ns") == pytest.approx([1e9 * bumps[band].settle() for band in (0, 15)], abs=0.5)
+
+
+def test_edges_rise_that_never_completes_is_timed_to_data_fall(tmp_path, monkeypatch, capsys):
+    keyings = dict(EDGES_KEYING)
+    keyings[15] = records.Keying(rise_taus=[10e-9, 10e-9, 40e-9, 10e-9])
+    expected = write_edges(tmp_path, keyings)
+
+    code, output, error = run(["edges"], tmp_path, monkeypatch, capsys)
+    assert code == 0, error
+    pairs = figures(output)
+    rises = values(pairs, "rise_ns")[4:]
+    falls = values(pairs, "fall_ns")[4:]
+    expected_rises, expected_falls = (np.array(times) * 1e9 for times in expected[15])
+    assert rises == pytest.approx([expected_rises[0], expected_rises[1], 62.5, expected_rises[3]], rel=0.03)
+    assert falls == pytest.approx(np.delete(expected_falls, 2), rel=0.07)
+    assert values(pairs, "rate_mbps")[1] == pytest.approx(750 / (62.5 + max(falls)), rel=0.01)
+    assert ("band 15, one at 887.5 ns: envelope never reached 90% before data fell, "
+            "rise taken as 62.5 ns to the data fall") in error
+    assert "band 15, one at 887.5 ns: no fall time" in error
+
+
+def test_edges_no_data_edge(edges_folder, tmp_path, monkeypatch, capsys):
+    folder = copy_of(edges_folder[0], tmp_path)
+    vectors, _, _ = records.edges_record(EDGES_KEYING[0], EDGES_CARRIER[0])
+    vectors["v(data)"] = np.zeros_like(vectors["time"])
+    records.write_raw(folder / "edges_band0.raw", vectors)
+
+    code, output, error = run(["edges"], folder, monkeypatch, capsys)
+    assert_failed(code, output, error, "edges_band0.raw", "data never rises")
+
+
+def test_edges_no_steady_amplitude(edges_folder, tmp_path, monkeypatch, capsys):
+    folder = copy_of(edges_folder[0], tmp_path)
+    vectors, _, _ = records.edges_record(EDGES_KEYING[15], EDGES_CARRIER[15])
+    vectors["v(antp)"] = vectors["v(antn)"] = np.full_like(vectors["time"], records.COMMON_MODE)
+    records.write_raw(folder / "edges_band15.raw", vectors)
+
+    code, output, error = run(["edges"], folder, monkeypatch, capsys)
+    assert_failed(code, output, error, "edges_band15.raw", "no steady amplitude")
 
 
 def test_edges_missing_file(edges_folder, tmp_path, monkeypatch, capsys):
@@ -106,14 +154,15 @@ def test_edges_missing_file(edges_folder, tmp_path, monkeypatch, capsys):
     assert_failed(code, output, error, "edges_band15.raw", "cannot read")
 
 
-def test_edges_missing_vector(edges_folder, tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("vector", ["v(vdd)", "v(antn)"])
+def test_edges_missing_vector(vector, edges_folder, tmp_path, monkeypatch, capsys):
     folder = copy_of(edges_folder[0], tmp_path)
     vectors, _, _ = records.edges_record(EDGES_KEYING[15], EDGES_CARRIER[15])
-    del vectors["v(vdd)"]
+    del vectors[vector]
     records.write_raw(folder / "edges_band15.raw", vectors)
 
     code, output, error = run(["edges"], folder, monkeypatch, capsys)
-    assert_failed(code, output, error, "edges_band15.raw", "no vector 'v(vdd)'")
+    assert_failed(code, output, error, "edges_band15.raw", f"no vector {vector!r}")
 
 
 def run_module(arguments, folder):
@@ -264,3 +313,48 @@ def test_no_folder_given(monkeypatch, capsys):
     assert captured.out == ""
     assert "SIGNOFF_DIR" in captured.err
 
+
+
+def write_amplitude(folder, amplitude=0.33, **options):
+    vectors = records.tone_record(372e6, amplitude, **options)
+    for name in ("v(data)", "v(vdd)", "i(vsupply)"):
+        del vectors[name]
+    return records.write_raw(folder / "amplitude.raw", vectors)
+
+
+@pytest.mark.parametrize("amplitude", [0.3044, 0.3612])
+def test_amplitude(amplitude, tmp_path, monkeypatch, capsys):
+    write_amplitude(tmp_path, amplitude)
+
+    code, output, error = run(["amplitude"], tmp_path, monkeypatch, capsys)
+    assert code == 0, error
+    assert figures(output) == [("amplitude_mv", pytest.approx(1e3 * amplitude, rel=0.005))]
+
+
+def test_amplitude_missing_vector(tmp_path, monkeypatch, capsys):
+    path = write_amplitude(tmp_path)
+    vectors = records.tone_record(372e6, 0.33)
+    records.write_raw(path, {"time": vectors["time"], "v(antp)": vectors["v(antp)"]})
+
+    code, output, error = run(["amplitude"], tmp_path, monkeypatch, capsys)
+    assert_failed(code, output, error, "amplitude.raw", "no vector 'v(antn)'")
+
+
+def test_amplitude_record_too_short(tmp_path, monkeypatch, capsys):
+    write_amplitude(tmp_path, length=80e-9)
+
+    code, output, error = run(["amplitude"], tmp_path, monkeypatch, capsys)
+    assert_failed(code, output, error, "amplitude.raw", "shorter than 100 ns")
+
+
+def test_amplitude_truncated(tmp_path):
+    path = write_amplitude(tmp_path)
+    path.write_bytes(path.read_bytes()[:-1000])
+
+    result = run_module(["amplitude"], tmp_path)
+    assert_failed(result.returncode, result.stdout, result.stderr, "amplitude.raw", "truncated")
+
+
+def test_amplitude_missing_file(tmp_path, monkeypatch, capsys):
+    code, output, error = run(["amplitude"], tmp_path, monkeypatch, capsys)
+    assert_failed(code, output, error, "amplitude.raw", "cannot read")

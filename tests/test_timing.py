@@ -138,3 +138,44 @@ def test_rise_counts_from_data_edge():
     envelope = np.clip((grid - 50e-9) / 20e-9, 0, 1)
 
     assert rise_time(grid, envelope, Pulse(40e-9, 150e-9), 1.0) == pytest.approx(28e-9, abs=1e-12)
+
+
+def test_rise_that_never_completes_is_noted():
+    keying = records.Keying(rise_taus=[10e-9, 10e-9, 40e-9, 10e-9])
+    vectors, expected_rises, expected_falls = records.edges_record(keying, 416e6)
+    grid, envelope = differential_envelope(vectors["time"], vectors["v(antp)"], vectors["v(antn)"])
+    pulses = data_pulses(vectors["time"], vectors["v(data)"], vectors["v(vdd)"])
+    amplitude = steady_amplitude(grid, envelope, longest_pulse(pulses))
+    notes = []
+
+    rises, falls = edge_times(grid, envelope, pulses, amplitude, note=notes.append)
+    assert rises[2] == pytest.approx(pulses[2].width) == pytest.approx(62.5e-9, abs=1e-12)
+    assert rises == pytest.approx([expected_rises[0], expected_rises[1], 62.5e-9, expected_rises[3]], rel=0.03)
+    assert falls == pytest.approx([expected_falls[0], expected_falls[1], expected_falls[3]], rel=0.07)
+    assert notes == [
+        "one at 887.5 ns: envelope never reached 90% before data fell, rise taken as 62.5 ns to the data fall",
+        "one at 887.5 ns: no fall time, the envelope never reached 90% before the next data rise",
+    ]
+
+
+def test_rise_reaching_high_only_after_data_fell():
+    grid = np.arange(0, 300e-9, 10e-12)
+    envelope = np.clip((grid - 30e-9) / 100e-9, 0, 1) * (grid < 150e-9)
+    pulses = [Pulse(0.0, 100e-9)]
+    notes = []
+
+    rises, falls = edge_times(grid, envelope, pulses, 1.0, note=notes.append)
+    assert rises == [pytest.approx(100e-9)]
+    assert falls == [pytest.approx(0.0, abs=20e-12)]
+    assert len(notes) == 1
+
+
+def test_no_steady_amplitude_fails():
+    grid = np.arange(0, 600e-9, 10e-12)
+    with pytest.raises(MeasurementError, match="no steady amplitude"):
+        steady_amplitude(grid, np.full_like(grid, 1e-5), Pulse(100e-9, 500e-9))
+
+
+def test_no_rate_without_falls():
+    with pytest.raises(MeasurementError, match="no data rate"):
+        data_rate([62.5e-9], [])

@@ -104,9 +104,35 @@ def antenna(time, envelope, carrier, baseband=None, phase=0.3):
     return COMMON_MODE + differential / 2, COMMON_MODE - differential / 2
 
 
-def record(time, highs, keying, carrier, idle_current=1e-3, data_current=3e-3, baseband=None):
+@dataclass
+class CommonBump:
+    """Common mode lifted on the first rising data edge and decaying back, with ripple at twice the carrier."""
+
+    peak: float = 0.1
+    rise_tau: float = 2e-9
+    fall_tau: float = 15e-9
+    ripple: float = 0.03
+
+    def shape(self, time):
+        # difference of exponentials, scaled to PEAK
+        top = math.log(self.fall_tau / self.rise_tau) * self.rise_tau * self.fall_tau / (self.fall_tau - self.rise_tau)
+        height = math.exp(-top / self.fall_tau) - math.exp(-top / self.rise_tau)
+        late = np.maximum(time, 0.0)
+        return np.where(time > 0, self.peak * (np.exp(-late / self.fall_tau) - np.exp(-late / self.rise_tau)) / height, 0.0)
+
+    def settle(self, band=20e-3):
+        time = np.arange(0, 20 * self.fall_tau, 1e-12)
+        return float(time[np.flatnonzero(np.abs(self.shape(time)) > band)[-1]])
+
+
+def record(time, highs, keying, carrier, idle_current=1e-3, data_current=3e-3, baseband=None, bump=None):
     envelope, rises, falls = keyed_envelope(time, highs, keying)
     positive, negative = antenna(time, envelope, carrier, baseband)
+    if bump is not None:
+        start = ramp_crossing(highs[0][0], 0.1)
+        common = bump.shape(time - start) + bump.ripple * envelope / keying.amplitude * np.cos(4 * np.pi * carrier * time)
+        positive = positive + common
+        negative = negative + common
     data = data_waveform(time, highs)
     vectors = {
         "time": time,
@@ -134,10 +160,10 @@ def edges_highs(lead=300e-9):
     return [(lead, lead + LONG_ONE)] + bits_to_highs([0, 1, 0, 1, 0, 1, 0], lead + LONG_ONE)
 
 
-def edges_record(keying, carrier, lead=300e-9, tail=300e-9, seed=0):
+def edges_record(keying, carrier, lead=300e-9, tail=300e-9, seed=0, bump=None):
     highs = edges_highs(lead)
     time = simulator_time(lead + LONG_ONE + 7 * BIT + tail, seed)
-    return record(time, highs, keying, carrier)
+    return record(time, highs, keying, carrier, bump=bump)
 
 
 def prbs_record(bits, keying, carrier, start=1e-6, tail=400e-9, seed=1):

@@ -106,9 +106,10 @@ The benches in `benches/` are plain ngspice decks. They share `benches/fixture.s
 
 | bench | stimulus | figures |
 |---|---|---|
-| edges | band 0 and band 15: 2 us low, a 400 ns one, then 0 1 0 1 0 at 62.5 ns | rise_ns and fall_ns of every edge, rate_mbps, peak_ratio of every one |
+| edges | band 0 and band 15: 2 us low, a 400 ns one, then 0 1 0 1 0 at 62.5 ns | rise_ns and fall_ns of every edge, rate_mbps, peak_ratio of every one, cm_overshoot_mv and cm_settle_ns of the first one |
 | prbs | 1 us low, then one PRBS7 period (x^7 + x^6 + 1) at 16 Mb/s | bit_errors, eye_height_pct, energy_pj_per_bit, carrier_spread_mhz |
 | tuning | data high, every band at vtune 0.1 V, vdd/2 and vdd - 0.1 V | amplitude_mv of every setting, f_low_mhz, f_high_mhz |
+| amplitude | data high, band 15 at vtune vdd - 0.1 V (the lowest amplitude of the tuning bench) | amplitude_mv, for the mismatch run at ss_cold |
 | power | 1010 at 16 Mb/s, eight periods after 1 us | average_uw |
 | standby | band 0 and band 15: a 100 ns one, then 3 us low, read over the last 500 ns | current_ua, the sum of the magnitudes of the currents from vdd, the four band sources and the vtune source |
 | stress | band 0 and band 15, vtune high: 2 us low, a 150 ns one, a single zero and one | oxide_v, the largest voltage across any gate oxide of the simulated netlist, and the boost transistors' largest gate-to-drain and gate-to-source voltages |
@@ -124,7 +125,9 @@ The benches in `benches/` are plain ngspice decks. They share `benches/fixture.s
 
 The RF benches (`*_rf.spice`) compare each cell under the kit's models with rfmode=0, rfmode=1 as one instance and rfmode=1 finger by finger; no row uses them (design review, Findings of release 2).
 
-The measurement code is the Python package `outrun_tank` (numpy and scipy). It reads ngspice binary raw files, takes the envelope of v(antp) - v(antn) as the magnitude of the analytic signal after a zero-phase band-pass of 150 MHz to 1 GHz, times rises from data at 10% of vdd to the envelope at 90% of its steady amplitude and falls from 90% to 10%, and slices the PRBS7 envelope once a bit at the phase of the widest eye against half the steady amplitude. The steady amplitude is the median envelope over the last 100 ns of the longest one. The peak ratio is the largest envelope inside a one over the steady amplitude. The carrier spread is the range of the frequencies of every run of four carrier cycles inside the ones of PRBS7, from 15 ns after each rising edge to 5 ns before each fall. The band-pass is zero-phase, so it spreads the tank's collapse a few nanoseconds back from the fall, and groups there read its ringing and not the carrier. Bad input (a truncated or garbled raw file, a missing vector, an edge that never comes) ends with a message and a non-zero exit, and no figure is printed.
+The measurement code is the Python package `outrun_tank` (numpy and scipy). It reads ngspice binary raw files, takes the envelope of v(antp) - v(antn) as the magnitude of the analytic signal after a zero-phase band-pass of 150 MHz to 1 GHz, times rises from data at 10% of vdd to the envelope at 90% of its steady amplitude and falls from 90% to 10%, and slices the PRBS7 envelope once a bit at the phase of the widest eye against half the steady amplitude. The steady amplitude is the median envelope over the last 100 ns of the longest one. The peak ratio is the largest envelope inside a one over the steady amplitude. The carrier spread is the range of the frequencies of every run of four carrier cycles inside the ones of PRBS7, from 15 ns after each rising edge to 5 ns before each fall. The band-pass is zero-phase, so it spreads the tank's collapse a few nanoseconds back from the fall, and groups there read its ringing and not the carrier. The common mode of the first one after the idle is (v(antp) + v(antn)) / 2 after a zero-phase fourth-order Bessel low-pass at 200 MHz, which removes its ripple at twice the carrier without ringing on the boost's kick. Its running value is its median over the same 100 ns as the steady amplitude. cm_overshoot_mv is its peak above that value inside the one, and cm_settle_ns runs from data at 10% of vdd, as the rise does, until it stays within 20 mV of that value.
+
+A one whose envelope never reaches 90% of the steady amplitude before data falls is given the time from data at 10% to data at 90% on its fall as its rise, so the rise row fails with a figure. Such a one has no fall time when the envelope does not reach 90% before the next rising edge either. Both cases are written to stderr, as is a common mode that has not settled when data falls, whose settling time is then taken to the data fall. Bad input (a truncated or garbled raw file, a missing vector, no data edge, no data pulse that falls again, a steady amplitude under 1 mV) ends with a message and a non-zero exit, and no figure is printed.
 
 ## Planted faults
 
@@ -134,7 +137,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 |---|---|---|---|
 | gate_resistor_to_vss | outrun_tank | the boost's differentiator resistor returned to vss instead of the mirror diode, in schematic and layout alike | standby_current at ff_hot: caught, 742 uA |
 | clamp_on_kick | outrun_tank | the boost's hold pin wired to kick in the level above | gate_oxide at ff_hot: a listed miss, 1.600 V |
-| clamp_on_kick_rise | outrun_tank | the same slip | rise_time: a listed miss; the rise at tt is 62.5 ns, but at ss_cold the envelope never reaches 90% and the post stops with an error, which signoff counts as no catch |
+| clamp_on_kick_rise | outrun_tank | the same slip | rise_time: caught, 62.5 ns at tt, 78.7 ns at ss_cold and 41.3 ns at ff_hot (signoff sim of the edges bench on a patched copy, 2026-12-24) |
 | switch_strip_short | tank_switch | the switch's via loop one strip short, so the last strip floats | LVS: caught |
 | kick_from_data | outrun_tank | the kick inverter driven from data_b instead of hold, so kick rises with data and the boost never fires | model_rise: caught, 91.7 to 150.2 ns (commit aaa46b6 CI run); under the slip the model still agrees with the transistors within 0.5 to 9.5% |
 
