@@ -195,7 +195,7 @@ These were found by the envelope model, the runs of the error budget (Error budg
    * - The lowest amplitude, 328.8 mV at ss_cold on band 15 with vtune high, is about two standard deviations of mismatch above the 300 mV limit. Over 20 samples it spans 304.9 to 362.9 mV (sigma 14.7 mV). The spread follows the tail current, which the 13 to 1 mirror sets from a reference diode of two 1 um by 0.3 um fingers.
      - moderate
      - None yet. A larger reference and tail at the same ratio would match better but add gate capacitance to the node whose settling the tail's 4.5 ns row bounds.
-     - amplitude_mismatch run of ``make budget`` (outside CI). The amplitude row, which judges the corners, is met in CI.
+     - amplitude_mismatch run of ``make budget`` (outside CI). The amplitude_mismatch row of the configuration now judges 20 samples of the amplitude bench at that setting and is met: 304.3 to 361.2 mV, sigma 14.5 mV (signoff sim at commit 16d94d5).
    * - The tuning bench at tt and 1.32 V stops at band 14 with vtune high on its first time step ('timestep too small' at the thermal node of one bank resistor), so that setting has no figure.
      - moderate
      - None. The same bench runs at ff_hot (1.32 V) and at every CI corner, and the 47 other settings of that run read 425.4 to 584.6 mV.
@@ -357,7 +357,7 @@ Each fault is rerun by CI on every landing. Results are from the CI run of relea
      - not caught: 1.600 V, gate to drain of the leak across the boost diode, under 1.65 V, because the mirror boost lifts no gate above vdd. A listed miss in signoff/pending.
    * - The same slip
      - rise_time
-     - not caught as signoff counts it: the boost never fires, the rise at tt is 62.5 ns, and at ss_cold the envelope never reaches 90% within a one, so the edges post stops with an error, which is no catch. A listed miss in signoff/pending.
+     - caught: the boost never fires, and the worst rise is 62.5 ns at tt, 78.7 ns at ss_cold and 41.3 ns at ff_hot (signoff sim of the edges bench on a patched copy of commit 16d94d5). At ss_cold the envelope of two short ones at band 15 never reaches 90%, and the post takes their rise to the data fall.
    * - The tank switch's via loop one strip short (layout)
      - LVS of tank_switch
      - caught: LVS finds a second switch device on a floating strip.

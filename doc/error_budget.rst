@@ -200,7 +200,7 @@ Steady peak differential amplitude. The tuning bench reads every band at vtune 0
 
 At 1.32 V the tuning bench stopped at band 14 with vtune high, on its first time step, with 'timestep too small' at the thermal node of one bank resistor. The other 47 settings had been written, and the range above is read from them with the tuning bench's own measurement, outside signoff. The run gives no figure for that setting.
 
-The lower limit binds. The margin is 28.8 mV at ss_cold, band 15, vtune high, which is only about 2 standard deviations of the mismatch at that setting, and the lowest of its 20 samples is 304.9 mV. The row judges the amplitude at the corners only, so it is met, but 2 to 3% of parts at that corner would fall under 300 mV if the spread is normal. The spread follows the tail current (the supply power with data high moves by sigma 3.6% over the same samples), which the 13 to 1 tail mirror sets from a reference diode of two 1 um by 0.3 um fingers. The upper limit has a margin of 338 mV at the corners and of 315 mV against the highest figure of any run (584.6 mV at tt and 1.32 V).
+The lower limit binds. The margin is 28.8 mV at ss_cold, band 15, vtune high, which is only about 2 standard deviations of the mismatch at that setting, and the lowest of its 20 samples is 304.9 mV. The amplitude row judges the corners, and the amplitude_mismatch row judges 20 samples of the amplitude bench at this setting, which span 304.3 to 361.2 mV with sigma 14.5 mV (signoff sim at commit 16d94d5). Both are met, but 2 to 3% of parts at that corner would fall under 300 mV if the spread is normal. The spread follows the tail current (the supply power with data high moves by sigma 3.6% over the same samples), which the 13 to 1 tail mirror sets from a reference diode of two 1 um by 0.3 um fingers. The upper limit has a margin of 338 mV at the corners and of 315 mV against the highest figure of any run (584.6 mV at tt and 1.32 V).
 
 Carrier frequency
 -----------------

@@ -66,7 +66,7 @@ Three figures are missed and stand in `signoff/pending` with their causes: the c
 
 The envelope of v(antp) - v(antn) over the PRBS7 period at tt, with data in grey, from the prbs run of the same CI run, drawn by the prbs post with `--plot`. Each rising edge peaks at up to 1.29 times the steady amplitude while the boost lasts and settles within about 30 ns.
 
-The datasheet in `doc/` (outrun-tank OOK transmitter) gives the pins, operating conditions, the electrical table over the corners with each figure's source, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier and energy per bit into the shares of process, supply, temperature, mismatch, extraction and the model. Its main finding is that the lowest amplitude, 328.8 mV at ss_cold on band 15 with vtune high, lies only about two standard deviations of mismatch (14.7 mV) above the 300 mV limit. The amplitude row judges the corners and is met, so this stands as a finding of the design review (Findings of release 3) and not as a pending row.
+The datasheet in `doc/` (outrun-tank OOK transmitter) gives the pins, operating conditions, the electrical table over the corners with each figure's source, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier and energy per bit into the shares of process, supply, temperature, mismatch, extraction and the model. Its main finding is that the lowest amplitude, 328.8 mV at ss_cold on band 15 with vtune high, lies only about two standard deviations of mismatch (14.7 mV) above the 300 mV limit. The amplitude_mismatch row judges 20 fixed-seed mismatch samples of the amplitude bench at that setting. They span 304.3 to 361.2 mV (sigma 14.5 mV), so the row is met by 4.3 mV (signoff sim of the amplitude bench at ss_cold at commit 16d94d5, 2026-12-24).
 
 ## Use
 
@@ -137,7 +137,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 |---|---|---|---|
 | gate_resistor_to_vss | outrun_tank | the boost's differentiator resistor returned to vss instead of the mirror diode, in schematic and layout alike | standby_current at ff_hot: caught, 742 uA |
 | clamp_on_kick | outrun_tank | the boost's hold pin wired to kick in the level above | gate_oxide at ff_hot: a listed miss, 1.600 V |
-| clamp_on_kick_rise | outrun_tank | the same slip | rise_time: caught, 62.5 ns at tt, 78.7 ns at ss_cold and 41.3 ns at ff_hot (signoff sim of the edges bench on a patched copy, 2026-12-24) |
+| clamp_on_kick_rise | outrun_tank | the same slip | rise_time: caught, 62.5 ns at tt, 78.7 ns at ss_cold and 41.3 ns at ff_hot (signoff sim of the edges bench on a patched copy of commit 16d94d5, 2026-12-24) |
 | switch_strip_short | tank_switch | the switch's via loop one strip short, so the last strip floats | LVS: caught |
 | kick_from_data | outrun_tank | the kick inverter driven from data_b instead of hold, so kick rises with data and the boost never fires | model_rise: caught, 91.7 to 150.2 ns (commit aaa46b6 CI run); under the slip the model still agrees with the transistors within 0.5 to 9.5% |
 
