@@ -9,6 +9,8 @@ STEP = 50e-12
 LIMIT_TABLE_STEP = 1e-3
 BOOST_TABLE_STEP = 20e-6
 LANTENNA = 20e-9
+# the NMOS pair's part of the core's loop gain
+NMOS_HALF = 0.5
 
 
 @dataclass
@@ -59,6 +61,14 @@ class Response:
 
 
 @dataclass
+class Start:
+    """The NMOS pair's share of the tail and boost current after a rising edge that follows a zero of ZERO seconds."""
+
+    zero: float
+    share: Response
+
+
+@dataclass
 class Drive:
     tail_on: Response
     tail_off: Response
@@ -68,9 +78,23 @@ class Drive:
     gate_off: Response
     switch_gate: np.ndarray
     switch_conductance: np.ndarray
+    starts: tuple = ()
 
     def switch(self, gate):
         return np.interp(gate, self.switch_gate, self.switch_conductance)
+
+    def start_share(self, zero, delay):
+        """Share after a zero of any length, linear in the zero's length between the simulated ones."""
+        if not self.starts:
+            return np.ones(len(delay))
+        starts = sorted(self.starts, key=lambda start: start.zero)
+        if zero <= starts[0].zero:
+            return starts[0].share.at(delay)
+        for shorter, longer in zip(starts, starts[1:]):
+            if zero <= longer.zero:
+                weight = (zero - shorter.zero) / (longer.zero - shorter.zero)
+                return (1 - weight) * shorter.share.at(delay) + weight * longer.share.at(delay)
+        return starts[-1].share.at(delay)
 
 
 @dataclass
@@ -109,6 +133,28 @@ def drive_waveforms(drive, time, rises, falls):
     return tail, boost, drive.switch(gate)
 
 
+def pair_share(drive, time, rises, falls):
+    """Share of the delivered current that the NMOS pair carries, after each rising edge by the zero before it.
+
+    Until the tank's common mode has charged to the pair's gate-source voltage, the tail and boost
+    currents charge the capacitance from the tank nodes to ground and the pair carries little, so the
+    loop gain is low. A first edge after no recorded fall counts as one after the longest zero simulated.
+    """
+    rises = np.sort(np.asarray(rises, dtype=float))
+    falls = np.sort(np.asarray(falls, dtype=float))
+    share = np.ones(len(time))
+    if not drive.starts:
+        return share
+    for rise in rises:
+        before = falls[falls < rise]
+        zero = rise - before[-1] if len(before) else math.inf
+        after = falls[falls > rise]
+        end = after[0] if len(after) else math.inf
+        window = (time >= rise) & (time < end)
+        share[window] = drive.start_share(zero, time[window] - rise)
+    return share
+
+
 def decay_conductance(conductance, capacitance):
     """Conductance that gives the envelope the decay rate of the slower natural mode.
 
@@ -122,7 +168,7 @@ def decay_conductance(conductance, capacitance):
     return 2 * capacitance * (alpha - math.sqrt(alpha * alpha - omega * omega))
 
 
-def integrate(tank, tail, boost, switch, step=STEP, floor=0.0, start=None):
+def integrate(tank, tail, boost, switch, step=STEP, floor=0.0, start=None, nmos_share=None):
     """Complex envelope a of v(antp) - v(antn) = Re(a exp(j w t)), with A = |a|.
 
     2 C da/dt = (I1 / A - 1/R_tank - G_switch) a + (dI_b/dt) exp(-j w t) / (j w)
@@ -139,7 +185,9 @@ def integrate(tank, tail, boost, switch, step=STEP, floor=0.0, start=None):
     share I_pair(A, I_b) - I_pair(A, 0).
 
     The tank's own noise keeps A at the noise floor or above, which is where an oscillator without a
-    kick starts from.
+    kick starts from. While the common mode charges after a rising edge, the NMOS pair carries only
+    nmos_share of the delivered current, and its half of G_neg and I_pair follows that share. Both
+    pairs carry the same current in weak inversion, so each gives about half of the loop gain.
     """
     if not tank.capacitance > 0 or not tank.resistance > 0:
         raise MeasurementError(f"tank of {tank.capacitance:.3g} F and {tank.resistance:.3g} Ohm cannot ring")
@@ -158,7 +206,12 @@ def integrate(tank, tail, boost, switch, step=STEP, floor=0.0, start=None):
     boost_table = [(tank.pair_limit(amplitudes, level) - base).tolist() for level in boost_levels]
     boost_rows = np.clip(np.rint(boost / BOOST_TABLE_STEP), 0, len(boost_levels) - 1).astype(int).tolist()
     limit_last = len(base_table) - 1
-    gains = tank.pair_gain(tail, boost).tolist()
+    # the PMOS pair on the tail gives its half of the loop gain from the start; the NMOS pair's
+    # half follows its share of the current
+    nmos_share = np.ones(len(tail)) if nmos_share is None else np.clip(np.asarray(nmos_share, float), 0.0, 1.0)
+    conducting = (1 - NMOS_HALF) + NMOS_HALF * nmos_share
+    gains = (tank.pair_gain(tail, boost) * conducting).tolist()
+    conducting = conducting.tolist()
     phase = np.exp(-1j * omega * step * np.arange(len(tail)))
     kicks = (np.gradient(boost, step) * phase / (1j * omega * two_c)).tolist()
     switches = np.asarray(switch, dtype=float).tolist()
@@ -178,6 +231,7 @@ def integrate(tank, tail, boost, switch, step=STEP, floor=0.0, start=None):
         boosted = boost_table[boost_rows[index]]
         limit = max(share * (base_table[column] + fraction * (base_table[column + 1] - base_table[column]))
                     + boosted[column] + fraction * (boosted[column + 1] - boosted[column]), 0.0)
+        limit *= conducting[index]
 
         # exact over one step with the drive and the pair's operating point frozen
         if gains[index] * size <= limit or size == 0:
@@ -198,7 +252,8 @@ def integrate(tank, tail, boost, switch, step=STEP, floor=0.0, start=None):
 def simulate(tank, drive, rises, falls, stop, floor=0.0, step=STEP):
     time = np.arange(0.0, stop, step)
     tail, boost, switch = drive_waveforms(drive, time, np.asarray(rises, float), np.asarray(falls, float))
-    amplitude = integrate(tank, tail, boost, switch, step, floor)
+    nmos_share = pair_share(drive, time, rises, falls)
+    amplitude = integrate(tank, tail, boost, switch, step, floor, nmos_share=nmos_share)
     return Envelope(time, amplitude, tail, boost, switch)
 
 

@@ -27,6 +27,11 @@ IDLE = 1e-6
 EYE_PERIODS = 16
 PRBS15_STRETCH = 4095
 NOISE_SEED = 7
+# zeros ahead of the three rising edges of the start deck: 2 us of idle, one zero, six zeros
+START_ZEROS = (2000e-9, 62.5e-9, 375e-9)
+START_STEP = 20e-12
+START_AVERAGE = 120
+START_LEAST_CURRENT = 1e-6
 CURVES = "model_curves.npz"
 
 
@@ -144,6 +149,31 @@ def drive_waveforms(setting):
     )
 
 
+def start_shares(setting):
+    """The NMOS pair's share of the tail and boost current after each rising edge of the start deck."""
+    run_deck(setting, "start")
+    record = read_raw(setting.folder / "start.raw")
+    time = record.time
+    pulses = data_pulses(time, record.vector("v(data)"), np.full(len(time), setting.supply))
+    if len(pulses) != len(START_ZEROS) or not all(math.isfinite(pulse.fall) for pulse in pulses):
+        raise MeasurementError(f"start record holds {len(pulses)} data pulses, expected {len(START_ZEROS)} that end")
+    delivered = record.vector("i(vtail_sense)") + record.vector("i(vboost_sense)")
+    carried = record.vector("i(vpair_sense)")
+
+    # the pair's current swings at twice the carrier, so both sides are averaged over a carrier period
+    grid = np.arange(time[0], time[-1], START_STEP)
+    window = np.ones(START_AVERAGE) / START_AVERAGE
+    delivered = np.convolve(np.interp(grid, time, delivered), window, mode="same")
+    carried = np.convolve(np.interp(grid, time, carried), window, mode="same")
+
+    starts = []
+    for pulse, zero in zip(pulses, START_ZEROS):
+        inside = (grid >= pulse.rise) & (grid <= pulse.fall)
+        share = np.clip(carried[inside] / np.maximum(delivered[inside], START_LEAST_CURRENT), 0.0, 1.0)
+        starts.append(model.Start(zero, model.Response(grid[inside] - pulse.rise, share)))
+    return tuple(starts)
+
+
 def noise_floor(setting):
     text = run_deck(setting, "noise")
     found = {}
@@ -167,7 +197,10 @@ def transistor_edges(setting):
     pulses = data_pulses(record.time, record.vector("v(data)"), record.vector("v(vdd)"))
     amplitude = steady_amplitude(grid, envelope, longest_pulse(pulses))
     rises, falls = edge_times(grid, envelope, pulses, amplitude)
-    return pulses, grid, envelope, amplitude, rises[0], falls[0]
+    if len(rises) < 2:
+        raise MeasurementError(f"macro record gives {len(rises)} rises, expected the first after the idle "
+                               "and one after a single zero")
+    return pulses, grid, envelope, amplitude, rises, falls[0]
 
 
 def model_edges(tank, drive, pulses, stop, floor):
@@ -176,7 +209,7 @@ def model_edges(tank, drive, pulses, stop, floor):
     result = model.simulate(tank, drive, rises, falls, stop, floor)
     amplitude = steady_amplitude(result.time, result.amplitude, longest_pulse(pulses))
     rise_values, fall_values = edge_times(result.time, result.amplitude, pulses, amplitude)
-    return result, amplitude, rise_values[0], fall_values[0]
+    return result, amplitude, rise_values, fall_values[0]
 
 
 @dataclass
@@ -227,13 +260,17 @@ def main():
         setting = setting_from_environment()
         tanks, tail = tank_parameters(setting)
         drive = drive_waveforms(setting)
+        drive.starts = start_shares(setting)
         noise = noise_floor(setting)
         floor = noise["noise_released_uv"] * 1e-6
 
-        pulses, grid, envelope, amplitude, transistor_rise, transistor_fall = transistor_edges(setting)
-        edges, model_amplitude, model_rise, model_fall = model_edges(tanks[15], drive, pulses, grid[-1], floor)
-        if not transistor_rise > 0:
-            raise MeasurementError(f"transistor rise of {transistor_rise * 1e9:.3f} ns leaves nothing to compare")
+        pulses, grid, envelope, amplitude, transistor_rises, transistor_fall = transistor_edges(setting)
+        edges, model_amplitude, model_rises, model_fall = model_edges(tanks[15], drive, pulses, grid[-1], floor)
+        transistor_rise, transistor_single = transistor_rises[0], transistor_rises[1]
+        model_rise, model_single = model_rises[0], model_rises[1]
+        for name, value in (("first", transistor_rise), ("single-zero", transistor_single)):
+            if not value > 0:
+                raise MeasurementError(f"transistor {name} rise of {value * 1e9:.3f} ns leaves nothing to compare")
 
         seed = NOISE_SEED + setting.seed
         long_prbs7 = np.tile(prbs7(), EYE_PERIODS)
@@ -253,6 +290,9 @@ def main():
         ("rise_difference_pct", 100 * (model_rise - transistor_rise) / transistor_rise),
         ("model_rise_ns", model_rise * 1e9),
         ("transistor_rise_ns", transistor_rise * 1e9),
+        ("rise_error_single_zero_pct", 100 * abs(model_single - transistor_single) / transistor_single),
+        ("model_rise_single_zero_ns", model_single * 1e9),
+        ("transistor_rise_single_zero_ns", transistor_single * 1e9),
         ("model_fall_ns", model_fall * 1e9),
         ("transistor_fall_ns", transistor_fall * 1e9),
         ("model_steady_mv", model_amplitude * 1e3),

@@ -202,3 +202,47 @@ def test_bench_needs_signoff_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(MeasurementError, match="SIGNOFF_DIR"):
         model_bench.setting_from_environment()
+
+
+def test_idle_nmos_pair_halves_the_growth_rate():
+    gain = 3e-3
+    count = 2000
+    amplitude = model.integrate(tank(gain=gain), np.full(count, 1e-3), np.zeros(count), np.zeros(count), STEP,
+                                1e-6, nmos_share=np.zeros(count))
+
+    expected = ((1 - model.NMOS_HALF) * gain - 1 / RESISTANCE) / (2 * CAPACITANCE)
+    measured = math.log(amplitude[-1] / amplitude[1000]) / (1000 * STEP)
+    assert measured == pytest.approx(expected, rel=2e-3)
+
+
+def share_drive(zeros_and_levels):
+    flat = model.Response(np.array([0.0]), np.array([0.0]))
+    starts = tuple(model.Start(zero, model.Response(np.array([0.0, 5e-9, 10e-9]), np.array([0.0, level, 1.0])))
+                   for zero, level in zeros_and_levels)
+    return model.Drive(flat, flat, flat, flat, flat, flat, np.array([0.0, 1.0]), np.array([0.0, 0.0]), starts)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_start_share_by_the_zero_before_the_edge(order):
+    drive = share_drive([(62.5e-9, 0.8), (375e-9, 0.4), (2e-6, 0.2)][::order])
+    time = np.arange(0.0, 3e-6, 0.5e-9)
+    rises = [2.0e-6, 2.1e-6, 2.3e-6]
+    falls = [2.05e-6, 2.2e-6, 2.35e-6]
+    share = model.pair_share(drive, time, rises, falls)
+
+    def at(moment):
+        return share[np.argmin(abs(time - moment))]
+
+    assert at(1.0e-6) == 1.0
+    # first edge after no fall counts as the longest idle, then a zero of 50 ns and one of 100 ns
+    assert at(2.0e-6 + 5e-9) == pytest.approx(0.2)
+    assert at(2.1e-6 + 5e-9) == pytest.approx(0.8)
+    between = 0.8 + (100e-9 - 62.5e-9) / (375e-9 - 62.5e-9) * (0.4 - 0.8)
+    assert at(2.3e-6 + 5e-9) == pytest.approx(between)
+    assert at(2.3e-6 + 20e-9) == 1.0
+
+
+def test_no_start_leaves_the_pair_conducting():
+    drive = share_drive([])
+    time = np.arange(0.0, 1e-6, 1e-9)
+    assert np.all(model.pair_share(drive, time, [0.2e-6], [0.5e-6]) == 1.0)
