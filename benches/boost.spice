@@ -1,5 +1,5 @@
 * boost: peak current, charge per edge and time above twice the tail current
-.include build/xschem/data_driver.spice
+.include build/merged/data_driver.spice
 
 xdriver vdd 0 data en enb swb kick hold data_driver
 xboost vboost 0 kick hold antp boost

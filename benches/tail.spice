@@ -1,5 +1,5 @@
 * tail: tail current and its turn-on time after a rising data edge
-.include build/xschem/data_driver.spice
+.include build/merged/data_driver.spice
 .include build/xschem/osc_core.spice
 
 xdriver vdd 0 data en enb swb kick hold data_driver

@@ -368,4 +368,4 @@ The band must therefore be chosen on each part, with the carrier measured by the
 Not characterised
 -----------------
 
-The following have not been simulated or measured, and no figure is given for them: phase noise and the transmitted spectrum (occupied bandwidth, spurs and the MedRadio emission mask), ESD robustness of antp and antn, antennas other than 20 nH with a Q of 30 and pads other than 0.3 pF, supply ripple and ground bounce, data rates above 16 Mb/s on transistors (20 Mb/s is shown on the model only), duty cycles other than PRBS7, 1010 and single edges, ageing, and the macro's own top-level layout (the six analog cells are drawn, data_driver and the level above are not). The noise floor is an estimate. Mismatch was simulated at tt for the rise, the fall, the amplitude, the carrier and the average power, and at ss_cold for the amplitude at band 15 with vtune high (error budget).
+The following have not been simulated or measured, and no figure is given for them: phase noise and the transmitted spectrum (occupied bandwidth, spurs and the MedRadio emission mask), ESD robustness of antp and antn, antennas other than 20 nH with a Q of 30 and pads other than 0.3 pF, supply ripple and ground bounce, data rates above 16 Mb/s on transistors (20 Mb/s is shown on the model only), duty cycles other than PRBS7, 1010 and single edges, ageing, and the macro's own top-level layout (the seven leaf cells are drawn, the level above is not). The noise floor is an estimate. Mismatch was simulated at tt for the rise, the fall, the amplitude, the carrier and the average power, and at ss_cold for the amplitude at band 15 with vtune high (error budget).

@@ -14,17 +14,14 @@ T {MP2 swb predriver, keeps swb ahead of kick} 880 -110 0 0 0.2 0.2 {}
 T {MN2 half the pull-up, equal edges} 880 -80 0 0 0.2 0.2 {}
 T {MPSWB 150 fF switch gate, 150 ps at ss_cold} 880 -50 0 0 0.2 0.2 {}
 T {MNSWB1, MNSWB2 stacked because swb is high in standby} 880 -20 0 0 0.2 0.2 {}
-T {CW1 route to the tank switch} 880 10 0 0 0.2 0.2 {}
 T {MPHOLD1, MPHOLD2 clamp gate and kick stage, stacked because hold is low in standby} 880 630 0 0 0.2 0.2 {}
 T {MNHOLD hold falls first on a falling data edge} 880 660 0 0 0.2 0.2 {}
 T {MPKICK weak pull-up, slow kick rise limits the boost gate overshoot} 880 690 0 0 0.2 0.2 {}
-T {MNKICK1, MNKICK2 stacked pull-down that fires the boost} 880 720 0 0 0.2 0.2 {}
-T {CW2, CW3 routes to the boost} 880 750 0 0 0.2 0.2 {}
+T {MNKICK1, MNKICK2 stacked pull-down that fires the boost, 150 ps into the kick capacitor at ss_cold} 880 720 0 0 0.2 0.2 {}
 T {MPENB 20 fF mirror switch gate} 880 1430 0 0 0.2 0.2 {}
 T {MNENB1, MNENB2 stacked because enb is high in standby} 880 1460 0 0 0.2 0.2 {}
 T {MPEN1, MPEN2 20 fF mirror switch gate, follows enb, stacked because en is low in standby} 880 1490 0 0 0.2 0.2 {}
 T {MNEN small, en is low in standby} 880 1520 0 0 0.2 0.2 {}
-T {CW4, CW5 routes to the tail mirror} 880 1550 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -300 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 800 1900 0 0 {name=p2 lab=vss}
 C {ipin.sym} -60 0 0 0 {name=p3 lab=data}
@@ -128,8 +125,6 @@ N 460 100 460 200 {lab=vss}
 N 460 200 460 300 {lab=vss}
 N 420 0 520 0 {lab=swb}
 N 520 0 560 0 {lab=swb}
-C {sg13g2_pr/cap_cpara.sym} 520 30 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-N 520 60 520 300 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MPHOLD1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=MPHOLD2 l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 950 0 0 {name=MNHOLD l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -155,11 +150,9 @@ N 300 1200 300 1600 {lab=hold}
 N 300 1200 340 1200 {lab=hold}
 N 340 1200 400 1200 {lab=hold}
 N 300 1600 380 1600 {lab=hold}
-C {sg13g2_pr/cap_cpara.sym} 340 1170 2 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-N 340 1140 340 1100 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 650 0 0 {name=MPKICK l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MNKICK1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MNKICK2 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MNKICK1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MNKICK2 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 650 380 800 {lab=hold}
 N 380 800 380 900 {lab=hold}
 N 380 900 380 1000 {lab=hold}
@@ -177,8 +170,6 @@ N 460 900 460 1000 {lab=vss}
 N 460 1000 460 1100 {lab=vss}
 N 420 800 520 800 {lab=kick}
 N 520 800 560 800 {lab=kick}
-C {sg13g2_pr/cap_cpara.sym} 520 830 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-N 520 860 520 1100 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1450 0 0 {name=MPENB l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=MNENB1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=MNENB2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -200,9 +191,6 @@ N 460 1800 460 1900 {lab=vss}
 N 420 1600 500 1600 {lab=enb}
 N 500 1600 580 1600 {lab=enb}
 N 500 1600 500 1400 {lab=enb}
-N 500 1600 500 1640 {lab=enb}
-C {sg13g2_pr/cap_cpara.sym} 500 1670 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-N 500 1700 500 1900 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=MPEN1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=MPEN2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1750 0 0 {name=MNEN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -223,5 +211,3 @@ N 620 1750 660 1750 {lab=vss}
 N 660 1750 660 1900 {lab=vss}
 N 620 1600 720 1600 {lab=en}
 N 720 1600 760 1600 {lab=en}
-C {sg13g2_pr/cap_cpara.sym} 720 1630 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-N 720 1660 720 1900 {lab=vss}

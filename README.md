@@ -20,8 +20,10 @@ outrun-tank is an on-off keyed transmitter macro in IHP SG13G2 for the 413 to 41
 | ![osc_core](doc/layout_osc_core.png) | ![tank_switch](doc/layout_tank_switch.png) | ![tail_mirror](doc/layout_tail_mirror.png) |
 | **boost** | **cap_bank** | **varactor** |
 | ![boost](doc/layout_boost.png) | ![cap_bank](doc/layout_cap_bank.png) | ![varactor](doc/layout_varactor.png) |
+| **data_driver** | | |
+| ![data_driver](doc/layout_data_driver.png) | | |
 
-The six analog cells are drawn by Magic Tcl scripts in `layout/` and checked in DRC and LVS by CI. data_driver stays a schematic with its wire loads. The pictures are written from the built layouts by `make plots` (`layout/png.py`).
+All seven cells are drawn by Magic Tcl scripts in `layout/` and checked in DRC and LVS by CI. The pictures are written from the built layouts by `make plots` (`layout/png.py`).
 
 ## Results
 
@@ -47,7 +49,7 @@ Every figure below is from the CI run of `.ci/run` in a clean clone with an empt
 | 20 Mb/s eye on the model, PRBS7 over 16 periods, stretch (%) | 0 or more | 99.97 | 99.97 | 99.96 |
 | model rise, band 15 after idle, the project's own row (ns) | 35 or less | 8.99 | 14.33 | 5.49 |
 
-Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and one block row on its extracted layout. All six are clean in DRC and matched in LVS.
+Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and a block row on its extracted layout. All seven are clean in DRC and matched in LVS. The six rows above data_driver are from the CI run at aaa46b6. The data_driver rows are from `signoff run signoff/data_driver.toml` (SIGNOFF PASS, 2026-12-24) and `signoff sim` of its bench at each corner, on the layout and schematic of the commit that drew the cell.
 
 | configuration | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -57,6 +59,12 @@ Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and 
 | tank_switch | on resistance at 0.45 V (Ohm) | 100 or less | 20.8 | 81.6 | 11.8 |
 | cap_bank | MSB unit Q at 416 MHz | 60 or more | 141 | 100 | 160 |
 | varactor | differential swing over vtune (pF) | 0.26 or more | 0.344 | 0.358 | 0.317 |
+| data_driver | swb on both edges and kick as it falls, 10 to 90% (ps) | 150 or less | 69.0 | 107.2 | 58.0 |
+| data_driver | hold at 50% ahead of kick at 50%, both data edges (ps) | 0 or more | 58.6 | 101.2 | 37.2 |
+
+data_driver was drawn after the CI run at aaa46b6, and the models configuration now simulates it from its extraction like the other six cells. The only cell of the benches that is still simulated from a schematic is the kit's `sg13g2_buf_2` that feeds data, which stands for the chip's digital core. That buffer is the reason why signoff still labels the rows of the models configuration "on the schematic" (the standby run at ff_hot names it as "Schematic of sg13g2_buf_2"). With the drawn driver, the nominal edges run at ss_cold (`signoff sim signoff/outrun_tank.toml edges --corner ss_cold`, its mismatch samples stopped and not read) gave a worst rise of 19.13 ns and a worst fall of 2.31 ns (19.89 and 2.25 ns in the table), 35.0 Mb/s and a peak ratio of 1.216. The standby run at ff_hot gave 0.62 uA, as in the table. The boost and tail block benches now take the drawn driver too, and gave 13.81 and 21.95 pC at ss_cold and ff_hot (13.79 and 22.11 in the table) and a tail time of 3.88 ns at ss_cold (3.98). The other figures of the tables were not rerun with the drawn driver.
+
+The architecture asks for driver edges of 150 ps or less at ss_cold (outrun-tank architecture, Blocks). The edge row of data_driver holds swb on both edges and kick as it falls, which fires the boost. kick rises through a weak pull-up on purpose, to limit the boost gate's overshoot, and takes 10.4 ns at ff_hot, 15.9 ns at tt and 25.5 ns at ss_cold, while hold falls 3.8 to 10.5 ns ahead of it. That edge is not held to 150 ps and stands in `signoff/pending`.
 
 The PRBS7 eye height is 99.0% of the steady amplitude at tt, 99.8% at ss_cold and 99.6% at ff_hot, and the energy per bit is 13.1 pJ at ss_cold and 21.7 pJ at ff_hot (the same run). The boost peaks at 1.23, 1.78 and 2.46 mA at ss_cold, tt and ff_hot, and its charge spreads by 1.6 over the corners and 2.1 over the corners and crossings (design review, Crossing runs of release 2).
 
@@ -90,7 +98,7 @@ The project needs the chip machine's tools where they lie: ngspice 45, xschem, M
 
 | cell | ports | contents |
 |---|---|---|
-| data_driver | vdd vss data en enb swb kick hold | inverter chains from data; hold leads kick on both edges because kick is driven from hold; off output devices stacked; wire loads on its outputs (not drawn) |
+| data_driver | vdd vss data en enb swb kick hold | three inverter chains from data, each drawn as one row of stages (swb, then hold and kick, then enb and en); hold leads kick on both edges because kick is driven from hold; the output devices that are off in standby are stacked and placed side by side |
 | tail_mirror | vdd vss ibias en enb tail | one row of 1 um / 0.3 um PMOS fingers, 26 for the tail and 2 for the reference diode in the middle (260 uA from 20 uA), a dummy at each end; reference branch cut by a transmission gate and gate pulled to vdd while data is low |
 | osc_core | tail vss antp antn | cross-coupled NMOS pair (200 um / 0.2 um) to vss and PMOS pair (100 um / 0.2 um) from the tail, interdigitated in units of four fingers with dummies |
 | boost | vdd vss kick hold antp | 2.2 pF cap_cmim from kick through 1.4 kOhm rppd into a PMOS diode (5 um / 0.18 um), mirrored 24 times (120 um) into antp through a 370 Ohm rppd; an always-on 0.5 um / 0.4 um PMOS across the diode; clamp PMOS on hold |
@@ -121,6 +129,7 @@ The benches in `benches/` are plain ngspice decks. They share `benches/fixture.s
 | tank_switch_ron | tank_switch | on resistance with the gate at vdd and the tank at 0.45 V |
 | cap_bank_q | cap_bank | MSB unit Q, steps and off-state loss at 416 MHz |
 | varactor_swing | varactor | differential capacitance and loss at both vtune ends |
+| data_driver | data_driver | 10 to 90% edges of swb, kick and en, and the lead of hold over kick on both data edges, with the drawn tank switch, boost, tail mirror and core pair as loads |
 
 The RF benches (`*_rf.spice`) compare each cell under the kit's models with rfmode=0, rfmode=1 as one instance and rfmode=1 finger by finger; no row uses them (design review, Findings of release 2).
 
@@ -136,7 +145,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | clamp_on_kick | outrun_tank | the boost's hold pin wired to kick in the level above | gate_oxide at ff_hot: a listed miss, 1.600 V |
 | clamp_on_kick_rise | outrun_tank | the same slip | rise_time: a listed miss; the rise at tt is 62.5 ns, but at ss_cold the envelope never reaches 90% and the post stops with an error, which signoff counts as no catch |
 | switch_strip_short | tank_switch | the switch's via loop one strip short, so the last strip floats | LVS: caught |
-| kick_from_data | outrun_tank | the kick inverter driven from data_b instead of hold, so kick rises with data and the boost never fires | model_rise: caught, 91.7 to 150.2 ns (commit aaa46b6 CI run); under the slip the model still agrees with the transistors within 0.5 to 9.5% |
+| kick_from_data | outrun_tank | the kick inverter driven from data_b instead of hold, in schematic and layout alike, so kick rises with data and the boost never fires | model_rise: caught, 91.7 to 150.2 ns (commit aaa46b6 CI run, schematic driver); with the drawn driver 112.4 ns at tt (`signoff sim` of the model bench on a patched copy, the other corners not run); under the slip the model still agrees with the transistors within 0.5 to 9.5% (9.4% at tt on the drawn driver) |
 
 ## Envelope model
 
