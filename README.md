@@ -62,7 +62,7 @@ Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and 
 | data_driver | swb on both edges and kick as it falls, 10 to 90% (ps) | 150 or less | 69.0 | 107.2 | 58.0 |
 | data_driver | hold at 50% ahead of kick at 50%, both data edges (ps) | 0 or more | 58.6 | 101.2 | 37.2 |
 
-data_driver was drawn after the CI run at aaa46b6, and the models configuration now simulates it from its extraction like the other six cells. The only cell of the benches that is still simulated from a schematic is the kit's `sg13g2_buf_2` that feeds data, which stands for the chip's digital core. That buffer is the reason why signoff still labels the rows of the models configuration "on the schematic" (the standby run at ff_hot names it as "Schematic of sg13g2_buf_2"). With the drawn driver, the nominal edges run at ss_cold (`signoff sim signoff/outrun_tank.toml edges --corner ss_cold`, its mismatch samples stopped and not read) gave a worst rise of 19.13 ns and a worst fall of 2.31 ns (19.89 and 2.25 ns in the table), 35.0 Mb/s and a peak ratio of 1.216. The standby run at ff_hot gave 0.62 uA, as in the table. The boost and tail block benches now take the drawn driver too, and gave 13.81 and 21.95 pC at ss_cold and ff_hot (13.79 and 22.11 in the table) and a tail time of 3.88 ns at ss_cold (3.98). The other figures of the tables were not rerun with the drawn driver.
+data_driver was drawn after the CI run at aaa46b6, and the models configuration now simulates it from its extraction like the other six cells. The only cell of the benches that is still simulated from a schematic is the kit's `sg13g2_buf_2` that feeds data, which stands for the chip's digital core. That buffer is the reason why signoff still labels the rows of the models configuration "on the schematic" (the standby run at ff_hot names it as "Schematic of sg13g2_buf_2"). With the drawn driver, the nominal edges run at ss_cold (`signoff sim signoff/outrun_tank.toml edges --corner ss_cold`, its mismatch samples stopped and not read) gave a worst rise of 19.13 ns and a worst fall of 2.31 ns (19.89 and 2.25 ns in the table), 35.0 Mb/s and a peak ratio of 1.216. The standby run at ff_hot gave 0.62 uA, as in the table. The boost and tail block benches now take the drawn driver too, and gave 13.81 and 21.95 pC at ss_cold and ff_hot (13.79 and 22.11 in the table) and a tail time of 3.88 ns at ss_cold (3.98). The model bench at tt and ss_cold gave a model rise of 8.80 and 13.96 ns (8.99 and 14.33) and a rise agreement of 16.1 and 27.0% (16.5 and 28.0, still missed). The other figures of the tables were not rerun with the drawn driver.
 
 The architecture asks for driver edges of 150 ps or less at ss_cold (outrun-tank architecture, Blocks). The edge row of data_driver holds swb on both edges and kick as it falls, which fires the boost. kick rises through a weak pull-up on purpose, to limit the boost gate's overshoot, and takes 10.4 ns at ff_hot, 15.9 ns at tt and 25.5 ns at ss_cold, while hold falls 3.8 to 10.5 ns ahead of it. That edge is not held to 150 ps and stands in `signoff/pending`.
 
@@ -145,7 +145,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | clamp_on_kick | outrun_tank | the boost's hold pin wired to kick in the level above | gate_oxide at ff_hot: a listed miss, 1.600 V |
 | clamp_on_kick_rise | outrun_tank | the same slip | rise_time: a listed miss; the rise at tt is 62.5 ns, but at ss_cold the envelope never reaches 90% and the post stops with an error, which signoff counts as no catch |
 | switch_strip_short | tank_switch | the switch's via loop one strip short, so the last strip floats | LVS: caught |
-| kick_from_data | outrun_tank | the kick inverter driven from data_b instead of hold, in schematic and layout alike, so kick rises with data and the boost never fires | model_rise: caught, 91.7 to 150.2 ns (commit aaa46b6 CI run, schematic driver); with the drawn driver 112.4 ns at tt (`signoff sim` of the model bench on a patched copy, the other corners not run); under the slip the model still agrees with the transistors within 0.5 to 9.5% (9.4% at tt on the drawn driver) |
+| kick_from_data | outrun_tank | the kick inverter driven from data_b instead of hold, in schematic and layout alike, so kick rises with data and the boost never fires | model_rise: caught, 91.7 to 150.2 ns (commit aaa46b6 CI run, schematic driver); with the drawn driver 112.4 ns at tt, 148.9 ns at ss_cold and 91.7 ns at ff_hot (`signoff sim` of the model bench at each corner on a patched copy, 2026-12-24); under the slip the model still agrees with the transistors within 0.5 to 9.5%, and within 0.1 to 9.4% on the drawn driver |
 
 ## Envelope model
 
