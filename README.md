@@ -49,7 +49,7 @@ Every figure below is from the CI run of `.ci/run` in a clean clone with an empt
 | 20 Mb/s eye on the model, PRBS7 over 16 periods, stretch (%) | 0 or more | 99.97 | 99.97 | 99.96 |
 | model rise, band 15 after idle, the project's own row (ns) | 35 or less | 8.99 | 14.33 | 5.49 |
 
-Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and a block row on its extracted layout. All seven are clean in DRC and matched in LVS. The six rows above data_driver are from the CI run at aaa46b6. The data_driver rows are from `signoff run signoff/data_driver.toml` (SIGNOFF PASS, 2026-12-24) and `signoff sim` of its bench at each corner, on the layout and schematic of the commit that drew the cell.
+Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and a block row on its extracted layout. All seven are clean in DRC and matched in LVS. The six rows above data_driver are from the CI run at aaa46b6. The data_driver rows are from `signoff run signoff/data_driver.toml` (SIGNOFF PASS, 2026-12-24) and `signoff sim` of its bench at each corner, on the layout and schematic of commit 410ab1f, which drew the cell.
 
 | configuration | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
