@@ -90,6 +90,25 @@ def edges_plot(run, output):
     save(plot, output / "datasheet_fall.png")
 
 
+def start_plot(run, output):
+    plot = figure()
+    axes = plot.subplots(1, len(CORNERS), sharey=True)
+    for panel, corner in zip(axes, CORNERS):
+        curves = load_curves(run, corner)
+        panel.plot(curves["transistor_time"] * 1e9, curves["transistor_envelope"], color=COLOURS[corner],
+                   linewidth=1.0, label="extracted")
+        panel.plot(curves["model_time"] * 1e9, curves["model_envelope"], color="0.2", linewidth=0.8,
+                   linestyle="--", label="model")
+        panel.axhline(0.9, color="0.8", linewidth=0.6)
+        panel.set_xlim(0, 40)
+        panel.set_title(corner, fontsize=8)
+        panel.set_xlabel("ns after the data edge", fontsize=7)
+        panel.tick_params(labelsize=7)
+    axes[0].set_ylabel("envelope / steady amplitude", fontsize=7)
+    axes[0].legend(fontsize=7)
+    save(plot, output / "datasheet_start.png")
+
+
 def corner_supplies(path=Path("signoff/outrun_tank.corners.toml")):
     try:
         corners = tomllib.loads(path.read_text())["corner"]
@@ -161,6 +180,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         edges_plot(options.run, options.output)
+        start_plot(options.run, options.output)
         tuning_plot(options.run, options.output)
         eye_plot(options.run, options.output, "eye16", 62.5e-9)
         eye_plot(options.run, options.output, "eye20", 50e-9)
