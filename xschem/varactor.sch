@@ -4,7 +4,12 @@ K {}
 V {}
 S {}
 E {}
-N 100 -190 100 -130 {lab=antp}
+N 100 -190 100 -160 {lab=antp}
+N 100 -160 100 -130 {lab=antp}
+N 100 -160 20 -160 {lab=antp}
+N 20 -160 20 -90 {lab=antp}
+N 20 -30 20 0 {lab=gate_p}
+N 20 0 100 0 {lab=gate_p}
 N 100 -70 100 0 {lab=gate_p}
 N 100 0 180 0 {lab=gate_p}
 N 100 0 100 70 {lab=gate_p}
@@ -15,7 +20,12 @@ N 300 0 380 0 {lab=vtune}
 N 380 -30 380 0 {lab=vtune}
 N 380 0 380 30 {lab=vtune}
 N 300 0 300 -190 {lab=vtune}
-N 500 -190 500 -130 {lab=antn}
+N 500 -190 500 -160 {lab=antn}
+N 500 -160 500 -130 {lab=antn}
+N 500 -160 580 -160 {lab=antn}
+N 580 -160 580 -90 {lab=antn}
+N 580 -30 580 0 {lab=gate_n}
+N 580 0 500 0 {lab=gate_n}
 N 500 -70 500 0 {lab=gate_n}
 N 420 0 500 0 {lab=gate_n}
 N 500 0 500 70 {lab=gate_n}
@@ -36,6 +46,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 1 {name=Mvn l=0.8u w=10u ng=2 m=18 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=Rbp w=0.5u l=289.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=Rbn w=0.5u l=289.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -60 0 0 {name=Rtp w=0.5u l=124u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 580 -60 0 0 {name=Rtn w=0.5u l=124u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {2.66 pF, four 21 um plates;
 gate swings 0.57 to 0.83 of the pin} -130 -130 0 0 0.2 0.2 {}
 T {2.66 pF, mirror of Ccp} 560 -130 0 0 0.2 0.2 {}
