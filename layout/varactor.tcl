@@ -98,6 +98,61 @@ foreach side {1 -1} {
     rect via1 63.58 [expr {$side * 9.565}] 64.04 [expr {$side * 9.855}]
 }
 
+# tank pin bias resistors, between the caps and the gate bias resistors
+set tank_bars 5
+set tank_bar_length 24.8
+
+set bar_pitch 0.98
+set tank_x 54.2
+set tank_y 9.56
+set tank_height [expr {$tank_bar_length + 0.86}]
+place rtp $tank_x $tank_y
+magic::gencell sg13g2::rppd rtp w 0.5 l $tank_bar_length nx $tank_bars bar 0 guard 0 vias 0
+place rtn $tank_x [expr {-$tank_y - $tank_height}]
+getcell [instance list celldef rtp]
+identify rtn
+select clear
+
+# the first bar starts on the gate bus, so the last ends at the top for an odd count
+set head_low [expr {$tank_y + 0.15}]
+set head_high [expr {$tank_y + $tank_height - 0.15}]
+set last [expr {$tank_bars - 1}]
+set last_x [expr {$tank_x + 0.25 + $last * $bar_pitch}]
+set end_y [expr {$last % 2 ? $head_low : $head_high}]
+set plate_low [expr {min($end_y - 0.5, 56.5)}]
+set plate_high [expr {max($end_y + 0.5, 12.9)}]
+
+# a strap that ends inside the 0.6 um seam between the two rows of plates leaves a metal5 notch, so it spans the seam
+if {abs($end_y - 34.7) < 1.2} {
+    set plate_low [expr {min($plate_low, 34.1)}]
+    set plate_high [expr {max($plate_high, 35.3)}]
+}
+foreach side {1 -1} {
+    for {set k 0} {$k < $last} {incr k} {
+        set x [expr {$tank_x + 0.25 + $k * $bar_pitch}]
+        set y [expr {$k % 2 ? $head_low : $head_high}]
+        rect metal1 [expr {$x - 0.23}] [expr {$side * $y - 0.145}] \
+            [expr {$x + $bar_pitch + 0.23}] [expr {$side * $y + 0.145}]
+    }
+
+    # first bar down onto the gate bus
+    set x [expr {$tank_x + 0.25}]
+    rect metal1 [expr {$x - 0.23}] [expr {$side * 8.5}] [expr {$x + 0.23}] [expr {$side * ($head_low + 0.145)}]
+
+    # last bar out to a via stack, then across on metal5 to the bottom plate
+    rect metal1 [expr {$last_x - 0.23}] [expr {$side * $end_y - 0.145}] \
+        [expr {$last_x + 1.0}] [expr {$side * $end_y + 0.145}]
+    foreach layer {metal1 metal2 metal3 metal4} {
+        rect $layer [expr {$last_x + 0.7}] [expr {$side * $end_y - 0.5}] \
+            [expr {$last_x + 1.7}] [expr {$side * $end_y + 0.5}]
+    }
+    foreach via {via1 via2 via3 via4} {
+        rect $via [expr {$last_x + 0.8}] [expr {$side * $end_y - 0.4}] \
+            [expr {$last_x + 1.6}] [expr {$side * $end_y + 0.4}]
+    }
+    rect metal5 52.2 [expr {$side * $plate_low}] [expr {$last_x + 1.7}] [expr {$side * $plate_high}]
+}
+
 # substrate tie and vss strap
 rect metal1 68.48 -9.86 69.9 9.86
 rect psubdiff 68.6 -5.0 69.8 5.0

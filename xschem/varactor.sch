@@ -49,11 +49,16 @@ C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=Rbn w=0.5u l=289.8u model=rppd body=vss
 C {sg13g2_pr/rppd.sym} 20 -60 0 0 {name=Rtp w=0.5u l=124u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 580 -60 0 0 {name=Rtn w=0.5u l=124u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {2.66 pF, four 21 um plates;
-gate swings 0.57 to 0.83 of the pin} -130 -130 0 0 0.2 0.2 {}
-T {2.66 pF, mirror of Ccp} 560 -130 0 0 0.2 0.2 {}
+gate swings 0.57 to 0.83 of the pin} -250 -135 0 0 0.2 0.2 {}
+T {2.66 pF, mirror of Ccp} 600 -135 0 0 0.2 0.2 {}
+T {64 kOhm, drawn as 5 bars of 24.8 um;
+with Rbp rests the gate at 0.70 of the pin,
+inside the coupling's range, so a common-mode
+step leaves little for the bias to recover} -250 -80 0 0 0.2 0.2 {}
+T {mirror of Rtp} 600 10 0 0 0.2 0.2 {}
 T {18 two-finger devices, each in its own tapped well;
 0.8 um keeps the inverted channel near 25 uS
-and the swing at 0.31 pF at ff_hot} 130 -110 0 0 0.2 0.2 {}
+and the swing at 0.30 pF at ff_hot} 130 -110 0 0 0.2 0.2 {}
 T {150 kOhm, about 2 uS at the tank;
 puts the inversion step inside the vtune range} -170 160 0 0 0.2 0.2 {}
 T {mirror of Mvp} 420 40 0 0 0.2 0.2 {}
