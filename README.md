@@ -66,7 +66,7 @@ Three figures are missed and stand in `signoff/pending` with their causes: the c
 
 The envelope of v(antp) - v(antn) over the PRBS7 period at tt, with data in grey, from the prbs run of the same CI run, drawn by the prbs post with `--plot`. Each rising edge peaks at up to 1.29 times the steady amplitude while the boost lasts and settles within about 30 ns.
 
-The datasheet in `doc/` (outrun-tank OOK transmitter) gives the pins, operating conditions, the electrical table over the corners with each figure's source, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier and energy per bit into the shares of process, supply, temperature, mismatch, extraction and the model. Its main finding is that the lowest amplitude, 328.8 mV at ss_cold on band 15 with vtune high, lies only about two standard deviations of mismatch (14.7 mV) above the 300 mV limit. The amplitude_mismatch row judges 20 fixed-seed mismatch samples of the amplitude bench at that setting. They span 304.3 to 361.2 mV (sigma 14.5 mV), so the row is met by 4.3 mV (signoff sim of the amplitude bench at ss_cold at commit 16d94d5, 2026-12-24).
+The datasheet in `doc/` (outrun-tank OOK transmitter) gives the pins, operating conditions, the electrical table over the corners with each figure's source, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier and energy per bit into the shares of process, supply, temperature, mismatch, extraction and the model. Its main finding is that the lowest amplitude, 328.8 mV at ss_cold on band 15 with vtune high, lies only about two standard deviations of mismatch (14.7 mV) above the 300 mV limit. The amplitude_mismatch row judges 20 fixed-seed mismatch samples of the amplitude bench at that setting. They span 304.3 to 361.2 mV (sigma 14.5 mV), so the row is met by 4.3 mV (signoff sim of the amplitude bench at ss_cold at commit 16d94d5, 2026-12-24). With Rtp and Rtn in the varactor the nominal is 325.9 mV and the samples span 291.9 to 363.4 mV (sigma 17.6 mV), so the row is missed and stands in `signoff/pending` (the same bench at commit f3c57ee).
 
 ## Use
 
