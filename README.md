@@ -74,7 +74,7 @@ Three figures are missed and stand in `signoff/pending` with their causes: the c
 
 The envelope of v(antp) - v(antn) over the PRBS7 period at tt, with data in grey, from the prbs run of the same CI run, drawn by the prbs post with `--plot`. Each rising edge peaks at up to 1.29 times the steady amplitude while the boost lasts and settles within about 30 ns.
 
-The datasheet in `doc/` (outrun-tank OOK transmitter) gives the pins, operating conditions, the electrical table over the corners with each figure's source, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier and energy per bit into the shares of process, supply, temperature, mismatch, extraction and the model. Its main finding is that the lowest amplitude, 328.8 mV at ss_cold on band 15 with vtune high, lies only about two standard deviations of mismatch (14.7 mV) above the 300 mV limit. The amplitude_mismatch row judges 20 fixed-seed mismatch samples of the amplitude bench at that setting. They span 304.3 to 361.2 mV (sigma 14.5 mV), so the row is met by 4.3 mV (signoff sim of the amplitude bench at ss_cold at commit 16d94d5, 2026-12-24).
+The datasheet in `doc/` (outrun-tank OOK transmitter) gives the pins, operating conditions, the electrical table over the corners with each figure's source, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier and energy per bit into the shares of process, supply, temperature, mismatch, extraction and the model. Its main finding is that the lowest amplitude, 328.8 mV at ss_cold on band 15 with vtune high, lies only about two standard deviations of mismatch (14.7 mV) above the 300 mV limit. The amplitude_mismatch row judges 20 fixed-seed mismatch samples of the amplitude bench at that setting. They span 304.3 to 361.2 mV (sigma 14.5 mV), so the row is met by 4.3 mV (signoff sim of the amplitude bench at ss_cold at commit 16d94d5, 2026-12-24). With Rtp and Rtn in the varactor the nominal is 325.9 mV and the samples span 291.9 to 363.4 mV (sigma 17.6 mV), so the row is missed and stands in `signoff/pending` (the same bench at commit f3c57ee).
 
 ## Use
 
@@ -104,7 +104,7 @@ The project needs the chip machine's tools where they lie: ngspice 45, xschem, M
 | boost | vdd vss kick hold antp | 2.2 pF cap_cmim from kick through 1.4 kOhm rppd into a PMOS diode (5 um / 0.18 um), mirrored 24 times (120 um) into antp through a 370 Ohm rppd; an always-on 0.5 um / 0.4 um PMOS across the diode; clamp PMOS on hold |
 | tank_switch | swb vss antp antn | one 105 um / 0.13 um NMOS in 21 fingers across the tank |
 | cap_bank | vss vdd band0 band1 band2 band3 antp antn | 4.8 pF fixed cap_cmim and four binary units (series NMOS between two cap_cmim, pull-downs to vss, off nodes held on their pin through 200 kOhm), mirrored about the antp and antn axis; vdd is not used |
-| varactor | vss vtune antp antn | 18 two-finger PMOS a half (10 um / 0.8 um, rfmode=1), each in its own tapped well, with source, drain and well on vtune, gates coupled through 2.66 pF cap_cmim and biased from vss through 150 kOhm rppd |
+| varactor | vss vtune antp antn | 18 two-finger PMOS a half (10 um / 0.8 um, rfmode=1), each in its own tapped well, with source, drain and well on vtune, gates coupled through 2.66 pF cap_cmim and biased from vss through 150 kOhm rppd; a 64 kOhm rppd from the half's own tank pin (Rtp, Rtn) rests the gates at 0.70 of the pin, inside the coupling's range, so that a common-mode step leaves little for the bias to recover |
 
 The leaf schematics in `xschem/` are drawn by hand, each device with the reason for its size beside it; the build netlists them with xschem into `build/xschem/`. The level above them is hand-written SPICE in `spice/ook_tx.spice`. The layouts in `layout/` are short Magic Tcl scripts that place the kit's devices with its generators and wire them by hand; the build writes their GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves out of rppd (`layout/extblock.py`).
 
