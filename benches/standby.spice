@@ -7,7 +7,11 @@
 vdata data_pwl 0 pwl(0 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0)
 
 .save i(vsupply) i(vtune_source) i(vband0) i(vband1) i(vband2) i(vband3)
-.tran 60p 3300n 0 60p
+* step paced from 3 ns before the rise to 20 ns after the fall, 1 ns ceiling elsewhere
+.param pace_step=55p
+vpace_window pace_window 0 pwl(0 0 197n 0 198n 1 320n 1 321n 0)
+.include benches/pacer.spice
+.tran 60p 3300n 0 1n
 
 * each source counts by its magnitude, so a band pin that sinks current into its source adds to the figure
 .control

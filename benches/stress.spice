@@ -8,7 +8,11 @@ vdata data_pwl 0 pwl(0 0 2000n 0 2000.1n {vdd} 2150n {vdd} 2150.1n 0
 + 2212.5n 0 2212.6n {vdd} 2275n {vdd} 2275.1n 0)
 
 .save all
-.tran 60p 2400n 1950n 60p
+* step paced from 3 ns before the first rise, 1 ns ceiling in the idle
+.param pace_step=55p
+vpace_window pace_window 0 pwl(0 0 1997n 0 1998n 1)
+.include benches/pacer.spice
+.tran 60p 2400n 1950n 1n
 
 .control
 set filetype=binary

@@ -23,7 +23,7 @@ run() {
 
 # four runs side by side, each on one or two cores
 started=0
-for name in ${*:-vdd_low vdd_high temp_cold temp_hot schematic power_mismatch carrier_mismatch amplitude_mismatch carrier_corners carrier_supply carrier_temperature carrier_schematic}; do
+for name in ${*:-vdd_low vdd_high temp_cold temp_hot schematic power_mismatch carrier_mismatch amplitude_mismatch carrier_corners carrier_supply carrier_temperature carrier_schematic integration}; do
     case $name in
         vdd_low) configure; run edges prbs tuning --corner tt --samples 0 -j 1 --at vdd=1.08 & ;;
         vdd_high) configure; run edges prbs tuning --corner tt --samples 0 -j 1 --at vdd=1.32 & ;;
@@ -42,6 +42,9 @@ for name in ${*:-vdd_low vdd_high temp_cold temp_hot schematic power_mismatch ca
         carrier_supply) configure carrier; run carrier --corner tt -j 1 --at vdd=1.08,1.32 & ;;
         carrier_temperature) configure carrier; run carrier --corner tt -j 1 --at temp=0,85 & ;;
         carrier_schematic) configure carrier; run carrier --corner tt,ss_cold,ff_hot -j 1 --schematic & ;;
+
+        # the integrator's bias on the steady carrier, 60 ps against 15 ps
+        integration) configure integration; run integration --corner tt,ss_cold,ff_hot -j 1 & ;;
         *) echo "budget/run.sh: no run named $name" >&2; exit 2 ;;
     esac
     started=$((started + 1))

@@ -33,7 +33,11 @@ vdata data_pwl 0 pwl(0 0 2000n 0 2000.1n {vdd} 2400n {vdd} 2400.1n 0)
 xdata_buffer data data_pwl vcore 0 sg13g2_buf_2
 
 .save v(data) v(swb) i(vtail_sense) i(vboost_sense)
-.tran 20p 2500n 0 100p
+* step paced at the old 100 ps ceiling from 3 ns before the rise, 1 ns ceiling in the idle
+.param pace_step=93p
+vpace_window pace_window 0 pwl(0 0 1997n 0 1998n 1)
+.include benches/pacer.spice
+.tran 20p 2500n 0 1n
 
 .control
 set filetype=binary
