@@ -217,6 +217,692 @@ These were found by the envelope model, the runs of the error budget (Error budg
      - The model's tank deck no longer stalls on singular operating points at ss_cold (198 s to 32 s). Nothing else was cut (design failures, CI over its CPU budget).
      - CI run at 5d1d254 (README, Simulation time). ci_core_minutes is listed in signoff/pending.
 
+Step rule of release 4
+----------------------
+
+The transient benches keep 40 points a carrier cycle or more wherever the tank runs or collapses, and take longer steps in the idle. ngspice keeps one step ceiling for a whole run, so a bench with a long idle sets a 1 ns ceiling and includes the step pacer (``benches/pacer.spice``), which holds the step near a requested value inside a window given by a PWL source (``pace_window``). The pacer is two 1 fF capacitors driven by behavioural sources with a periodic piecewise-cubic voltage (period 1.2 ns), whose third derivative has the same size everywhere, two phases a quarter period apart. Their charge stays below chgtol, so the truncation-error tolerance on them is absolute and gear of order 2 asks for the same step at every point of the window. Outside the window only the circuit holds the step. The window's two corners are its only breakpoints, because ngspice drops the order to 1 at every breakpoint. The swing constant was fitted with ngspice 45 at the [spice] options of signoff (gear, reltol 1e-4, default trtol and chgtol): a request of 59 ps gives steps of 58.98 ps on average and 59.01 ps at most on the pacer alone. After the circuit's own error control has cut a step, the next step is accepted up to about 7% over the request, so the benches ask for 55 ps.
+
+The other means were tried on a trial deck, the edges deck of commit 323a3de shortened to a 300 ns idle, a 200 ns one, then 0 1 0 at 62.5 ns, at band 15 and tt, run with ngspice directly on 2026-12-24. A comb of breakpoints was not run, because by ngspice's transient code each breakpoint sets order 1 and limits the next step to a tenth of the gap to the following breakpoint, so a comb at 60 ps gives two points each 60 ps, one of them backward Euler.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Means (trial deck)
+     - CPU (s)
+     - Points
+     - Largest step where the tank runs (ps)
+     - Steady amplitude (mV)
+   * - 60 ps ceiling
+     - 16.2
+     - 12282
+     - 60.0
+     - 394.9
+   * - 1 ns ceiling
+     - stopped with 'timestep too small' at 0.6 ps
+     -
+     -
+     -
+   * - 1 ns ceiling, trtol 1
+     - 18.6
+     - 9488 (3221 rejected)
+     - 364
+     - 406.6
+   * - 1 ns ceiling, sine pacer at 1 GHz in the windows
+     - 21.1
+     - 10780 (4207 rejected)
+     - 43.1
+     - 407.3
+   * - 1 ns ceiling, step pacer at 59 ps in the windows
+     - 10.1
+     - 5867 (401 rejected)
+     - 63.1
+     - 397.8
+
+A tighter truncation-error control alone lets the step grow to hundreds of picoseconds while the tank is small, and moves the steady amplitude by 3% through the integrator's damping. A sinusoidal pacer holds the step but varies it with its phase, which costs rejected points and more time than the ceiling.
+
+The step was checked in every record of the paced runs with ``budget/step_check.py``, from 1 ns before each rise of data to 12 ns after its fall. The largest step is 56.3 to 59.0 ps in the stress records, 57.5 to 59.0 ps in the standby records (copies of the standby deck that write a record, otherwise the same), 58.8 to 59.0 ps in the paced edges and model macro records, and 96.2 to 98.3 ps in the model drive records, which hold no tank and kept a 100 ps ceiling before (pacer at 93 ps).
+
+The tables compare every figure that ``signoff sim signoff/outrun_tank.toml BENCH --corner C --samples 0 -j 1`` prints, with the 60 ps ceiling of commit 323a3de and paced with the decks of commit de373d0, all run on 2026-12-24 with up to three runs side by side on the shared machine. A figure that signoff prints as a range gives both ends. A value marked moved is past the bound (1% of its value, for a time 1% or 0.1 ns whichever is larger, for a frequency 0.05 MHz). The CPU time is the user and system time of the whole ``signoff sim`` run, measured with ``/usr/bin/time``. Under the load of the other runs the same deck varied by up to 20% (the model's macro deck took 35 to 58 s on the same deck). The first 60 ps stress run at ff_hot took 166 s, 89 s of it system time in writing its record, and the table gives a repeat of it.
+
+Standby bench (pacer from 3 ns before the rise to 20 ns after the fall):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt 60 ps
+     - tt paced
+     - ss_cold 60 ps
+     - ss_cold paced
+     - ff_hot 60 ps
+     - ff_hot paced
+   * - ``supply`` (least)
+     - -8.4032e-09
+     - -8.4029e-09
+     - -1.9104e-09
+     - -1.9099e-09
+     - -2.6528e-07
+     - -2.6528e-07
+   * - ``supply`` (greatest)
+     - -8.2451e-09
+     - -8.2453e-09
+     - -1.784e-09
+     - -1.7848e-09
+     - -2.6456e-07
+     - -2.6456e-07
+   * - ``tune`` (least)
+     - -1.2539e-08
+     - -1.2539e-08
+     - -4.135e-09
+     - -4.1299e-09
+     - -8.9127e-08
+     - -8.9128e-08
+   * - ``tune`` (greatest)
+     - -2.1649e-09
+     - -2.1507e-09
+     - 2.4273e-08
+     - 2.4258e-08
+     - -8.8786e-08
+     - -8.8788e-08
+   * - ``band0`` (least)
+     - -1.7388e-09
+     - -1.7388e-09
+     - -1.8082e-10
+     - -1.8082e-10
+     - -1.7665e-08
+     - -1.7665e-08
+   * - ``band0`` (greatest)
+     - -2.5901e-10
+     - -2.5897e-10
+     - -1.3276e-10
+     - -1.329e-10
+     - -8.5221e-12
+     - -8.5194e-12
+   * - ``band1`` (least)
+     - -3.4797e-09
+     - -3.4797e-09
+     - -3.6172e-10
+     - -3.6172e-10
+     - -3.5348e-08
+     - -3.5348e-08
+   * - ``band1`` (greatest)
+     - -4.7698e-10
+     - -4.7692e-10
+     - -2.444e-10
+     - -2.4467e-10
+     - -1.5556e-11
+     - -1.5551e-11
+   * - ``band2`` (least)
+     - -6.9613e-09
+     - -6.9613e-09
+     - -7.2353e-10
+     - -7.2353e-10
+     - -7.0705e-08
+     - -7.0705e-08
+   * - ``band2`` (greatest)
+     - -9.1541e-10
+     - -9.1529e-10
+     - -4.7149e-10
+     - -4.7201e-10
+     - -2.9014e-11
+     - -2.9004e-11
+   * - ``band3`` (least)
+     - -1.3924e-08
+     - -1.3924e-08
+     - -1.4471e-09
+     - -1.4471e-09
+     - -1.4138e-07
+     - -1.4138e-07
+   * - ``band3`` (greatest)
+     - -1.7982e-09
+     - -1.7979e-09
+     - -8.8847e-10
+     - -8.8951e-10
+     - -5.505e-11
+     - -5.5033e-11
+   * - ``current_ua`` (least)
+     - 0.024392
+     - 0.024391
+     - 0.0076561
+     - 0.0076538
+     - 0.35379
+     - 0.35379
+   * - ``current_ua`` (greatest)
+     - 0.036514
+     - 0.0365
+     - 0.028896
+     - 0.028881
+     - 0.61916
+     - 0.61917
+   * - CPU time of the run (s)
+     - 86
+     - 18
+     - 77
+     - 15
+     - 80
+     - 16
+
+Stress bench (pacer from 3 ns before the first rise to the end of the run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt 60 ps
+     - tt paced
+     - ss_cold 60 ps
+     - ss_cold paced
+     - ff_hot 60 ps
+     - ff_hot paced
+   * - ``oxide_v`` (least)
+     - 1.3338
+     - 1.3337
+     - 1.229
+     - 1.2288
+     - 1.4378
+     - 1.44
+   * - ``oxide_v`` (greatest)
+     - 1.3366
+     - 1.336
+     - 1.2294
+     - 1.2309
+     - 1.4405
+     - 1.4404
+   * - ``boost_vgd_v`` (least)
+     - 1.2918
+     - 1.2918
+     - 1.1534
+     - 1.1534
+     - 1.4321
+     - 1.432
+   * - ``boost_vgd_v`` (greatest)
+     - 1.2928
+     - 1.2928
+     - 1.1534
+     - 1.1534
+     - 1.4321
+     - 1.4321
+   * - ``boost_vgs_v`` (least)
+     - 1.2641
+     - 1.2641
+     - 1.1551
+     - 1.155
+     - 1.3674
+     - 1.3672
+   * - ``boost_vgs_v`` (greatest)
+     - 1.2641
+     - 1.2642
+     - 1.1551
+     - 1.1551
+     - 1.368
+     - 1.3673
+   * - CPU time of the run (s)
+     - 73
+     - 31
+     - 64
+     - 27
+     - 68
+     - 29
+
+Model bench (drive deck paced at 93 ps from 3 ns before the rise, the macro deck on its 60 ps ceiling). The block decks (tank, pair, noise, switch) are the same in both runs. The macro deck holds 35 to 58 s of each run and the drive deck took 6.4 to 8.4 s with the ceiling and 2.8 to 3.0 s paced (deck times from the bench's log).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt 60 ps
+     - tt paced
+     - ss_cold 60 ps
+     - ss_cold paced
+     - ff_hot 60 ps
+     - ff_hot paced
+   * - ``rise_error_pct``
+     - 16.485
+     - 16.499
+     - 27.974
+     - 27.969
+     - 16.236
+     - 16.243
+   * - ``rise_difference_pct``
+     - -16.485
+     - -16.499
+     - -27.974
+     - -27.969
+     - -16.236
+     - -16.243
+   * - ``model_rise_ns``
+     - 8.9897
+     - 8.9882
+     - 14.328
+     - 14.329
+     - 5.4854
+     - 5.4849
+   * - ``transistor_rise_ns``
+     - 10.764
+     - 10.764
+     - 19.893
+     - 19.893
+     - 6.5487
+     - 6.5487
+   * - ``model_fall_ns``
+     - 1.6098
+     - 1.6098
+     - 3.2521
+     - 3.2521
+     - 3.5496
+     - 3.5492
+   * - ``transistor_fall_ns``
+     - 1.7839
+     - 1.7839
+     - 2.2489
+     - 2.2489
+     - 2.0578
+     - 2.0578
+   * - ``model_steady_mv``
+     - 415.64
+     - 415.64
+     - 324.13
+     - 324.13
+     - 414.79
+     - 414.79
+   * - ``transistor_steady_mv``
+     - 399.47
+     - 399.47
+     - 320.23
+     - 320.23
+     - 409.43
+     - 409.43
+   * - ``eye20_height_pct``
+     - 99.97
+     - 99.97
+     - 99.966
+     - 99.966
+     - 99.963
+     - 99.963
+   * - ``eye20_phase_ns``
+     - 46
+     - 46
+     - 47.5
+     - 47.5
+     - 43.5
+     - 43.5
+   * - ``eye20_bit_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``eye20_prbs15_height_pct``
+     - 99.968
+     - 99.968
+     - 99.963
+     - 99.963
+     - 99.96
+     - 99.96
+   * - ``eye20_prbs15_bit_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``eye16_height_pct``
+     - 99.968
+     - 99.968
+     - 99.966
+     - 99.966
+     - 99.962
+     - 99.962
+   * - ``eye16_phase_ns``
+     - 12.5
+     - 12.5
+     - 35.5
+     - 35.5
+     - 56.5
+     - 56.5
+   * - ``eye16_bit_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``eye16_prbs15_height_pct``
+     - 99.966
+     - 99.966
+     - 99.96
+     - 99.96
+     - 99.96
+     - 99.96
+   * - ``eye16_prbs15_bit_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``eye16_band7_height_pct``
+     - 99.982
+     - 99.982
+     - 99.986
+     - 99.986
+     - 99.977
+     - 99.977
+   * - ``eye16_band7_bit_errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``noise_floor_uv``
+     - 21.305
+     - 21.305
+     - 19.598
+     - 19.598
+     - 24.358
+     - 24.358
+   * - ``noise_shorted_uv``
+     - 4.9963
+     - 4.9963
+     - 5.2013
+     - 5.2013
+     - 5.5397
+     - 5.5397
+   * - ``tail_ua``
+     - 259.53
+     - 259.53
+     - 207.06
+     - 207.06
+     - 294.97
+     - 294.97
+   * - ``boost_charge_pc``
+     - 17.279
+     - 17.279
+     - 13.863
+     - 13.863
+     - 22.084
+     - 22.085
+   * - ``boost_peak_ma``
+     - 1.7912
+     - 1.7912
+     - 1.2438
+     - 1.2437
+     - 2.4712
+     - 2.4713
+   * - ``switch_ron_ohm``
+     - 20.795
+     - 20.795
+     - 81.573
+     - 81.573
+     - 11.771
+     - 11.771
+   * - ``c_tank_pf_band0``
+     - 6.4389
+     - 6.4389
+     - 6.8948
+     - 6.8948
+     - 5.957
+     - 5.957
+   * - ``f_tank_mhz_band0``
+     - 442.71
+     - 442.71
+     - 427.75
+     - 427.75
+     - 460.29
+     - 460.29
+   * - ``gneg_ms_band0``
+     - 2.5949
+     - 2.5949
+     - 2.4114
+     - 2.4114
+     - 2.4677
+     - 2.4677
+   * - ``r_tank_ohm_band0``
+     - 1434.6
+     - 1434.6
+     - 1309.1
+     - 1309.1
+     - 1549.9
+     - 1549.9
+   * - ``c_tank_pf_band7``
+     - 7.6576
+     - 7.6576
+     - 8.2503
+     - 8.2503
+     - 7.0393
+     - 7.0393
+   * - ``f_tank_mhz_band7``
+     - 406.03
+     - 406.03
+     - 391.1
+     - 391.1
+     - 423.52
+     - 423.52
+   * - ``gneg_ms_band7``
+     - 2.5472
+     - 2.5472
+     - 2.353
+     - 2.353
+     - 2.4417
+     - 2.4417
+   * - ``r_tank_ohm_band7``
+     - 1250.5
+     - 1250.5
+     - 1131.7
+     - 1131.7
+     - 1351.6
+     - 1351.6
+   * - ``c_tank_pf_band15``
+     - 9.0674
+     - 9.0674
+     - 9.8164
+     - 9.8164
+     - 8.2927
+     - 8.2927
+   * - ``f_tank_mhz_band15``
+     - 373.1
+     - 373.1
+     - 358.52
+     - 358.52
+     - 390.19
+     - 390.19
+   * - ``gneg_ms_band15``
+     - 2.5314
+     - 2.5314
+     - 2.3337
+     - 2.3337
+     - 2.4279
+     - 2.4279
+   * - ``r_tank_ohm_band15``
+     - 1075.1
+     - 1075.1
+     - 969.42
+     - 969.42
+     - 1173.3
+     - 1173.3
+   * - ``r_tank_ohm``
+     - 1434.6
+     - 1434.6
+     - 1309.1
+     - 1309.1
+     - 1549.9
+     - 1549.9
+   * - CPU time of the run (s)
+     - 129
+     - 118
+     - 125
+     - 116
+     - 166
+     - 117
+
+The edges bench and the model's macro deck keep the 60 ps ceiling, because no step other than that ceiling keeps their first fall within the bound. The table gives the edges bench paced at 55 ps from 3 ns before the first rise (``.param pace_step=55p``, a window from 1997 ns to the end, ``.include benches/pacer.spice`` and a 1 ns ceiling, with the pacer of commit de373d0). Every figure stays within the bound except the fall of the first edge after the 400 ns one, and the edge rate that follows from it. The model bench with its macro deck paced the same way moved the same fall (``transistor_fall_ns`` 1.784 to 2.133 ns at tt and 2.058 to 1.244 ns at ff_hot) and, at ss_cold, ``rise_error_pct`` from 27.97 to 27.62% (1.3% of its value), from a transistor rise of 19.893 against 19.796 ns. Its macro deck took 13.9 to 14.4 s paced.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt 60 ps
+     - tt paced
+     - ss_cold 60 ps
+     - ss_cold paced
+     - ff_hot 60 ps
+     - ff_hot paced
+   * - ``rise_ns`` (least)
+     - 7.3549
+     - 7.3276
+     - 11.998
+     - 11.94
+     - 4.9842
+     - 4.971
+   * - ``rise_ns`` (greatest)
+     - 10.764
+     - 10.746
+     - 19.893
+     - 19.796
+     - 6.5487
+     - 6.5396
+   * - ``fall_ns`` (least)
+     - 1.159
+     - 1.1516
+     - 1.2499
+     - 1.2527
+     - 1.0823
+     - 1.0858
+   * - ``fall_ns`` (greatest)
+     - 1.7837
+     - 2.1334 (moved)
+     - 2.2489
+     - 2.3085
+     - 2.0578
+     - 1.2796 (moved)
+   * - ``rate_mbps`` (least)
+     - 59.771
+     - 58.232 (moved)
+     - 33.872
+     - 33.929
+     - 87.144
+     - 95.918 (moved)
+   * - ``rate_mbps`` (greatest)
+     - 79.614
+     - 79.82
+     - 53.086
+     - 53.296
+     - 121.56
+     - 121.83
+   * - ``peak_ratio`` (least)
+     - 1.2162
+     - 1.2125
+     - 1.0933
+     - 1.0956
+     - 1.3786
+     - 1.377
+   * - ``peak_ratio`` (greatest)
+     - 1.2877
+     - 1.288
+     - 1.2101
+     - 1.2119
+     - 1.4797
+     - 1.4794
+   * - ``steady_mv_band0``
+     - 503.57
+     - 504.06
+     - 470.14
+     - 470.19
+     - 518.67
+     - 519.4
+   * - ``steady_mv_band15``
+     - 399.47
+     - 402.75
+     - 320.23
+     - 320.92
+     - 409.43
+     - 410.79
+   * - CPU time of the run (s)
+     - 101
+     - 47
+     - 99
+     - 51
+     - 86
+     - 52
+
+That fall is decided by a shoulder of the envelope near 10% of the steady amplitude, about 2 ns after data falls, whose height depends on the carrier's phase when the switch closes. The phase after 400 ns of oscillation follows the integrator's frequency bias, which goes with the square of the step, so any change of the step in the tank moves it. The 60 ps deck of commit 323a3de run with a 59 ps ceiling moved the same fall at tt from 1.784 to 1.905 ns, past the bound, and at ff_hot from 2.058 to 2.020 ns. With a 58 ps ceiling it was 2.020 ns at tt. A pacer at 59 ps gave 1.588 ns at tt and 2.004 ns at ff_hot, with steps up to 63.3 ps. With the 55 ps pacer the fall at tt was 2.133 ns and at ff_hot 1.244 ns. The fall row (8 ns or less) is met by every one of these runs.
+
+The CPU time of the benches that take the pacer, from the tables above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners that CI runs
+     - 60 ps ceiling (s)
+     - Paced (s)
+   * - standby
+     - ff_hot
+     - 80
+     - 16
+   * - stress
+     - ff_hot
+     - 69
+     - 29
+   * - model, drive deck
+     - tt, ss_cold, ff_hot
+     - 8.1, 6.4, 8.4
+     - 3.0, 2.8, 2.9
+   * - edges, paced variant (not taken)
+     - tt, ss_cold, ff_hot and 20 samples at tt
+     - 101, 99, 86
+     - 47, 51, 52
+   * - model, macro deck paced (not taken)
+     - tt, ss_cold, ff_hot
+     - 43.9, 35.4, 58.4
+     - 13.9, 14.2, 14.4
+
+The benches taken save about 2 core-minutes of a CI run. The paced edges variant would save about 50 s in each of its 23 runs, about 19 core-minutes, and the paced macro deck about 1.6 core-minutes more. The power bench keeps the 60 ps ceiling, because its 500 ns idle is a quarter of the run: paced at 56 ps it took 46 s against 42 s and gave 368.40 against 368.39 uW at tt. The tuning bench and the model's pair deck run the tank from their first nanoseconds and keep their ceilings (60 and 20 ps). The prbs bench was not changed here. Its idle is 1 us before the PRBS7 period, and its search runs are short, so a window from 3 ns before the first rise to the end would pace it as the stress bench is paced, not measured.
+
+The 60 ps edges deck at tt starts band 15 with a numerical upset. Its time steps just after 0.6 ps shrink to about 1e-21 s and the tank common mode is thrown to -0.35 V, from which it recovers to -4.3 mV by the first rise at 2 us. Band 0 and the other corners stay within 0.1 mV of their operating point. With the 1 ns ceiling the run starts cleanly and the common mode is 0.1 mV at the first rise. The same deck with a 1 ns ceiling and no pacer stopped with 'timestep too small' at 0.6 ps in the trial deck, because the least step that ngspice allows is 1e-11 of the ceiling, so every paced bench was run at every corner before it was taken.
+
+Integration bias
+~~~~~~~~~~~~~~~~
+
+The bias of gear of order 2 at reltol 1e-4 on the steady carrier was measured at band 7 with vtune at vdd/2, data high from 10 ns, over 160 ns as in the tuning bench, at 40 points a cycle (60 ps ceiling) against 160 points a cycle (15 ps ceiling). The deck is ``budget/integration.spice`` (integration run of ``budget/run.sh``, outside CI), run on 2026-12-24 with the deck of commit de373d0, by ``signoff sim`` at each corner. The frequency is taken over 29 periods from the first rising zero crossing after 70 ns, and the amplitude is half the peak-to-peak differential over the last 40 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency at 60 ps (MHz)
+     - Frequency at 15 ps (MHz)
+     - Difference (MHz)
+     - Amplitude at 60 ps (mV)
+     - Amplitude at 15 ps (mV)
+     - Difference (mV)
+   * - tt
+     - 406.219
+     - 408.284
+     - -2.065 (-0.51%)
+     - 451.35
+     - 460.14
+     - -8.79 (-1.91%)
+   * - ss_cold
+     - 395.964
+     - 397.368
+     - -1.404 (-0.35%)
+     - 408.06
+     - 415.55
+     - -7.49 (-1.80%)
+   * - ff_hot
+     - 420.516
+     - 422.136
+     - -1.620 (-0.38%)
+     - 444.12
+     - 451.59
+     - -7.47 (-1.65%)
+
+At 60 ps the benches therefore read the carrier 1.4 to 2.1 MHz low and the steady amplitude 1.7 to 1.9% low. The frequency bias, 0.35 to 0.51%, is below the 0.8% that a lossless tank shows at 40 points a cycle. If the bias goes with the square of the step, the 15 ps runs hold a sixteenth of it, about 0.1 MHz (an estimate, not run). The tuning bench reads both ends of its range at 60 ps, so both read low by about this much, which flatters the lowest frequency and understates the highest. Its amplitudes read about 2% low.
+
+
 Crossing runs of release 2
 --------------------------
 
