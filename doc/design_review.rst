@@ -262,6 +262,8 @@ A tighter truncation-error control alone lets the step grow to hundreds of picos
 
 The step was checked in every record of the paced runs with ``budget/step_check.py``, from 1 ns before each rise of data to 12 ns after its fall. The largest step is 56.3 to 59.0 ps in the stress records, 57.5 to 59.0 ps in the standby records (copies of the standby deck that write a record, otherwise the same), 58.8 to 59.0 ps in the paced edges and model macro records, and 96.2 to 98.3 ps in the model drive records, which hold no tank and kept a 100 ps ceiling before (pacer at 93 ps).
 
+The planted faults that fall on the paced benches were run in scratch copies with the paced decks, each at one corner. gate_resistor_to_vss fails the standby row at ff_hot (741.9 uA), kick_from_data fails the model_rise row at tt (112.6 ns), and clamp_on_kick stays the listed miss of the gate_oxide row at ff_hot (1.5995 V). The other corners of kick_from_data were not run.
+
 The tables compare every figure that ``signoff sim signoff/outrun_tank.toml BENCH --corner C --samples 0 -j 1`` prints, with the 60 ps ceiling of commit 323a3de and paced with the decks of commit de373d0, all run on 2026-12-24 with up to three runs side by side on the shared machine. A figure that signoff prints as a range gives both ends. A value marked moved is past the bound (1% of its value, for a time 1% or 0.1 ns whichever is larger, for a frequency 0.05 MHz). The CPU time is the user and system time of the whole ``signoff sim`` run, measured with ``/usr/bin/time``. Under the load of the other runs the same deck varied by up to 20% (the model's macro deck took 35 to 58 s on the same deck). The first 60 ps stress run at ff_hot took 166 s, 89 s of it system time in writing its record, and the table gives a repeat of it.
 
 Standby bench (pacer from 3 ns before the rise to 20 ns after the fall):
@@ -859,7 +861,7 @@ The CPU time of the benches that take the pacer, from the tables above:
      - 43.9, 35.4, 58.4
      - 13.9, 14.2, 14.4
 
-The benches taken save about 2 core-minutes of a CI run. The paced edges variant would save about 50 s in each of its 23 runs, about 19 core-minutes, and the paced macro deck about 1.6 core-minutes more. The power bench keeps the 60 ps ceiling, because its 500 ns idle is a quarter of the run: paced at 56 ps it took 46 s against 42 s and gave 368.40 against 368.39 uW at tt. The tuning bench and the model's pair deck run the tank from their first nanoseconds and keep their ceilings (60 and 20 ps). The prbs bench was not changed here. Its idle is 1 us before the PRBS7 period, and its search runs are short, so a window from 3 ns before the first rise to the end would pace it as the stress bench is paced, not measured.
+The benches taken save about 2 core-minutes of a CI run. The paced edges variant would save about 50 s in each of its 23 runs, about 19 core-minutes, and the paced macro deck about 1.6 core-minutes more. The power bench keeps the 60 ps ceiling, because its 500 ns idle is a quarter of the run: paced at 56 ps it took 46 s against 42 s and gave 368.40 against 368.39 uW at tt. The tuning bench and the model's pair deck run the tank from their first nanoseconds and keep their ceilings (60 and 20 ps). The model's switch deck holds no tank and has a 1 ns ceiling already. The prbs bench was not changed here. Its idle is 1 us of its 9 us, so a pacer could save at most about a tenth of its time, and its carrier figures are frequencies. If the integrator's bias below goes with the square of the step, a 55 ps step reads the carrier about 0.3 MHz higher than the 60 ps ceiling (an estimate, not run), past the 0.05 MHz bound, so it keeps its ceiling.
 
 The 60 ps edges deck at tt starts band 15 with a numerical upset. Its time steps just after 0.6 ps shrink to about 1e-21 s and the tank common mode is thrown to -0.35 V, from which it recovers to -4.3 mV by the first rise at 2 us. Band 0 and the other corners stay within 0.1 mV of their operating point. With the 1 ns ceiling the run starts cleanly and the common mode is 0.1 mV at the first rise. The same deck with a 1 ns ceiling and no pacer stopped with 'timestep too small' at 0.6 ps in the trial deck, because the least step that ngspice allows is 1e-11 of the ceiling, so every paced bench was run at every corner before it was taken.
 
