@@ -739,7 +739,7 @@ Model bench (drive deck paced at 93 ps from 3 ns before the rise, the macro deck
      - 166
      - 117
 
-The edges bench and the model's macro deck keep the 60 ps ceiling, because no step other than that ceiling keeps their first fall within the bound. The table gives the edges bench paced at 55 ps from 3 ns before the first rise (``.param pace_step=55p``, a window from 1997 ns to the end, ``.include benches/pacer.spice`` and a 1 ns ceiling, with the pacer of commit de373d0). Every figure stays within the bound except the fall of the first edge after the 400 ns one, and the edge rate that follows from it. The model bench with its macro deck paced the same way moved the same fall (``transistor_fall_ns`` 1.784 to 2.133 ns at tt and 2.058 to 1.244 ns at ff_hot) and, at ss_cold, ``rise_error_pct`` from 27.97 to 27.62% (1.3% of its value), from a transistor rise of 19.893 against 19.796 ns. Its macro deck took 13.9 to 14.4 s paced.
+The edges bench and the model's macro deck keep the 60 ps ceiling, because none of the other steps tried (ceilings of 58 and 59 ps, pacers at 55, 56 and 59 ps) kept their first fall within the bound. The table gives the edges bench paced at 55 ps from 3 ns before the first rise (``.param pace_step=55p``, a window from 1997 ns to the end, ``.include benches/pacer.spice`` and a 1 ns ceiling, with the pacer of commit de373d0). Every figure stays within the bound except the fall of the first edge after the 400 ns one, and the edge rate that follows from it. The model bench with its macro deck paced the same way moved the same fall (``transistor_fall_ns`` 1.784 to 2.133 ns at tt and 2.058 to 1.244 ns at ff_hot) and, at ss_cold, ``rise_error_pct`` from 27.97 to 27.62% (1.3% of its value), from a transistor rise of 19.893 against 19.796 ns. Its macro deck took 13.9 to 14.4 s paced.
 
 .. list-table::
    :header-rows: 1
@@ -829,7 +829,7 @@ The edges bench and the model's macro deck keep the 60 ps ceiling, because no st
      - 86
      - 52
 
-That fall is decided by a shoulder of the envelope near 10% of the steady amplitude, about 2 ns after data falls, whose height depends on the carrier's phase when the switch closes. The phase after 400 ns of oscillation follows the integrator's frequency bias, which goes with the square of the step, so any change of the step in the tank moves it. The 60 ps deck of commit 323a3de run with a 59 ps ceiling moved the same fall at tt from 1.784 to 1.905 ns, past the bound, and at ff_hot from 2.058 to 2.020 ns. With a 58 ps ceiling it was 2.020 ns at tt. A pacer at 59 ps gave 1.588 ns at tt and 2.004 ns at ff_hot, with steps up to 63.3 ps. With the 55 ps pacer the fall at tt was 2.133 ns and at ff_hot 1.244 ns. The fall row (8 ns or less) is met by every one of these runs.
+The envelope of that fall has a shoulder near 10% of the steady amplitude, about 2 ns after data falls, so a small change of the shoulder's height moves the 10% crossing by most of a nanosecond. The likely cause is the carrier's phase when the switch closes, which after 400 ns of oscillation follows the integrator's frequency bias and so the step. This was not checked directly. The 60 ps deck of commit 323a3de run with a 59 ps ceiling moved the same fall at tt from 1.784 to 1.905 ns, past the bound, and at ff_hot from 2.058 to 2.020 ns. With a 58 ps ceiling it was 2.020 ns at tt. A pacer at 59 ps gave 1.588 ns at tt and 2.004 ns at ff_hot, with steps up to 63.3 ps. With the 55 ps pacer the fall at tt was 2.133 ns and at ff_hot 1.244 ns. The fall row (8 ns or less) is met by every one of these runs.
 
 The CPU time of the benches that take the pacer, from the tables above:
 
