@@ -63,6 +63,18 @@ Two more attempts were made on the varactor's schematic in a scratch branch, aga
 
 The same work found a fault in the measurement. The zero-phase band-pass before the zero crossings spreads the tank's collapse after each data fall back in time, and the last four-cycle group of each one read 1.14 MHz low to 1.72 MHz high, depending on the carrier's phase at the edge. A synthetic steady 416 MHz tone that collapses in the same way read up to 2.1 MHz of spread. The groups now end 5 ns before each data fall, which leaves that tone under 0.15 MHz, and a test holds it (tests of the carrier measurement). Neither varactor attempt was kept, since neither meets the row at every corner and both need the varactor redrawn. The row stays open in signoff/pending with three recorded attempts.
 
+Carrier spread at the tuned setting (release 4)
+-----------------------------------------------
+
+From release 4 the prbs bench first tunes the carrier to 416 MHz at its own corner and judges the row there (outrun-tank architecture, Tank common mode). The figures below are the row's, from ``signoff sim signoff/outrun_tank.toml prbs --corner C`` runs of 2026-12-24 with ``--samples 0 -j 1``, on the schematics (``--schematic``) unless they say extracted. The circuit of release 3 read 2.73, 6.20 and 4.35 MHz at band 7 and vtune at vdd/2 (CI run at 5d1d254). Its ss_cold figure was the varactor gates' slow recovery after each lift of the tank common mode, and its ff_hot figure the carrier's climb while the envelope settles from the boost's overshoot.
+
+#. Kept: a rppd from each tank pin to its own varactor gate (Rtp, Rtn, 0.5 um by 124 um, about 64 kOhm), beside the 150 kOhm to vss, so that the gate rests at 0.70 of its pin, inside the range that the coupling capacitors put it at on a rising edge at every corner, and a common-mode step leaves little for the bias to recover. Extracted, at the tuned setting, the row reads 2.77 MHz at tt (band 5, vtune 0.614 V), 2.29 MHz at ss_cold (band 3, 0.599 V) and 3.99 MHz at ff_hot (band 8, 0.501 V). The ss_cold drift is gone; ff_hot still misses by 0.99 MHz, and there the carrier moves inside each one, not from one to the next.
+#. A weaker divider, to rest the gate lower: Rtp and Rtn at 240 um (about 124 kOhm, rest 0.55) gave 2.12, 1.69 and 4.17 MHz at tt, ss_cold and ff_hot, and at 289.8 um (about 150 kOhm, rest 0.5) 2.04 MHz at tt and 4.09 MHz at ff_hot (ss_cold not run). The rest point does not move the ff_hot figure, so it is not the varactor's.
+#. A smaller boost, to cut the overshoot that the ff_hot carrier follows, with Rtp and Rtn at 289.8 um: the boost's drain resistor RLIMIT at 8 um in place of 5.5 um gave 3.16 MHz at ff_hot, but a first rise of 31.41 ns at ss_cold on band 15 against the 35 ns row (21.23 ns with the same divider and the boost unchanged, edges bench); at 11 um the rise was 46.0 ns and the edge rate 15.5 Mb/s at ss_cold, both missed.
+#. Rtp and Rtn at 289.8 um with a stronger leak across the boost diode (MLEAK 0.7 um in place of 0.5 um) and a 28-finger tail gave 2.92 MHz at ff_hot, met, but a first rise of 34.39 ns at ss_cold, 0.61 ns inside its row on the schematic, and 21.72 pJ a bit at ff_hot. It was not kept, because the rise has no margin left for extraction.
+
+The common mode itself is the same in all of these: on the first edge after the idle at ss_cold it overshoots its running value by 174 to 183 mV and settles within 20 mV in about 20 ns (edges bench on the schematic, band 0). What the ff_hot carrier follows is the core's capacitance as the envelope falls from its overshoot, which scratch runs of release 3 with a linear varactor, ideal bank switches and an ideal tank switch had already pointed to. A boost that overshoots less at ff_hot costs rise at ss_cold, where the 35 ns row binds; none of the four attempts found a point that meets both.
+
 Boost device leakage
 --------------------
 

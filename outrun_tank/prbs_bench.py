@@ -1,3 +1,4 @@
+import argparse
 import sys
 from argparse import Namespace
 
@@ -113,9 +114,26 @@ class Search:
         return band, vtune, value
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Tune the carrier to 416 MHz, then run PRBS7 there.")
+    parser.add_argument("--band", type=int, help="run PRBS7 at this band and skip the search (review runs only)")
+    parser.add_argument("--vtune-fraction", type=float, default=0.5,
+                        help="vtune as a fraction of the supply when --band is given")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = arguments(argv)
     try:
         setting = setting_from_environment()
+        if args.band is not None:
+            band, vtune = args.band, args.vtune_fraction * setting.supply
+            print(f"fixed at band {band}, vtune {vtune:.3f} V, no search", file=sys.stderr)
+            run_template(setting, PRBS_DECK, "prbs", {"band": band, "vtune_v": f"{vtune:.3f}"})
+            options = Namespace(start_ns=START_NS, bit_ns=BIT_NS, plot=None)
+            figures = [("tuned_band", band), ("tuned_vtune_v", vtune)] + post.prbs(setting.folder, options)
+            print("\n".join(format_figure(name, value) for name, value in figures))
+            return 0
 
         def measure(band, vtune):
             run_template(setting, SEARCH_DECK, "prbs_search", {"band": band, "vtune_v": f"{vtune:.3f}"})
