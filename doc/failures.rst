@@ -75,6 +75,13 @@ From release 4 the prbs bench first tunes the carrier to 416 MHz at its own corn
 
 The common mode itself is the same in all of these: on the first edge after the idle at ss_cold it overshoots its running value by 174 to 183 mV and settles within 20 mV in about 20 ns (edges bench on the schematic, band 0). What the ff_hot carrier follows is the core's capacitance as the envelope falls from its overshoot, which scratch runs of release 3 with a linear varactor, ideal bank switches and an ideal tank switch had already pointed to. A boost that overshoots less at ff_hot costs rise at ss_cold, where the 35 ns row binds; none of the four attempts found a point that meets both.
 
+Amplitude over mismatch
+-----------------------
+
+The amplitude_mismatch row (release 4) runs the amplitude bench at ss_cold, band 15 and vtune at vdd - 0.1 V over 20 fixed-seed mismatch samples. With Rtp and Rtn in the varactor and a 26-finger tail (13 times the reference) the extracted cells gave a nominal 325.9 mV and samples from 291.9 to 363.4 mV (sigma 17.6 mV), missed in sample 8 (``signoff sim`` at commit f3c57ee, 2026-12-24); on the schematics the same bench gave 314.4 to 368.2 mV (sigma 13.7 mV, at commit cae896e). The spread is about 5.4% of the nominal, about what the mirror's 2 um by 0.3 um reference gives through its threshold mismatch, and it scales with the tail current, so the nominal has to rise to about 345 mV (the specification's target, three standard deviations) to hold the row.
+
+#. Kept: the tail at 28 fingers, 14 times the reference (about 280 uA at tt in place of 260 uA), with the layout's row parameterised on the finger count so that the tail splits evenly, 14 fingers a side, about the reference pair. Extracted, the nominal is 356.65 mV and the 20 samples span 320.04 to 396.29 mV (sigma 18.8 mV, lowest in sample 8), met (``signoff sim`` of the amplitude bench at ss_cold, 2026-12-24, branch of the tail change on cae896e). The tail reaches 90% in 4.10 ns at ss_cold against 3.98 ns before (tail_mirror configuration, extracted), inside its 4.5 ns row, and the drawn tail_mirror is clean in DRC and LVS.
+
 Boost device leakage
 --------------------
 
@@ -121,9 +128,11 @@ The model bench compares the envelope model's rise with a transient of the whole
 #. The boost edge was made a kick into the resonant mode (the dI_b/dt term), the 2/pi share was added only to the limit, and G_neg was read from an AC table over the tail current and an extra current through the NMOS pair. This gave 7.06 ns (34% short). The kick matched the transistors, and G_neg rose from 2.5 mS to 8.5 mS while the boost flowed, but the model settled at 353 mV against 399 mV.
 #. The limit was taken from the pair's describing function, the in-phase fundamental that a sine across the running core draws (1.15 times 4/pi of the tail current at 0.4 V), which gave 8.37 ns (22% short).
 #. A common-mode state was added, with the tank nodes' capacitance to ground (17 pF at band 15, most of it the bank's capacitors through their pull-downs) and the NMOS pair's sink current from a ramp of the tank cells, and G_neg followed the NMOS current. The common mode rose to 0.4 V in 3.5 ns as in the transistors, but the rise came out at 15.9 to 17.6 ns (48 to 64% long). The DC sink current at the mean common mode understates the pair's current while it swings, so the growth stalled for too long. The state was removed again.
-#. The describing function was measured over the boost current as well (0 to 3 mA into antp), without the common-mode state. This is the model that is kept. It gives 8.99 ns at tt (16.5% short), 14.33 ns against 19.89 ns at ss_cold (28.0% short) and 5.49 ns against 6.55 ns at ff_hot (16.2% short).
+#. The describing function was measured over the boost current as well (0 to 3 mA into antp), without the common-mode state. This was the model of release 3. It gives 8.99 ns at tt (16.5% short), 14.33 ns against 19.89 ns at ss_cold (28.0% short) and 5.49 ns against 6.55 ns at ff_hot (16.2% short).
 
-Between 7 and 20 ns after the edge at tt the in-phase drive that the transistors' envelope needs (2C dA/dt + A/R_tank) lies within 3 to 8% of the describing function at the same amplitude and boost current. The remaining error is in the first 5 ns, while the boost and tail currents charge the common-mode capacitance before the NMOS pair conducts, and it is largest at ss_cold, where that takes longest. model_rise_agreement stays on signoff/pending with these figures.
+#. Release 4: the model takes its start from a block simulation of the tank cells (``benches/model/start.spice``, the seven cells with the antenna, tail and boost driven by the drawn data driver as in the macro) after one zero, six zeros and 2 us of idle. It reads the share of the tail and boost current that the NMOS pair carries after each rising edge, and the loop gain of the describing function follows that share, interpolated in the length of the zero before the edge, while the common mode charges. No figure is fitted. With the drawn cells extracted at commit cae896e (``signoff sim signoff/outrun_tank.toml model --corner C --samples 0 -j 1``, 2026-12-24) the rise after the idle is 10.90 against 10.36 ns at tt (5.18%), 20.45 against 20.35 ns at ss_cold (0.47%) and 6.28 against 6.38 ns at ff_hot (1.52%), and on an edge after a single zero 6.99%, 12.12% and 2.60%. The row is met at every corner; the 5% target is missed at tt, and the single-zero edge at ss_cold, where the model runs 1.75 ns long, is the weakest case.
+
+After the fifth attempt, between 7 and 20 ns after the edge at tt, the in-phase drive that the transistors' envelope needs (2C dA/dt + A/R_tank) lies within 3 to 8% of the describing function at the same amplitude and boost current. The remaining error is in the first 5 ns, while the boost and tail currents charge the common-mode capacitance before the NMOS pair conducts, and it is largest at ss_cold, where that takes longest. model_rise_agreement stood on signoff/pending with the figures of the fifth attempt until the sixth.
 
 Layout faults met while drawing
 -------------------------------
