@@ -21,15 +21,21 @@ proc gate_via {x y} {
     via $x $y
 }
 
-# row of 30 fingers of 1 um: dummies at both ends, the reference pair in the middle
-place sg13_lv_pmos row 1 0.3 30 0 0
+# one row of 1 um fingers: a dummy at each end, the reference pair in the middle,
+# the tail fingers split evenly on both sides of it so that a gradient cancels
+set tail_fingers 28
+set fingers [expr {$tail_fingers + 4}]
+set mid [expr {$fingers / 2}]
+# the reference drain must fall on a drain strip (an even one)
+if {$mid % 2} { error "tail_fingers must be a multiple of 4" }
+place sg13_lv_pmos row 1 0.3 $fingers 0 0
 set pitch 0.68
-set first -10.20
-for {set k 0} {$k <= 30} {incr k} {
+set first [expr {-$mid * $pitch}]
+for {set k 0} {$k <= $fingers} {incr k} {
     set x [expr {$first + $k * $pitch}]
-    if {$k % 2 == 1 || $k == 0 || $k == 30} {
+    if {$k % 2 == 1 || $k == 0 || $k == $fingers} {
         via $x 0.285
-    } elseif {$k == 14} {
+    } elseif {$k == $mid} {
         rect metal1 [expr {$x - 0.13}] 0.43 [expr {$x + 0.13}] 0.64
     } else {
         via $x -0.285
@@ -38,11 +44,11 @@ for {set k 0} {$k <= 30} {incr k} {
 rect metal2 [expr {$first - 0.15}] 0.12 [expr {-$first + 0.15}] 0.40
 
 # outer source strips tie the ring
-rect metal1 -10.7 -0.2 -10.33 0.2
-rect metal1 10.33 -0.2 10.7 0.2
+rect metal1 [expr {$first - 0.5}] -0.2 [expr {$first - 0.13}] 0.2
+rect metal1 [expr {-$first + 0.13}] -0.2 [expr {-$first + 0.5}] 0.2
 
 # reference drain on the gate bar, gate taken up at the same place
-set xref [expr {$first + 14 * $pitch}]
+set xref [expr {$first + $mid * $pitch}]
 gate_via $xref 0.72
 rect metal2 [expr {$xref - 0.15}] 0.615 [expr {$xref + 0.15}] 5.15
 
@@ -89,8 +95,8 @@ pin vss metal1 1.68 4.6 1.84 5.4 2
 pin ibias metal2 -2.7 5.45 1.4 5.75 3
 pin en metal2 -3.0 7.0 -2.0 7.3 4
 pin enb metal2 -2.95 2.8 -2.65 3.1 5
-pin tail metal2 [expr {$first + 2 * $pitch - 0.15}] -0.40 12.0 -0.12 6
-rect metal2 [expr {$first + 2 * $pitch - 0.15}] -0.40 12.0 -0.12
+pin tail metal2 [expr {$first + 2 * $pitch - 0.15}] -0.40 [expr {-$first + 1.8}] -0.12 6
+rect metal2 [expr {$first + 2 * $pitch - 0.15}] -0.40 [expr {-$first + 1.8}] -0.12
 
 gds write tail_mirror.gds
 quit -noprompt

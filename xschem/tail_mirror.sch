@@ -23,7 +23,7 @@ N 60 -240 60 -180 {lab=gate}
 N -20 -180 60 -180 {lab=gate}
 T {reference diode, two 1u fingers
 in the middle of the tail row} -10 -300 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -240 0 0 {name=MTAIL l=0.3u w=26u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -240 0 0 {name=MTAIL l=0.3u w=28u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 60 -240 120 -240 {lab=gate}
 N 120 -240 160 -240 {lab=gate}
 N 120 -240 120 -180 {lab=gate}
@@ -42,7 +42,7 @@ N 340 -270 340 -320 {lab=vdd}
 N 340 -240 370 -240 {lab=vdd}
 N 370 -240 370 -320 {lab=vdd}
 N 340 -210 340 -120 {lab=tail}
-T {13 times the reference, 260 uA;
+T {14 times the reference, 280 uA;
 sets the amplitude at every corner} 380 -200 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -140 -240 0 1 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -160 -270 -160 -320 {lab=vdd}
