@@ -3,12 +3,12 @@ osc_core: differential negative conductance of the pair at the carrier with the 
 xcore tail 0 antp antn osc_core
 vsupply vdd 0 {vdd}
 
-* tail from a 20 uA reference through the tail mirror's 13 to 1 ratio
+* tail from a 20 uA reference through the tail mirror's 14 to 1 ratio
 ireference vdd bias_ref 20u
 xmbias_ref bias_ref bias_ref 0 0 sg13_lv_nmos w=4u l=1u ng=1
 xmbias_out gate bias_ref 0 0 sg13_lv_nmos w=4u l=1u ng=1
 xmref gate gate vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1
-xmtail tail_sense gate vdd vdd sg13_lv_pmos w=26u l=0.3u ng=13
+xmtail tail_sense gate vdd vdd sg13_lv_pmos w=28u l=0.3u ng=14
 vsense tail_sense tail 0
 
 * antenna loop and pads, which also hold antp and antn together at dc

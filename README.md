@@ -126,7 +126,7 @@ The benches in `benches/` are plain ngspice decks. They share `benches/fixture.s
 |---|---|---|
 | boost | boost | peak, charge per edge and time above twice the tail current, into a tank node loaded as the core loads it |
 | tail | tail_mirror | time from en to 90% of the tail current, with the core pair as the load |
-| osc_core_gneg | osc_core | differential negative conductance at 416 MHz with the tail of a 13 to 1 mirror |
+| osc_core_gneg | osc_core | differential negative conductance at 416 MHz with the tail of a 14 to 1 mirror |
 | tank_switch_ron | tank_switch | on resistance with the gate at vdd and the tank at 0.45 V |
 | cap_bank_q | cap_bank | MSB unit Q, steps and off-state loss at 416 MHz |
 | varactor_swing | varactor | differential capacitance and loss at both vtune ends |
