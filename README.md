@@ -99,7 +99,7 @@ The project needs the chip machine's tools where they lie: ngspice 45, xschem, M
 | cell | ports | contents |
 |---|---|---|
 | data_driver | vdd vss data en enb swb kick hold | three inverter chains from data, each drawn as one row of stages (swb, then hold and kick, then enb and en); hold leads kick on both edges because kick is driven from hold; the output devices that are off in standby are stacked and placed side by side |
-| tail_mirror | vdd vss ibias en enb tail | one row of 1 um / 0.3 um PMOS fingers, 26 for the tail and 2 for the reference diode in the middle (260 uA from 20 uA), a dummy at each end; reference branch cut by a transmission gate and gate pulled to vdd while data is low |
+| tail_mirror | vdd vss ibias en enb tail | one row of 1 um / 0.3 um PMOS fingers, 28 for the tail, 14 on each side of the 2 for the reference diode in the middle (280 uA from 20 uA), a dummy at each end; reference branch cut by a transmission gate and gate pulled to vdd while data is low |
 | osc_core | tail vss antp antn | cross-coupled NMOS pair (200 um / 0.2 um) to vss and PMOS pair (100 um / 0.2 um) from the tail, interdigitated in units of four fingers with dummies |
 | boost | vdd vss kick hold antp | 2.2 pF cap_cmim from kick through 1.4 kOhm rppd into a PMOS diode (5 um / 0.18 um), mirrored 24 times (120 um) into antp through a 370 Ohm rppd; an always-on 0.5 um / 0.4 um PMOS across the diode; clamp PMOS on hold |
 | tank_switch | swb vss antp antn | one 105 um / 0.13 um NMOS in 21 fingers across the tank |
