@@ -3,6 +3,10 @@
 .include benches/fixture.spice
 .param band=0 vtune_point=0
 .param vtune_v={0.1+vtune_point*(vdd-0.2)/2}
+* a teraohm from every node to ground, because after a run at the high vtune end the next
+* band's first time point at tt found the thermal node of the bank's extracted rppd singular
+* and stopped with 'timestep too small' (design failures, Tuning bench stopped at tt)
+.option rshunt=1e12
 
 * data rises at 10 ns and stays high
 vdata data_pwl 0 pwl(0 0 10n 0 10.1n {vdd})

@@ -119,6 +119,11 @@ The whole CI run at commit d23e038 took 21.5 minutes on eight cores and 115.7 co
 
 Nothing else was cut. The edges bench, run for three corners and 20 mismatch samples, is about 40% of the CPU time, and its 2 us of idle before the first edge is that of the design review and the architecture. ngspice's KLU solver was tried on 300 ns of the edges deck and stopped with a time step too small within the first picosecond, at the data driver. ci_core_minutes stays on signoff/pending.
 
+Tuning bench stopped at tt
+--------------------------
+
+The first clean-clone CI run of release 4 (commit c6b285b, 2026-12-25) ended the tuning bench at tt with an error: two of its 48 settings, band 1 and band 8 at vtune 0.1 V, each run right after the previous band at vtune high, stopped on their first picoseconds with 'timestep too small' at the thermal node of an rppd in the extracted bank, so the amplitude, tuning_low and tuning_high rows had no figure at tt. Both settings ran to the end when run alone, so the stall depends on the state that the bench's sequence of alterparam and reset leaves. As in the model's tank deck (CI over its CPU budget), a teraohm from every node to ground (``.option rshunt=1e12``) was added to the tuning deck. ``signoff sim signoff/outrun_tank.toml tuning --corner tt --samples 0 -j 1`` then ran all 48 settings in 4.2 minutes of CPU (371.16 to 451.21 MHz, amplitudes 423.1 to 589.75 mV). A teraohm draws a picoampere a volt and moves no figure that the bench prints by a digit; the figures of the other corners were not rerun beside the old deck, and the CI run that follows gives them.
+
 Envelope model rise against the transistors
 -------------------------------------------
 
