@@ -202,6 +202,8 @@ At 1.32 V the tuning bench stopped at band 14 with vtune high, on its first time
 
 The lower limit binds. The margin is 28.8 mV at ss_cold, band 15, vtune high, which is only about 2 standard deviations of the mismatch at that setting, and the lowest of its 20 samples is 304.9 mV. The amplitude row judges the corners, and the amplitude_mismatch row judges 20 samples of the amplitude bench at this setting, which span 304.3 to 361.2 mV with sigma 14.5 mV (signoff sim at commit 16d94d5). Both are met, but 2 to 3% of parts at that corner would fall under 300 mV if the spread is normal. The spread follows the tail current (the supply power with data high moves by sigma 3.6% over the same samples), which the 13 to 1 tail mirror sets from a reference diode of two 1 um by 0.3 um fingers. The upper limit has a margin of 338 mV at the corners and of 315 mV against the highest figure of any run (584.6 mV at tt and 1.32 V).
 
+Release 4 rests the varactor gates on their own tank pin through Rtp and Rtn, which loads the tank, and with the 13 to 1 tail the 20 samples at ss_cold then spanned 291.9 to 363.4 mV (sigma 17.6 mV), missed (design failures, Amplitude over mismatch). The tail now has 28 fingers, 14 times the reference. In the CI run of release 4 (commit e3808d8, 2026-12-25) the amplitude_mismatch row reads 320.04 to 396.29 mV over its 20 samples (mean 359.56 mV, sigma 18.8 mV), met, so the nominal stands 3.0 standard deviations above 300 mV, about the three that the specification's 345 mV target asks. The lowest amplitude of the tuning bench at ss_cold is 356.64 mV at band 15 with vtune high, the nominal of the same setting in the same run. The other runs of this section were made on the circuit of release 3 and were not repeated.
+
 Carrier frequency
 -----------------
 
