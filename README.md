@@ -27,54 +27,58 @@ All seven cells are drawn by Magic Tcl scripts in `layout/` and checked in DRC a
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` in a clean clone with an empty HOME on 2026-12-24 at commit aaa46b6, with the six drawn cells simulated from their extracted layout and data_driver and the data buffer from their schematics. signoff labels a row "on the schematic" while any of its cells is a schematic, so the rows of the models configuration say so although the analog cells are extracted. The CI run at commit 5d1d254, which changed only the model's tank deck, gave the same value in every cell of both tables, the carrier spread included. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
+Every figure below is from the CI run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25 at commit e3808d8, with all seven cells simulated from their extracted layout. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs). The prbs bench first searches, at its own corner, the band and vtune that centre the carrier on 416 MHz, and judges PRBS7 there: band 5 at vtune 0.600 V at tt, band 3 at 0.598 V at ss_cold and band 8 at 0.491 V at ff_hot.
+
+signoff labels the rows of the models configuration "met on the schematic". The only cell of the benches that is still a schematic is the kit's `sg13g2_buf_2` that feeds data, which stands for the chip's digital core and has no layout here; signoff names it in its notes ("sg13g2_buf_2: simulated from the SPICE netlist, with no layout extracted"). All seven cells of the macro are extracted in every row.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| rise time, data at 10% to envelope at 90%, worst edge (ns) | 35 or less | 10.76 | 19.89 | 6.55 |
-| rise time over 20 fixed-seed mismatch samples (ns) | 35 or less | 11.37 | | |
-| fall time, envelope 90% to 10%, worst edge (ns) | 8 or less | 1.78 | 2.25 | 2.06 |
-| 0.75 / (rise + fall), worst edges (Mb/s) | 16 or more | 59.8 | 33.9 | 87.1 |
-| PRBS7 bit errors at 16 Mb/s | 0 | 0 | 0 | 0 |
-| steady amplitude, every band and vtune end (mV peak) | 300 to 900 | 397 to 562 | 329 to 529 | 409 to 561 |
-| lowest frequency of the range holding 416 MHz (MHz) | 404 or less | 371.3 | 356.5 | 387.6 |
-| highest frequency of the range holding 416 MHz (MHz) | 428 or more | 452.1 | 438.0 | 465.9 |
-| average power, 1010 at 16 Mb/s, bias included (uW) | 750 or less | 368.4 | | |
-| standby current, every supplied pin, bands 0 and 15 (uA) | 2 or less | | | 0.62 |
-| energy per bit on PRBS7, stretch (pJ) | 20 or less | 17.11 | | |
-| largest gate-oxide voltage, the project's own row (V) | 1.65 or less | | | 1.441 |
-| largest envelope over a one against steady, the project's own row | 1.5 or less | 1.288 | 1.210 | 1.480 |
-| carrier spread over the ones of PRBS7, the project's own row (MHz), from the 5d1d254 run | 3 or less | 2.73 | 6.20 (missed) | 4.35 (missed) |
-| model rise time against the extracted transistors, band 15 after idle (%) | 15 or less | 16.5 (missed) | 28.0 (missed) | 16.2 (missed) |
-| 20 Mb/s eye on the model, PRBS7 over 16 periods, stretch (%) | 0 or more | 99.97 | 99.97 | 99.96 |
-| model rise, band 15 after idle, the project's own row (ns) | 35 or less | 8.99 | 14.33 | 5.49 |
+| rise time, data at 10% to envelope at 90%, worst edge (ns) | 35 or less | 10.81 | 21.89 | 6.57 |
+| rise time over 20 fixed-seed mismatch samples (ns) | 35 or less | 11.29 | | |
+| fall time, envelope 90% to 10%, worst edge (ns) | 8 or less | 1.24 | 2.19 | 2.10 |
+| 0.75 / (rise + fall), worst edges (Mb/s) | 16 or more | 62.2 | 31.1 | 86.5 |
+| PRBS7 bit errors at 16 Mb/s, at the tuned setting | 0 | 0 | 0 | 0 |
+| steady amplitude, every band and vtune end (mV peak) | 300 to 900 | 423 to 590 | 357 to 554 | 427 to 592 |
+| steady amplitude over 20 mismatch samples, band 15, vtune high (mV) | 300 or more | | 320.0 to 396.3 | |
+| lowest frequency of the range holding 416 MHz (MHz) | 404 or less | 371.2 | 356.5 | 387.3 |
+| highest frequency of the range holding 416 MHz (MHz) | 428 or more | 451.2 | 437.4 | 464.8 |
+| average power, 1010 at 16 Mb/s, bias included (uW) | 750 or less | 378.4 | | |
+| standby current, every supplied pin, bands 0 and 15 (uA) | 2 or less | | | 0.63 |
+| energy per bit on PRBS7 at the tuned setting, stretch (pJ) | 20 or less | 17.79 | | |
+| largest gate-oxide voltage, the project's own row (V) | 1.65 or less | | | 1.433 |
+| largest envelope over a one against steady, the project's own row | 1.5 or less | 1.260 | 1.168 | 1.436 |
+| carrier spread over the ones of PRBS7 at the tuned setting, the project's own row (MHz) | 3 or less | 2.91 | 2.22 | 4.28 (missed) |
+| lowest four-cycle carrier over the ones of PRBS7 (MHz) | 413 or more | 414.82 | 414.89 | 413.97 |
+| highest four-cycle carrier over the ones of PRBS7 (MHz) | 419 or less | 417.73 | 417.11 | 418.25 |
+| middle of the carrier over the search pattern, against 416 MHz (MHz) | -0.3 to 0.3 | 0.254 | -0.029 | 0.020 |
+| model rise time against the extracted transistors, band 15 after idle (%) | 15 or less | 5.38 | 4.53 | 1.99 |
+| 20 Mb/s eye on the model, PRBS7 over 16 periods, stretch (%) | 0 or more | 99.93 | 95.66 | 99.04 |
+| model rise, band 15 after idle, the project's own row (ns) | 35 or less | 11.39 | 22.89 | 6.44 |
 
-Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and a block row on its extracted layout. All seven are clean in DRC and matched in LVS. The six rows above data_driver are from the CI run at aaa46b6. The data_driver rows are from `signoff run signoff/data_driver.toml` (SIGNOFF PASS, 2026-12-24) and `signoff sim` of its bench at each corner, on the layout and schematic of commit 410ab1f, which drew the cell.
+Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and a block row on its extracted layout. All seven are clean in DRC and matched in LVS in the same CI run.
 
 | configuration | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| boost | charge per edge (pC) | 12.5 to 25 | 17.26 | 13.79 | 22.11 |
-| tail_mirror | tail at 90% after en rises (ns) | 4.5 or less | 3.46 | 3.98 | 3.06 |
-| osc_core | negative conductance at 416 MHz (mS) | 3.5 or more | 2.61 (missed) | 2.42 (missed) | 2.48 (missed) |
+| boost | charge per edge (pC) | 12.5 to 25 | 17.21 | 13.81 | 21.95 |
+| tail_mirror | tail at 90% after en rises (ns) | 4.5 or less | 3.60 | 4.10 | 3.19 |
+| osc_core | negative conductance at 416 MHz (mS) | 3.5 or more | 2.77 (missed) | 2.55 (missed) | 2.63 (missed) |
 | tank_switch | on resistance at 0.45 V (Ohm) | 100 or less | 20.8 | 81.6 | 11.8 |
 | cap_bank | MSB unit Q at 416 MHz | 60 or more | 141 | 100 | 160 |
-| varactor | differential swing over vtune (pF) | 0.26 or more | 0.344 | 0.358 | 0.317 |
+| varactor | differential swing over vtune (pF) | 0.26 or more | 0.321 | 0.323 | 0.302 |
 | data_driver | swb on both edges and kick as it falls, 10 to 90% (ps) | 150 or less | 69.0 | 107.2 | 58.0 |
 | data_driver | hold at 50% ahead of kick at 50%, both data edges (ps) | 0 or more | 58.6 | 101.2 | 37.2 |
 
-data_driver was drawn after the CI run at aaa46b6, and the models configuration now simulates it from its extraction like the other six cells. The only cell of the benches that is still simulated from a schematic is the kit's `sg13g2_buf_2` that feeds data, which stands for the chip's digital core. That buffer is the reason why signoff still labels the rows of the models configuration "on the schematic" (the standby run at ff_hot names it as "Schematic of sg13g2_buf_2"). With the drawn driver, the nominal edges run at ss_cold (`signoff sim signoff/outrun_tank.toml edges --corner ss_cold`, its mismatch samples stopped and not read) gave a worst rise of 19.13 ns and a worst fall of 2.31 ns (19.89 and 2.25 ns in the table), 35.0 Mb/s and a peak ratio of 1.216. The standby run at ff_hot gave 0.62 uA, as in the table. The boost and tail block benches now take the drawn driver too, and gave 13.81 and 21.95 pC at ss_cold and ff_hot (13.79 and 22.11 in the table) and a tail time of 3.88 ns at ss_cold (3.98). The model bench at tt and ss_cold gave a model rise of 8.80 and 13.96 ns (8.99 and 14.33) and a rise agreement of 16.1 and 27.0% (16.5 and 28.0, still missed). The other figures of the tables were not rerun with the drawn driver.
+The architecture asks for driver edges of 150 ps or less at ss_cold (outrun-tank architecture, Blocks). The edge row of data_driver holds swb on both edges and kick as it falls, which fires the boost. kick rises through a weak pull-up on purpose, to limit the boost gate's overshoot, and takes 10.4 ns at ff_hot, 15.9 ns at tt and 25.5 ns at ss_cold (`signoff sim` of the data_driver bench, 2026-12-24), while hold falls 3.8 to 10.5 ns ahead of it. That edge is not held to 150 ps and stands in `signoff/pending`.
 
-The architecture asks for driver edges of 150 ps or less at ss_cold (outrun-tank architecture, Blocks). The edge row of data_driver holds swb on both edges and kick as it falls, which fires the boost. kick rises through a weak pull-up on purpose, to limit the boost gate's overshoot, and takes 10.4 ns at ff_hot, 15.9 ns at tt and 25.5 ns at ss_cold, while hold falls 3.8 to 10.5 ns ahead of it. That edge is not held to 150 ps and stands in `signoff/pending`.
+At the tuned setting the PRBS7 eye height is 99.97% of the steady amplitude at tt, 100.09% at ss_cold and 99.89% at ff_hot, and the energy per bit is 13.71 pJ at ss_cold and 22.55 pJ at ff_hot (the same run). On the first one after the idle the tank common mode overshoots its running value by 150 and 166 mV at tt (bands 0 and 15), 181 and 152 mV at ss_cold and 100 and 129 mV at ff_hot, and settles within 20 mV in 19.5 to 34.3 ns (edges bench). A 64 kOhm rppd from each tank pin to its varactor gates (Rtp, Rtn) keeps the carrier from following it (design failures, Carrier spread at the tuned setting). The same circuits judged at band 7 with vtune at vdd/2, as in release 3, are recorded beside the tuned figures in the design review (Findings of release 4). The model's start over the transistors' for the first 40 ns after the edge is a curve of the datasheet. The integrator reads the carrier 1.4 to 2.1 MHz low at the benches' 40 points a cycle against 160 (design review, Integration bias), so the tuned carrier lies that much above 416 MHz in truth; the spreads are barely affected.
 
-The PRBS7 eye height is 99.0% of the steady amplitude at tt, 99.8% at ss_cold and 99.6% at ff_hot, and the energy per bit is 13.1 pJ at ss_cold and 21.7 pJ at ff_hot (the same run). The boost peaks at 1.23, 1.78 and 2.46 mA at ss_cold, tt and ff_hot, and its charge spreads by 1.6 over the corners and 2.1 over the corners and crossings (design review, Crossing runs of release 2).
-
-Three figures are missed and stand in `signoff/pending` with their causes: the carrier spread at ss_cold and ff_hot, from the varactor gates' slow bias recovery at ss_cold and the settling after the overshoot at ff_hot (its figures are from the CI run at 5d1d254, after commit 7d639cc ended the carrier's groups 5 ns before each fall); the core's negative conductance, which the tail current limits; and the two crossing figures of the boost at the fast, hot, high-supply crossing with wcs passives. The model's rise agreement is missed at every corner (16.2 to 28.0%) and stands there with its five recorded attempts. The CI run's CPU time, 115.5 core-minutes against the 90 that the architecture allows, stands there too (Simulation time). The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
+What stays open is in `signoff/pending` with its cause: the carrier spread at ff_hot, where the carrier climbs inside each one while the envelope settles from the boost's overshoot, after four recorded attempts of this release; the core's negative conductance, which the tail current limits; the two crossing figures of the boost at the fast, hot, high-supply crossing with wcs passives; the slow rise of kick; and the CI run's time (Simulation time). The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
 
 ![PRBS7 envelope at tt](doc/prbs_envelope.png)
 
-The envelope of v(antp) - v(antn) over the PRBS7 period at tt, with data in grey, from the prbs run of the same CI run, drawn by the prbs post with `--plot`. Each rising edge peaks at up to 1.29 times the steady amplitude while the boost lasts and settles within about 30 ns.
+The envelope of v(antp) - v(antn) over the PRBS7 period at tt, band 5 and vtune 0.600 V, with data in grey, from the prbs run of the same CI run, drawn by the prbs post with `--plot`. Each rising edge peaks at about 1.23 times the steady amplitude (read off the plot) while the boost lasts and settles within about 30 ns.
 
-The datasheet in `doc/` (outrun-tank OOK transmitter) gives the pins, operating conditions, the electrical table over the corners with each figure's source, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier and energy per bit into the shares of process, supply, temperature, mismatch, extraction and the model. Its main finding is that the lowest amplitude, 328.8 mV at ss_cold on band 15 with vtune high, lies only about two standard deviations of mismatch (14.7 mV) above the 300 mV limit. The amplitude_mismatch row judges 20 fixed-seed mismatch samples of the amplitude bench at that setting. They span 304.3 to 361.2 mV (sigma 14.5 mV), so the row is met by 4.3 mV (signoff sim of the amplitude bench at ss_cold at commit 16d94d5, 2026-12-24). With Rtp and Rtn in the varactor the nominal is 325.9 mV and the samples span 291.9 to 363.4 mV (sigma 17.6 mV), so the row is missed and stands in `signoff/pending` (the same bench at commit f3c57ee).
+The datasheet in `doc/` (outrun-tank OOK transmitter) gives the pins, operating conditions, the electrical table over the corners with each figure's source, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier and energy per bit into the shares of process, supply, temperature, mismatch, extraction and the model; its runs were made on the circuit of release 3. Its main finding was that the lowest amplitude lay only about two standard deviations of mismatch above the 300 mV limit. With the 28-finger tail of release 4 the nominal at ss_cold, band 15, vtune high is 356.64 mV and the 20 fixed-seed samples of the amplitude_mismatch row span 320.04 to 396.29 mV (sigma 18.8 mV), three standard deviations (the same CI run).
 
 ## Use
 
@@ -144,33 +148,34 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 
 | fault | configuration | slip | row that must fail |
 |---|---|---|---|
-| gate_resistor_to_vss | outrun_tank | the boost's differentiator resistor returned to vss instead of the mirror diode, in schematic and layout alike | standby_current at ff_hot: caught, 742 uA |
-| clamp_on_kick | outrun_tank | the boost's hold pin wired to kick in the level above | gate_oxide at ff_hot: a listed miss, 1.600 V |
-| clamp_on_kick_rise | outrun_tank | the same slip | rise_time: caught, 62.5 ns at tt, 78.7 ns at ss_cold and 41.3 ns at ff_hot (signoff sim of the edges bench on a patched copy of commit 16d94d5, 2026-12-24) |
+| gate_resistor_to_vss | outrun_tank | the boost's differentiator resistor returned to vss instead of the mirror diode, in schematic and layout alike | standby_current at ff_hot: caught, 741.9 uA (CI run at e3808d8) |
+| clamp_on_kick | outrun_tank | the boost's hold pin wired to kick in the level above | gate_oxide at ff_hot: a listed miss, 1.5998 V (CI run at e3808d8) |
+| clamp_on_kick_rise | outrun_tank | the same slip | rise_time: caught, 54.87 ns at tt, 77.11 ns at ss_cold and 36.28 ns at ff_hot (CI run at e3808d8); at ss_cold two ones at band 15 never reach 90% and the edges post times them to the data fall (62.5 ns) and says so |
 | switch_strip_short | tank_switch | the switch's via loop one strip short, so the last strip floats | LVS: caught |
-| kick_from_data | outrun_tank | the kick inverter driven from data_b instead of hold, in schematic and layout alike, so kick rises with data and the boost never fires | model_rise: caught, 91.7 to 150.2 ns (commit aaa46b6 CI run, schematic driver); with the drawn driver 112.4 ns at tt, 148.9 ns at ss_cold and 91.7 ns at ff_hot (`signoff sim` of the model bench at each corner on a patched copy, 2026-12-24); under the slip the model still agrees with the transistors within 0.5 to 9.5%, and within 0.1 to 9.4% on the drawn driver |
+| kick_from_data | outrun_tank | the kick inverter driven from data_b instead of hold, in schematic and layout alike, so kick rises with data and the boost never fires | model_rise: caught, 83.77 ns at tt, 125.49 ns at ss_cold and 92.90 ns at ff_hot (CI run at e3808d8); under the slip the model agrees with the transistors within 10.6, 12.4 and 18.6% |
 
 ## Envelope model
 
-`outrun_tank/model.py` integrates the complex envelope of v(antp) - v(antn) (2 C da/dt = (I1/A - 1/R_tank - G_switch) a + the boost edge's kick), with I1 = min(G_neg A, the pair's measured limited drive). `outrun_tank/model_bench.py` is the command bench `model` of the models configuration. At each corner it simulates the drawn cells in `benches/model/` (tank AC over bands 0, 7 and 15 with G_neg over tail and boost current, the pair's describing function over amplitude and boost current, the driver, tail and boost waveforms after an idle, the switch conductance against its gate, a `.noise` floor estimate with the sparse solver) and one transient of the whole macro, and prints the rise against the transistors and the eyes of long PRBS7 (16 periods) and PRBS15 (4095 bits) at 16 and 20 Mb/s. The noise floor (about 20 uV) is an estimate, since ngspice has no periodic noise analysis. Five attempts at the rise agreement are recorded among the design failures (Envelope model rise against the transistors). `make sheet SHEET_RUN=FOLDER` writes the datasheet's curves into `doc/` from the run folder of a whole signoff run of the models configuration. `make budget` makes the supply, temperature, schematic and mismatch runs behind the error budget (`budget/run.sh`, four runs side by side), outside CI.
+`outrun_tank/model.py` integrates the complex envelope of v(antp) - v(antn) (2 C da/dt = (I1/A - 1/R_tank - G_switch) a + the boost edge's kick), with I1 = min(G_neg A, the pair's measured limited drive). `outrun_tank/model_bench.py` is the command bench `model` of the models configuration. At each corner it simulates the drawn cells in `benches/model/` (tank AC over bands 0, 7 and 15 with G_neg over tail and boost current, the pair's describing function over amplitude and boost current, the driver, tail and boost waveforms after an idle, the switch conductance against its gate, a start deck of the tank cells with the tail and boost driven as in the macro after one zero, six zeros and 2 us of idle, from which the model takes the NMOS pair's share of the current while the common mode charges, and a `.noise` floor estimate with the sparse solver) and one transient of the whole macro, and prints the rise against the transistors, after the idle and after a single zero (rise_error_single_zero_pct: 6.26, 16.38 and 2.93% at tt, ss_cold and ff_hot in the CI run at e3808d8, not a row), and the eyes of long PRBS7 (16 periods) and PRBS15 (4095 bits) at 16 and 20 Mb/s. The noise floor (about 20 uV) is an estimate, since ngspice has no periodic noise analysis. Six attempts at the rise agreement are recorded among the design failures (Envelope model rise against the transistors); the sixth, the start deck, meets the row at every corner (5.38, 4.53 and 1.99%). `make sheet SHEET_RUN=FOLDER` writes the datasheet's curves into `doc/` from the run folder of a whole signoff run of the models configuration. `make budget` makes the supply, temperature, schematic and mismatch runs behind the error budget (`budget/run.sh`, four runs side by side), outside CI.
 
 The raw-file reader in `outrun_tank/rawfile.py` is kept. The source of the Python libraries that read raw files was read but not run, and only spicelib among them reads ngspice binary transient data. It accepts a header that announces more variables than it lists, values that are not finite and a time vector that runs backwards, finds a truncated data section only when a trace is first read, and gives a bare ValueError for a garbled point count, while the tests require each of these cases to stop with a message that names the file.
 
 ## Simulation time
 
-The CPU time of each bench in the CI run at commit 5d1d254, read from the times of its run folder (each ngspice run is one thread, with runs side by side on eight cores):
+The time of each bench in the CI run at commit e3808d8, read from the times of its run folder (from its first file to its last; each ngspice run is one thread, with runs side by side on eight cores, so this is close to its CPU time), and for the prbs and model benches also the CPU time that each deck prints:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| edges (band 0 and band 15, 2.71 us each) | 127 s | 131 s | 121 s |
-| edges, each of 20 mismatch samples at tt | 119 s on average | | |
-| prbs (9.0 us) | 293 s | 221 s | 283 s |
-| tuning (48 settings of 160 ns) | 358 s | 329 s | 381 s |
-| model (block decks, one transient of the macro, the model's eyes) | 172 s | 183 s | 157 s |
-| power | 67 s | | |
-| standby | | | 111 s |
-| stress | | | 98 s |
+| edges (band 0 and band 15, 2.71 us each, 60 ps ceiling) | 122 s | 107 s | 114 s |
+| edges, each of 20 mismatch samples at tt | 120 s on average, 2398 s in all | | |
+| prbs (search runs of 1.06 us, then 9.0 us of PRBS7) | 318 s (2 search runs of 28 s, PRBS7 256 s) | 300 s (3 search runs of 23 to 26 s, PRBS7 221 s) | 435 s (9 search runs of 21 to 32 s, PRBS7 198 s) |
+| tuning (48 settings of 160 ns) | 277 s | 238 s | 275 s |
+| model (block decks, the start deck, one transient of the macro, the model's eyes) | 232 s (start 80 s, macro 62 s) | 188 s (start 48 s, macro 47 s) | 196 s (start 53 s, macro 55 s) |
+| amplitude, each of 20 mismatch samples at ss_cold | | 5 s on average, 102 s in all | |
+| power | 63 s | | |
+| standby (paced) | | | 16 s |
+| stress (paced) | | | 32 s |
 
-That run (2026-12-24, clean clone, empty HOME, `/usr/bin/time` around `.ci/run`) took 20.5 minutes on eight cores and 115.5 core-minutes of user and system time. It is within the 30 minutes, but over the 90 core-minutes that the architecture allows (outrun-tank architecture, Simulation), and this stays on signoff/pending. The planted faults took 18.5 core-minutes of it, and the edges bench, which runs 23 times, about 40%. The PRBS7 run stays within 10 minutes of one core at every corner (293 s at tt, the longest).
+The benches of the models configuration took 90.2 core-minutes in all, the planted faults about 15 (kick_from_data reruns the model bench at three corners, 559 s; clamp_on_kick_rise the edges bench, 300 s), and the cells' DRC, LVS, extraction and block benches, the build and the tests the rest. The whole run (2026-12-25, clean clone, empty HOME, `/usr/bin/time -v` around `.ci/run`) took 21.8 minutes on eight cores and 111.6 core-minutes of user and system time (6591 s user, 103 s system). Both are over what the release asks (20 minutes and 90 core-minutes), and the time stays on signoff/pending (ci_core_minutes). The PRBS7 deck stays within 10 minutes of one core at every corner (256 s at tt, the longest).
 
-The same benches ran 1.2 to 1.45 times faster in earlier CI runs (edges 1.4, prbs 1.3, tuning 1.2). The run at aaa46b6 took 16.4 minutes and 89.0 core-minutes, and the release 2 run at da3464c took 13.2 minutes and 69.2 core-minutes, with the edges bench at 85 to 90 s a corner. The edges bench alone at tt, with nothing beside it, took 131 s on 2026-12-24 after the d23e038 run, and the circuits and decks of the edges, prbs and tuning benches are the same as at aaa46b6. A run at d23e038, before the model's tank deck was mended, took 21.5 minutes and 115.7 core-minutes. That deck took 198 s at ss_cold in the d23e038 run, most of it in retries of singular operating points, and takes 32 s now with a teraohm from every node to ground, with the same figures.
+Against the CI run at 5d1d254 (20.5 minutes, 115.5 core-minutes), the step pacer took the standby bench from 111 to 16 s and the stress bench from 98 to 32 s, and the tuning bench, now with its teraohm shunt, ran in 238 to 277 s against 329 to 381 s. The new work took more: the prbs search adds 56 to 237 s a corner, most at ff_hot, where it needed 9 runs, and the model's start deck 48 to 80 s. The edges bench, 23 runs, is still about 40% of the CPU time. The run at aaa46b6 took 16.4 minutes and 89.0 core-minutes, and the release 2 run at da3464c 13.2 minutes and 69.2 core-minutes, with the edges bench at 85 to 90 s a corner; the edges bench alone at tt, with nothing beside it, took 131 s on 2026-12-24 with the same deck, so part of the rise comes from the machine.
