@@ -119,7 +119,7 @@ The benches in `benches/` are plain ngspice decks. They share `benches/fixture.s
 | bench | stimulus | figures |
 |---|---|---|
 | edges | band 0 and band 15: 2 us low, a 400 ns one, then 0 1 0 1 0 at 62.5 ns | rise_ns and fall_ns of every edge, rate_mbps, peak_ratio of every one, cm_overshoot_mv and cm_settle_ns of the first one |
-| prbs | 1 us low, then one PRBS7 period (x^7 + x^6 + 1) at 16 Mb/s | bit_errors, eye_height_pct, energy_pj_per_bit, carrier_spread_mhz |
+| prbs | a search first: short runs of 1 us low, a long one, then single ones after single zeros, over bands and vtune until the middle of the carrier's range lies within 0.3 MHz of 416 MHz; then 1 us low and one PRBS7 period (x^7 + x^6 + 1) at 16 Mb/s at that setting | tuned_band, tuned_vtune_v, tuned_offset_mhz, search_runs, bit_errors, eye_height_pct, energy_pj_per_bit, carrier_spread_mhz, carrier_low_mhz, carrier_high_mhz |
 | tuning | data high, every band at vtune 0.1 V, vdd/2 and vdd - 0.1 V | amplitude_mv of every setting, f_low_mhz, f_high_mhz |
 | amplitude | data high, band 15 at vtune vdd - 0.1 V (the lowest amplitude of the tuning bench) | amplitude_mv, for the mismatch run at ss_cold |
 | power | 1010 at 16 Mb/s, eight periods after 1 us | average_uw |
