@@ -119,7 +119,7 @@ The whole CI run at commit d23e038 took 21.5 minutes on eight cores and 115.7 co
 
 Nothing else was cut. The edges bench, run for three corners and 20 mismatch samples, is about 40% of the CPU time, and its 2 us of idle before the first edge is that of the design review and the architecture. ngspice's KLU solver was tried on 300 ns of the edges deck and stopped with a time step too small within the first picosecond, at the data driver. ci_core_minutes stays on signoff/pending.
 
-The CI run of release 4 at e3808d8 (2026-12-25, clean clone, empty HOME) is the first with the pacer in the standby and stress benches. It took 21.8 minutes and 111.6 core-minutes. The pacer took the standby bench from 111 to 16 s and the stress bench from 98 to 32 s, but the prbs search and the model's start deck of release 4 added about 10 core-minutes, so the run is still over the 20 minutes and 90 core-minutes (README, Simulation time).
+The CI run of release 4 at e3808d8 (2026-12-25, clean clone, empty HOME) is the first with the pacer in the standby and stress benches. It took 21.8 minutes and 111.6 core-minutes. The pacer took the standby bench from 111 to 16 s and the stress bench from 98 to 32 s, but the prbs search and the model's start deck of release 4 added about 10 core-minutes, so the run is still over the 20 minutes and 90 core-minutes (README, Simulation time). The 20 mismatch samples of the edges bench, 40 core-minutes, cannot take the paced deck on their own: the specification's mismatch row, copied from the lock, judges edges.rise_ns, so the samples run the deck that the corner rows need, whose first fall the pacer moves. ci_core_minutes stays on signoff/pending.
 
 Tuning bench stopped at tt
 --------------------------
