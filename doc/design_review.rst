@@ -182,7 +182,7 @@ The first six rows are the findings that reading the release 1 records gave, the
 Findings of release 3
 ---------------------
 
-These were found by the envelope model, the runs of the error budget (Error budget, Runs) and the CI runs of release 3.
+These were found by the envelope model, the runs of the error budget (Error budget, Runs) and the CI runs of release 3. The rows keep their release 3 status; where release 4 changed it (the amplitude margin, the model's rise, the CI time), the Findings of release 4 give the new state.
 
 .. list-table::
    :header-rows: 1
