@@ -176,6 +176,6 @@ The time of each bench in the CI run at commit e3808d8, read from the times of i
 | standby (paced) | | | 16 s |
 | stress (paced) | | | 32 s |
 
-The benches of the models configuration took 90.2 core-minutes in all, the planted faults about 15 (kick_from_data reruns the model bench at three corners, 559 s; clamp_on_kick_rise the edges bench, 300 s), and the cells' DRC, LVS, extraction and block benches, the build and the tests the rest. The whole run (2026-12-25, clean clone, empty HOME, `/usr/bin/time -v` around `.ci/run`) took 21.8 minutes on eight cores and 111.6 core-minutes of user and system time (6591 s user, 103 s system). Both are over what the release asks (20 minutes and 90 core-minutes), and the time stays on signoff/pending (ci_core_minutes). The PRBS7 deck stays within 10 minutes of one core at every corner (256 s at tt, the longest).
+The benches of the models configuration took 90.2 core-minutes in all, the planted faults about 15 (kick_from_data reruns the model bench at three corners, 559 s; clamp_on_kick_rise the edges bench, 300 s), and the cells' DRC, LVS, extraction and block benches, the build and the tests the rest. The whole run (2026-12-25, clean clone, empty HOME, `/usr/bin/time -v` around `.ci/run`) took 21.8 minutes on eight cores and 111.6 core-minutes of user and system time (6591 s user, 103 s system). A second clean-clone run at efca966, which changed only documents, the pending list and a row's description, gave the same value in every row and took 20.6 minutes and 105.5 core-minutes (6233 s user, 95 s system), so the same run varies by about 6%. Both runs are over what the release asks (20 minutes and 90 core-minutes), and the time stays on signoff/pending (ci_core_minutes). The PRBS7 deck stays within 10 minutes of one core at every corner (256 s at tt, the longest).
 
 Against the CI run at 5d1d254 (20.5 minutes, 115.5 core-minutes), the step pacer took the standby bench from 111 to 16 s and the stress bench from 98 to 32 s, and the tuning bench, now with its teraohm shunt, ran in 238 to 277 s against 329 to 381 s. The new work took more: the prbs search adds 56 to 237 s a corner, most at ff_hot, where it needed 9 runs, and the model's start deck 48 to 80 s. The edges bench, 23 runs, is still about 40% of the CPU time. The run at aaa46b6 took 16.4 minutes and 89.0 core-minutes, and the release 2 run at da3464c 13.2 minutes and 69.2 core-minutes, with the edges bench at 85 to 90 s a corner; the edges bench alone at tt, with nothing beside it, took 131 s on 2026-12-24 with the same deck, so part of the rise comes from the machine.
