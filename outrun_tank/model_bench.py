@@ -7,7 +7,7 @@ import numpy as np
 
 from . import model
 from .envelope import differential_envelope
-from .decks import ROOT, Setting, run_template, setting_from_environment  # noqa: F401
+from .decks import ROOT, run_template, setting_from_environment
 from .errors import MeasurementError
 from .post import format_figure
 from .prbs import prbs7, prbs15

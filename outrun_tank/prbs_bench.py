@@ -129,26 +129,21 @@ def main(argv=None):
         if args.band is not None:
             band, vtune = args.band, args.vtune_fraction * setting.supply
             print(f"fixed at band {band}, vtune {vtune:.3f} V, no search", file=sys.stderr)
-            run_template(setting, PRBS_DECK, "prbs", {"band": band, "vtune_v": f"{vtune:.3f}"})
-            options = Namespace(start_ns=START_NS, bit_ns=BIT_NS, plot=None)
-            figures = [("tuned_band", band), ("tuned_vtune_v", vtune)] + post.prbs(setting.folder, options)
-            print("\n".join(format_figure(name, value) for name, value in figures))
-            return 0
+            figures = [("tuned_band", band), ("tuned_vtune_v", vtune)]
+        else:
+            def measure(band, vtune):
+                run_template(setting, SEARCH_DECK, "prbs_search", {"band": band, "vtune_v": f"{vtune:.3f}"})
+                return carrier_range(setting.folder / "prbs_search.raw")
 
-        def measure(band, vtune):
-            run_template(setting, SEARCH_DECK, "prbs_search", {"band": band, "vtune_v": f"{vtune:.3f}"})
-            return carrier_range(setting.folder / "prbs_search.raw")
-
-        search = Search(measure, setting.supply)
-        band, vtune, value = search.run()
-        print(f"tuned to band {band}, vtune {vtune:.3f} V after {len(search.tried)} runs, "
-              f"middle of the carrier {value / 1e6:.2f} MHz", file=sys.stderr)
+            search = Search(measure, setting.supply)
+            band, vtune, value = search.run()
+            print(f"tuned to band {band}, vtune {vtune:.3f} V after {len(search.tried)} runs, "
+                  f"middle of the carrier {value / 1e6:.2f} MHz", file=sys.stderr)
+            figures = [("tuned_band", band), ("tuned_vtune_v", vtune), ("tuned_offset_mhz", (value - TARGET) / 1e6),
+                       ("search_runs", len(search.tried))]
 
         run_template(setting, PRBS_DECK, "prbs", {"band": band, "vtune_v": f"{vtune:.3f}"})
-        options = Namespace(start_ns=START_NS, bit_ns=BIT_NS, plot=None)
-        figures = [("tuned_band", band), ("tuned_vtune_v", vtune), ("tuned_offset_mhz", (value - TARGET) / 1e6),
-                   ("search_runs", len(search.tried))]
-        figures += post.prbs(setting.folder, options)
+        figures += post.prbs(setting.folder, Namespace(start_ns=START_NS, bit_ns=BIT_NS, plot=None))
         lines = [format_figure(name, value) for name, value in figures]
     except MeasurementError as error:
         print(f"prbs: error: {error}", file=sys.stderr)

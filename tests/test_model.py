@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from outrun_tank import model, model_bench
+from outrun_tank import decks, model, model_bench
 from outrun_tank.errors import MeasurementError
 
 CAPACITANCE = 8e-12
@@ -164,7 +164,7 @@ def tank_output(skip=None, garble=None):
 def bench(monkeypatch, tmp_path):
     pair = (np.array([0.1, 0.2, 0.3, 0.4]), np.array([0.0, 1e-3]), np.ones((2, 4)) * 3e-4, 2.6e-4)
     monkeypatch.setattr(model_bench, "pair_curve", lambda setting: pair)
-    return model_bench.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 0)
+    return decks.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 0)
 
 
 def test_tank_parameters_from_the_deck(monkeypatch, bench):
