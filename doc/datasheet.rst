@@ -403,6 +403,8 @@ The bank steps the carrier by about 3.5 to 6.3 MHz per band code, and vtune cove
      - 429.1 / 420.1 / 419.2
      - band 8, vtune 0.491 V
 
+The frequencies in this table, like every carrier frequency of this datasheet, are read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Integration bias).
+
 The band must therefore be chosen on each part, with the carrier measured by the system (a counter on the chip or the base station), for example by setting vtune to vdd / 2, taking the band whose carrier lies nearest the wanted frequency, and then trimming vtune. The carrier falls as vtune rises. Most of the varactor's swing lies between 0.1 V and vdd / 2 at tt and ff_hot and above vdd / 2 at ss_cold, so the tuning gain is far from constant. The carrier is not locked. After trimming it moves by about -22 kHz/K and, with vtune held at vdd / 2, by about -11.7 MHz/V of supply (budget runs on the circuit of release 3), and within a one it settles by the carrier spread above.
 
 Not characterised

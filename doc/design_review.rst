@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. The record of that review (Design review of the architecture) says that each finding was checked by recomputing its numbers and that the plan was changed as its fix says. After release 1 was simulated, the boost, the models at the carrier and the layout were reviewed again (Review of the release 2 changes). The status column says which run covers each finding, whether that run has been made, and what it gave.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. The record of that review (Design review of the architecture) says that each finding was checked by recomputing its numbers and that the plan was changed as its fix says. After release 1 was simulated, the boost, the models at the carrier and the layout were reviewed again (Review of the release 2 changes). The status column says which run covers each finding, whether that run has been made, and what it gave. Every carrier frequency in this review is read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Integration bias), unless a row names another step.
 
 The tables of release 1 keep the figures of its CI run (``signoff run signoff/outrun_tank.toml`` of 2026-12-24 on commit 54139b0, schematic), with the boost of release 1, and are not brought up to date. The tables of release 2 give the current state. Their figures come from the CI run of release 2 (``make check`` in a clean clone on 2026-12-24, commit da3464c), in which the six drawn cells are simulated from their extracted layout and data_driver from its schematic with wire loads, unless a row names another run. A run named ``signoff sim`` was made with ``signoff sim CONFIG BENCH --corner CORNER`` on 2026-12-24.
 

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met in simulation or layout, with its cause and the fix that was kept. The entries of the first whole circuit come first, with figures from the schematic. Those of the drawn cells follow. Unless an entry says otherwise, a figure is from a ``signoff sim CONFIG BENCH --corner CORNER`` run made on 2026-12-24, on the schematic where the cell was not yet drawn and on the extracted layout where the entry says so.
+Each entry is a failure met in simulation or layout, with its cause and the fix that was kept. The entries of the first whole circuit come first, with figures from the schematic. Those of the drawn cells follow. Unless an entry says otherwise, a figure is from a ``signoff sim CONFIG BENCH --corner CORNER`` run made on 2026-12-24, on the schematic where the cell was not yet drawn and on the extracted layout where the entry says so. Every carrier frequency here is read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Integration bias).
 
 Slow rise at ss_cold, band 15
 -----------------------------

@@ -55,6 +55,8 @@ signoff labels the rows of the models configuration "met on the schematic". The 
 | 20 Mb/s eye on the model, PRBS7 over 16 periods, stretch (%) | 0 or more | 99.93 | 95.66 | 99.04 |
 | model rise, band 15 after idle, the project's own row (ns) | 35 or less | 11.39 | 22.89 | 6.44 |
 
+Every frequency in the table is read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Integration bias), so the true carrier and tuning edges lie about that much higher.
+
 Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and a block row on its extracted layout. All seven are clean in DRC and matched in LVS in the same CI run.
 
 | configuration | row | limit | tt | ss_cold | ff_hot |
