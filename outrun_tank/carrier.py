@@ -23,6 +23,11 @@ def group_frequencies(crossings, cycles=GROUP_CYCLES):
 
 def carrier_frequencies(grid, carrier, pulses, settle=SETTLE, cycles=GROUP_CYCLES, guard=FILTER_GUARD):
     """Group frequencies of the carrier inside every data pulse, from SETTLE after its rise to GUARD before its fall."""
+    return [frequencies for _, frequencies in carrier_groups(grid, carrier, pulses, settle, cycles, guard)]
+
+
+def carrier_groups(grid, carrier, pulses, settle=SETTLE, cycles=GROUP_CYCLES, guard=FILTER_GUARD):
+    """Start time and frequency of every group of CYCLES carrier periods, one pair of arrays a data pulse."""
     found = []
     for pulse in pulses:
         if not math.isfinite(pulse.fall):
@@ -36,7 +41,7 @@ def carrier_frequencies(grid, carrier, pulses, settle=SETTLE, cycles=GROUP_CYCLE
             raise MeasurementError(
                 f"fewer than {cycles + 1} carrier cycles between {start * 1e9:.3f} and {stop * 1e9:.3f} ns"
             )
-        found.append(frequencies)
+        found.append((crossings[: len(frequencies)], frequencies))
     if not found:
         raise MeasurementError("no data pulse to measure the carrier in")
     return found
