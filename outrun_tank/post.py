@@ -123,9 +123,9 @@ def prbs(folder, options):
         ("bit_errors", sliced.errors),
         ("eye_height_pct", 100 * sliced.opening / amplitude),
         ("energy_pj_per_bit", bit_energy * 1e12),
-        ("carrier_spread_mhz", carrier_spread(frequencies) / 1e6),
-        ("carrier_low_mhz", every.min() / 1e6),
-        ("carrier_high_mhz", every.max() / 1e6),
+        ("prbs7_spread_40_mhz", carrier_spread(frequencies) / 1e6),
+        ("prbs7_low_40_mhz", every.min() / 1e6),
+        ("prbs7_high_40_mhz", every.max() / 1e6),
     ]
 
 

@@ -5,7 +5,8 @@ from argparse import Namespace
 import numpy as np
 
 from . import post
-from .carrier import carrier_frequencies
+from .carrier import carrier_frequencies, carrier_groups
+from .converged import CHECK_POINTS, check_against, converged_reading, run_at
 from .decks import ROOT, run_template, setting_from_environment
 from .envelope import differential_carrier
 from .errors import MeasurementError
@@ -14,6 +15,7 @@ from .rawfile import read_raw
 from .timing import data_pulses
 
 SEARCH_DECK = ROOT / "benches" / "prbs_search.spice"
+EXTREMES_DECK = ROOT / "benches" / "prbs_extremes.spice"
 PRBS_DECK = ROOT / "benches" / "prbs.spice"
 TARGET = 416e6
 TOLERANCE = 0.3e6
@@ -25,7 +27,12 @@ VTUNE_MARGIN = 0.1
 # slope once two runs are in
 BAND_STEP = 5.2e6
 VTUNE_SLOPE = -25e6
-MAX_RUNS = 10
+MAX_RUNS = 12
+# the 40-point search reads the carrier 0.7 to 1.4 MHz under the converged reading, so it aims
+# low by about that; the bias measured at the first confirmation replaces this guess
+SEARCH_BIAS = 1.0e6
+SEARCH_TOLERANCE = 0.15e6
+MAX_CONFIRMATIONS = 3
 START_NS = 1000.0
 BIT_NS = 62.5
 
@@ -41,6 +48,8 @@ def carrier_range(path):
 
 
 class Search:
+    """Band and vtune for a carrier middle at a target, on the 40-point reading; every run stays usable for a new target."""
+
     def __init__(self, measure, supply, max_runs=MAX_RUNS):
         self.measure = measure
         self.low_vtune = VTUNE_MARGIN
@@ -49,6 +58,9 @@ class Search:
         self.tried = []
 
     def middle(self, band, vtune):
+        for tried_band, tried_vtune, value in self.tried:
+            if tried_band == band and abs(tried_vtune - vtune) < 1e-3:
+                return value
         low, high = self.measure(band, vtune)
         value = (low + high) / 2
         self.tried.append((band, vtune, value))
@@ -56,69 +68,105 @@ class Search:
               f"{high / 1e6:.2f} MHz, middle {value / 1e6:.2f} MHz", file=sys.stderr)
         return value
 
-    def done(self, value):
-        return abs(value - TARGET) <= TOLERANCE or len(self.tried) >= self.max_runs
+    def done(self, value, target, tolerance):
+        return abs(value - target) <= tolerance or len(self.tried) >= self.max_runs
 
-    def vtune_guess(self, points):
-        above = [point for point in points if point[1] > TARGET]
-        below = [point for point in points if point[1] < TARGET]
+    def vtune_guess(self, points, target):
+        above = [point for point in points if point[1] > target]
+        below = [point for point in points if point[1] < target]
         if above and below:
             # bracketed: interpolate between the nearest runs on either side
-            first = min(above, key=lambda point: point[1] - TARGET)
-            second = min(below, key=lambda point: TARGET - point[1])
+            first = min(above, key=lambda point: point[1] - target)
+            second = min(below, key=lambda point: target - point[1])
         elif len(points) >= 2:
-            first, second = sorted(points, key=lambda point: abs(point[1] - TARGET))[:2]
+            first, second = sorted(points, key=lambda point: abs(point[1] - target))[:2]
         else:
             vtune, value = points[0]
-            return vtune + (TARGET - value) / VTUNE_SLOPE
+            return vtune + (target - value) / VTUNE_SLOPE
         if first[1] == second[1]:
             return None
         slope = (first[1] - second[1]) / (first[0] - second[0])
-        return first[0] + (TARGET - first[1]) / slope
+        return first[0] + (target - first[1]) / slope
 
-    def run(self):
-        band = START_BAND
-        vtune = round((self.low_vtune + self.high_vtune) / 2, 3)
-        value = self.middle(band, vtune)
+    def run(self, target=TARGET, tolerance=TOLERANCE):
+        middle_vtune = round((self.low_vtune + self.high_vtune) / 2, 3)
+        if self.tried:
+            band, vtune, value = min(self.tried, key=lambda run: abs(run[2] - target))
+        else:
+            band, vtune = START_BAND, middle_vtune
+            value = self.middle(band, vtune)
 
         # band first, with vtune in the middle of its range
-        while not self.done(value):
-            step = int(round((value - TARGET) / BAND_STEP))
+        while not self.done(value, target, tolerance):
+            step = int(round((value - target) / BAND_STEP))
             following = min(max(band + step, BANDS[0]), BANDS[-1])
             if following == band:
                 break
-            band = following
+            band, vtune = following, middle_vtune
             value = self.middle(band, vtune)
 
         # then vtune by secant, moving one band where the target lies past an end of vtune
-        points = [(vtune, value)]
-        while not self.done(value):
-            guess = self.vtune_guess(points)
+        points = [(tried_vtune, tried_value) for tried_band, tried_vtune, tried_value in self.tried
+                  if tried_band == band]
+        while not self.done(value, target, tolerance):
+            guess = self.vtune_guess(points, target)
             if guess is None:
                 break
             guess = round(min(max(guess, self.low_vtune), self.high_vtune), 3)
             if any(abs(guess - vtune_tried) < 1e-3 for vtune_tried, _ in points):
-                following = band + (1 if value > TARGET else -1)
+                following = band + (1 if value > target else -1)
                 if following not in BANDS:
                     break
                 band = following
-                vtune = round((self.low_vtune + self.high_vtune) / 2, 3)
+                vtune = middle_vtune
                 value = self.middle(band, vtune)
-                points = [(vtune, value)]
+                points = [(tried_vtune, tried_value) for tried_band, tried_vtune, tried_value in self.tried
+                          if tried_band == band]
                 continue
             vtune = guess
             value = self.middle(band, vtune)
             points.append((vtune, value))
 
-        band, vtune, value = min(self.tried, key=lambda run: abs(run[2] - TARGET))
-        return band, vtune, value
+        return min(self.tried, key=lambda run: abs(run[2] - target))
+
+
+def extremes_groups(path):
+    """Start time and frequency of every four-cycle group over the ones of the extremes pattern."""
+    record = read_raw(path)
+    with post.about(path):
+        grid, carrier = differential_carrier(record.time, record.vector("v(antp)"), record.vector("v(antn)"))
+        pulses = data_pulses(record.time, record.vector("v(data)"), record.vector("v(vdd)"))
+        groups = carrier_groups(grid, carrier, pulses)
+    return np.concatenate([times for times, _ in groups]), np.concatenate([values for _, values in groups])
+
+
+def tuned_setting(search, confirm):
+    """Searches on the 40-point reading, aimed low by the bias of that reading, until the converged middle is in its window."""
+    target = TARGET - SEARCH_BIAS
+    confirmed = []
+    while len(confirmed) < MAX_CONFIRMATIONS:
+        band, vtune, value = search.run(target, SEARCH_TOLERANCE)
+        if any(band == tried[0] and abs(vtune - tried[1]) < 1e-3 for tried in confirmed):
+            break
+        reading = confirm(band, vtune)
+        middle = reading.summary(reading.converged)["middle"]
+        confirmed.append((band, vtune, middle, reading))
+        print(f"converged run {len(confirmed)}: band {band}, vtune {vtune:.3f} V, middle {middle / 1e6:.3f} MHz, "
+              f"{(middle - value) / 1e6:.3f} MHz above the 40-point search run", file=sys.stderr)
+        if abs(middle - TARGET) <= TOLERANCE:
+            break
+        target = TARGET - (middle - value)
+    return min(confirmed, key=lambda run: abs(run[2] - TARGET)), len(confirmed)
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(description="Tune the carrier to 416 MHz, then run PRBS7 there.")
-    parser.add_argument("--band", type=int, help="run PRBS7 at this band and skip the search (review runs only)")
+    parser = argparse.ArgumentParser(description="Tune the carrier to 416 MHz on the converged reading, then run PRBS7 there.")
+    parser.add_argument("--band", type=int, help="read the carrier at this band and skip the search (review runs only)")
     parser.add_argument("--vtune-fraction", type=float, default=0.5,
                         help="vtune as a fraction of the supply when --band is given")
+    parser.add_argument("--check", action="store_true",
+                        help=f"compare the converged reading with a run at {CHECK_POINTS} points a cycle, "
+                             "in place of PRBS7")
     return parser.parse_args(argv)
 
 
@@ -126,24 +174,40 @@ def main(argv=None):
     args = arguments(argv)
     try:
         setting = setting_from_environment()
+
+        def confirm(band, vtune):
+            return converged_reading(setting, EXTREMES_DECK, "prbs_extremes", "prbs_extremes.raw",
+                                     {"band": band, "vtune_v": f"{vtune:.3f}"}, extremes_groups)
+
         if args.band is not None:
-            band, vtune = args.band, args.vtune_fraction * setting.supply
+            band, vtune = args.band, round(args.vtune_fraction * setting.supply, 3)
             print(f"fixed at band {band}, vtune {vtune:.3f} V, no search", file=sys.stderr)
-            figures = [("tuned_band", band), ("tuned_vtune_v", vtune)]
+            reading = confirm(band, vtune)
+            middle = reading.summary(reading.converged)["middle"]
+            figures = [("tuned_band", band), ("tuned_vtune_v", vtune), ("tuned_offset_mhz", (middle - TARGET) / 1e6)]
         else:
             def measure(band, vtune):
                 run_template(setting, SEARCH_DECK, "prbs_search", {"band": band, "vtune_v": f"{vtune:.3f}"})
                 return carrier_range(setting.folder / "prbs_search.raw")
 
             search = Search(measure, setting.supply)
-            band, vtune, value = search.run()
-            print(f"tuned to band {band}, vtune {vtune:.3f} V after {len(search.tried)} runs, "
-                  f"middle of the carrier {value / 1e6:.2f} MHz", file=sys.stderr)
-            figures = [("tuned_band", band), ("tuned_vtune_v", vtune), ("tuned_offset_mhz", (value - TARGET) / 1e6),
-                       ("search_runs", len(search.tried))]
+            (band, vtune, middle, reading), confirmations = tuned_setting(search, confirm)
+            print(f"tuned to band {band}, vtune {vtune:.3f} V after {len(search.tried)} search runs and "
+                  f"{confirmations} converged runs, middle of the carrier {middle / 1e6:.3f} MHz", file=sys.stderr)
+            figures = [("tuned_band", band), ("tuned_vtune_v", vtune), ("tuned_offset_mhz", (middle - TARGET) / 1e6),
+                       ("search_runs", len(search.tried)), ("converged_runs", confirmations)]
+        figures += reading.figures("carrier")
 
-        run_template(setting, PRBS_DECK, "prbs", {"band": band, "vtune_v": f"{vtune:.3f}"})
-        figures += post.prbs(setting.folder, Namespace(start_ns=START_NS, bit_ns=BIT_NS, plot=None))
+        if args.check:
+            check = run_at(setting, EXTREMES_DECK, "prbs_extremes", "prbs_extremes.raw",
+                           {"band": band, "vtune_v": f"{vtune:.3f}"}, CHECK_POINTS, extremes_groups)
+            largest, count = check_against(reading, check)
+            figures += [(f"carrier_low_{CHECK_POINTS}_mhz", check[1].min() / 1e6),
+                        (f"carrier_high_{CHECK_POINTS}_mhz", check[1].max() / 1e6),
+                        ("check_largest_mhz", largest / 1e6), ("check_groups", count)]
+        else:
+            run_template(setting, PRBS_DECK, "prbs", {"band": band, "vtune_v": f"{vtune:.3f}"})
+            figures += post.prbs(setting.folder, Namespace(start_ns=START_NS, bit_ns=BIT_NS, plot=None))
         lines = [format_figure(name, value) for name, value in figures]
     except MeasurementError as error:
         print(f"prbs: error: {error}", file=sys.stderr)

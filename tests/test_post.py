@@ -223,11 +223,11 @@ def test_prbs_clean(tmp_path, monkeypatch, capsys):
     code, output, error = run(PRBS_ARGUMENTS + ["--plot", str(plot)], tmp_path, monkeypatch, capsys)
     assert code == 0, error
     pairs = dict(figures(output))
-    assert set(pairs) == {"bit_errors", "eye_height_pct", "energy_pj_per_bit", "carrier_spread_mhz",
-                          "carrier_low_mhz", "carrier_high_mhz"}
-    assert pairs["carrier_spread_mhz"] < 0.5
-    assert pairs["carrier_low_mhz"] == pytest.approx(416, abs=0.25)
-    assert pairs["carrier_high_mhz"] == pytest.approx(416, abs=0.25)
+    assert set(pairs) == {"bit_errors", "eye_height_pct", "energy_pj_per_bit", "prbs7_spread_40_mhz",
+                          "prbs7_low_40_mhz", "prbs7_high_40_mhz"}
+    assert pairs["prbs7_spread_40_mhz"] < 0.5
+    assert pairs["prbs7_low_40_mhz"] == pytest.approx(416, abs=0.25)
+    assert pairs["prbs7_high_40_mhz"] == pytest.approx(416, abs=0.25)
     assert pairs["bit_errors"] == 0
     assert pairs["eye_height_pct"] > 90
     # 1 mA idle and 3 mA more while data is high (64 of 127 bits) from 1.2 V
@@ -245,9 +245,9 @@ def test_prbs_carrier_band(tmp_path, monkeypatch, capsys):
     code, output, error = run(PRBS_ARGUMENTS, tmp_path, monkeypatch, capsys)
     assert code == 0, error
     pairs = dict(figures(output))
-    assert pairs["carrier_low_mhz"] == pytest.approx(414.2, abs=0.25)
-    assert pairs["carrier_high_mhz"] == pytest.approx(414.2, abs=0.25)
-    assert pairs["carrier_low_mhz"] <= pairs["carrier_high_mhz"]
+    assert pairs["prbs7_low_40_mhz"] == pytest.approx(414.2, abs=0.25)
+    assert pairs["prbs7_high_40_mhz"] == pytest.approx(414.2, abs=0.25)
+    assert pairs["prbs7_low_40_mhz"] <= pairs["prbs7_high_40_mhz"]
 
 
 def test_prbs_flipped_bit(tmp_path, monkeypatch, capsys):

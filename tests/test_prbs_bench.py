@@ -1,8 +1,10 @@
 import math
 
+import numpy as np
 import pytest
 
 from outrun_tank import prbs_bench
+from outrun_tank.converged import Reading
 from outrun_tank.errors import MeasurementError
 from tests.cases import records
 
@@ -68,3 +70,52 @@ def test_carrier_range_missing_vector(tmp_path):
     path = records.write_raw(tmp_path / "prbs_search.raw", vectors)
     with pytest.raises(MeasurementError):
         prbs_bench.carrier_range(path)
+
+
+class Confirmations:
+    """A converged reading that lies BIAS above the 40-point middle of the same setting."""
+
+    def __init__(self, measure, bias):
+        self.measure = measure
+        self.bias = bias
+        self.runs = []
+
+    def __call__(self, band, vtune):
+        self.runs.append((band, vtune))
+        low, high = self.measure(band, vtune)
+        times = np.arange(2) * 2.4e-9
+        shifted = np.array([low, high]) + self.bias
+        return Reading(times, shifted - 0.8e6, shifted - 0.2e6)
+
+
+@pytest.mark.parametrize("bias", [0.7e6, 1.0e6, 1.4e6])
+def test_tuning_lands_the_converged_middle_in_its_window(bias):
+    measure, runs = tank()
+    confirm = Confirmations(measure, bias)
+    (band, vtune, middle, reading), confirmations = prbs_bench.tuned_setting(prbs_bench.Search(measure, SUPPLY),
+                                                                             confirm)
+    assert abs(middle - 416e6) <= prbs_bench.TOLERANCE
+    assert confirmations == len(confirm.runs) <= prbs_bench.MAX_CONFIRMATIONS
+    low, high = measure(band, vtune)
+    assert middle == pytest.approx((low + high) / 2 + bias)
+    assert reading.summary(reading.converged)["middle"] == pytest.approx(middle)
+
+
+def test_tuning_retargets_with_the_measured_bias():
+    # a 2.5 MHz bias is far from the search's first guess, so a second converged run is needed
+    measure, runs = tank()
+    confirm = Confirmations(measure, 2.5e6)
+    (band, vtune, middle, reading), confirmations = prbs_bench.tuned_setting(prbs_bench.Search(measure, SUPPLY),
+                                                                             confirm)
+    assert confirmations == 2
+    assert abs(middle - 416e6) <= prbs_bench.TOLERANCE
+
+
+def test_extremes_groups_of_a_record(tmp_path):
+    keying = records.Keying(amplitude=0.4, rise_taus=[8e-9], fall_taus=[1e-9])
+    vectors, _, _ = records.edges_record(keying, 417.2e6)
+    path = records.write_raw(tmp_path / "prbs_extremes_160.raw", vectors)
+    times, frequencies = prbs_bench.extremes_groups(path)
+    assert len(times) == len(frequencies) > 10
+    assert np.all(np.diff(times) > 0)
+    assert frequencies == pytest.approx(np.full(len(frequencies), 417.2e6), abs=0.2e6)
