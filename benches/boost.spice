@@ -1,7 +1,7 @@
 * boost: peak current, charge per edge and time above twice the tail current
 .include build/merged/data_driver.spice
 
-xdriver vdd 0 data en enb swb kick hold data_driver
+xdriver vdd 0 data 0 en enb swb kick hold fsk data_driver
 xboost vboost 0 kick hold antp boost
 vsupply vdd 0 {vdd}
 vboost_supply vboost 0 {vdd}

@@ -2,7 +2,7 @@
 .include build/merged/data_driver.spice
 .include build/xschem/osc_core.spice
 
-xdriver vdd 0 data en enb swb kick hold data_driver
+xdriver vdd 0 data 0 en enb swb kick hold fsk data_driver
 xtail vdd 0 ibias en enb tail tail_mirror
 vsupply vdd 0 {vdd}
 vcore vcore 0 {vdd}

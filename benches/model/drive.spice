@@ -1,6 +1,6 @@
 * model drive: tail current, boost current and switch gate after a rising and a falling data edge
 
-xdriver vdd 0 data en enb swb kick hold data_driver
+xdriver vdd 0 data 0 en enb swb kick hold fsk data_driver
 xtail vdd 0 ibias en enb tail tail_mirror
 xboost vdd 0 kick hold antp boost
 vsupply vdd 0 {vdd}

@@ -11,7 +11,7 @@ vsupply vdd 0 {vdd}
 vcore vcore 0 {vdd}
 
 * tank cells, with the tail and boost driven as in the macro and their currents sensed
-xdriver vdd 0 data en enb swb kick hold data_driver
+xdriver vdd 0 data 0 en enb swb kick hold fsk data_driver
 xtail vdd 0 ibias en enb tail_out tail_mirror
 vtail_sense tail_out tail 0
 xcore tail pair_vss antp antn osc_core
