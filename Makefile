@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := data_driver tail_mirror osc_core boost tank_switch cap_bank varactor
+CELLS := data_driver tail_mirror osc_core boost tank_switch cap_bank varactor fsk_unit
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(basename $(notdir $(filter-out layout/shapes.tcl,$(wildcard layout/*.tcl))))
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
