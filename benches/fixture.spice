@@ -8,7 +8,7 @@
 .param bit3={floor(band/8)-2*floor(band/16)}
 
 * macro under test
-xdut vdd 0 data ibias vtune band0 band1 band2 band3 antp antn ook_tx
+xdut vdd 0 data mode ibias vtune band0 band1 band2 band3 antp antn ook_tx
 
 * macro supply and the digital core's own
 vsupply vdd 0 {vdd}
@@ -41,5 +41,10 @@ rband1 band1_src band1 1k
 rband2 band2_src band2 1k
 rband3 band3_src band3 1k
 
-* data from a standard cell of the digital core
+* data and mode from standard cells of the digital core
 xdata_buffer data data_pwl vcore 0 sg13g2_buf_2
+xmode_buffer mode mode_pwl vcore 0 sg13g2_buf_2
+
+* mode stays low (OOK) unless a deck sets mode_ns after this file, since the last .param holds
+.param mode_ns=1e6
+vmode mode_pwl 0 pwl(0 0 {mode_ns*1n} 0 {mode_ns*1n+0.1n} {vdd})
