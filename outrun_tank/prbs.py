@@ -1,5 +1,7 @@
 import numpy as np
 
+PRBS5_PERIOD = 31
+PRBS5_SEED = 0b11111
 PRBS7_PERIOD = 127
 PRBS7_SEED = 0b1111111
 PRBS15_PERIOD = 32767
@@ -15,6 +17,11 @@ def fibonacci(length, seed, stages, taps):
         state = ((state << 1) | feedback) & mask
         bits[index] = feedback
     return bits
+
+
+def prbs5(length=PRBS5_PERIOD, seed=PRBS5_SEED):
+    """PRBS5, x^5 + x^3 + 1, built the same way as prbs7 with stages 5 and 3 fed back."""
+    return fibonacci(length, seed, 5, (5, 3))
 
 
 def prbs7(length=PRBS7_PERIOD, seed=PRBS7_SEED):
