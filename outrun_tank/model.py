@@ -272,3 +272,41 @@ def with_noise(amplitude, floor, seed):
     in_phase = generator.normal(0.0, floor, len(amplitude))
     quadrature = generator.normal(0.0, floor, len(amplitude))
     return np.hypot(amplitude + in_phase, quadrature)
+
+
+@dataclass
+class Tones:
+    """The running tank's frequency against the fsk_unit's gate, and that gate after each data edge in FSK mode."""
+
+    gate: np.ndarray
+    frequency: np.ndarray
+    after_rise: Response
+    after_fall: Response
+
+    def frequency_at(self, gate):
+        return np.interp(gate, self.gate, self.frequency)
+
+    @property
+    def deviation(self):
+        """Half the spacing of the tones, with the gate settled at each data level."""
+        high = self.frequency_at(self.after_rise.values[-1])
+        low = self.frequency_at(self.after_fall.values[-1])
+        return (high - low) / 2
+
+
+def fsk_frequency(tones, bits, start, bit_period, step=STEP):
+    """Instantaneous tank frequency over BITS sent from START; the unit's gate is high while data is low."""
+    time = np.arange(0.0, start + (len(bits) + 1) * bit_period, step)
+    rises, falls = bit_edges(bits, start, bit_period)
+    since_rise, since_fall, high = edge_delays(time, rises, falls)
+    since_fall = np.where(np.isfinite(since_fall), since_fall, tones.after_fall.delay[-1])
+    since_rise = np.where(np.isfinite(since_rise), since_rise, 0.0)
+    gate = np.where(high, tones.after_rise.at(since_rise), tones.after_fall.at(since_fall))
+    return time, tones.frequency_at(gate)
+
+
+def fsk_baseband(frequency, step=STEP):
+    """Unit phasor of the antenna signal about the middle of the tones, phase integrated from the frequency."""
+    middle = (frequency.max() + frequency.min()) / 2
+    phase = 2 * np.pi * np.cumsum(frequency - middle) * step
+    return np.exp(1j * phase)

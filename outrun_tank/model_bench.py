@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import model
+from . import model, spectrum
 from .envelope import differential_envelope
 from .decks import ROOT, run_template, setting_from_environment
 from .errors import MeasurementError
@@ -33,6 +33,16 @@ START_STEP = 20e-12
 START_AVERAGE = 120
 START_LEAST_CURRENT = 1e-6
 CURVES = "model_curves.npz"
+FSK_LINE = re.compile(r"figure (\S+) (\w+) (\S+)")
+FSK_RATE = 4e6
+OOK_RATE = 16e6
+# the spectra are taken at 1 ns (OOK envelope) and 2 ns (FSK phase), with Welch segments of
+# 8192 and 16384 samples, about 120 and 30 kHz of resolution
+OOK_SPECTRUM_STEP = 1e-9
+FSK_SPECTRUM_STEP = 2e-9
+OOK_SEGMENT = 8192
+FSK_SEGMENT = 16384
+SETTLE_SHARE = 0.1
 
 
 def run_deck(setting, name):
@@ -174,6 +184,46 @@ def start_shares(setting):
     return tuple(starts)
 
 
+def fsk_tones(setting):
+    """Tank frequency against the fsk_unit's gate, and the gate that data_driver gives it after each data edge."""
+    found = printed_figures(run_deck(setting, "fsk_tank"), FSK_LINE, "fsk_tank")
+    table = sorted((gate, value) for (gate, name), value in found if name == "f0_hz" and gate <= setting.supply + 1e-6)
+    if len(table) < 4:
+        raise MeasurementError(f"fsk_tank deck gave the tank frequency at {len(table)} gate voltages up to the supply")
+    gates = np.array([gate for gate, _ in table])
+    frequencies = np.array([value for _, value in table])
+    if not frequencies[-1] < frequencies[0]:
+        raise MeasurementError(f"tank frequency does not fall as the unit switches in: {frequencies[0] / 1e6:.3f} MHz "
+                               f"with the gate low, {frequencies[-1] / 1e6:.3f} MHz with it high")
+
+    run_deck(setting, "fsk_drive")
+    record = read_raw(setting.folder / "fsk_drive.raw")
+    time = record.time
+    pulses = data_pulses(time, record.vector("v(data)"), np.full(len(time), setting.supply))
+    if len(pulses) != 1 or not math.isfinite(pulses[0].fall):
+        raise MeasurementError(f"fsk_drive record holds {len(pulses)} data pulses, expected one that ends")
+    pulse = pulses[0]
+    gate = record.vector("v(fsk)")
+    before = float(np.interp(pulse.rise - 5e-9, time, gate))
+    if not before > 0.9 * setting.supply:
+        raise MeasurementError(f"fsk gate at {before:.3f} V before data rises in FSK mode, expected high")
+    return model.Tones(gates, frequencies, response(time, gate, pulse.rise, pulse.fall),
+                       response(time, gate, pulse.fall, time[-1]))
+
+
+def tone_settle(tones, after, spacing):
+    """Time after a data edge until the tone stays within SETTLE_SHARE of the spacing of its settled value."""
+    frequency = tones.frequency_at(after.values)
+    away = np.flatnonzero(np.abs(frequency - frequency[-1]) > SETTLE_SHARE * spacing)
+    return float(after.delay[away[-1] + 1]) if len(away) else 0.0
+
+
+def widths(baseband, step, segment):
+    frequencies, density = spectrum.power_spectrum(baseband, 1 / step, segment)
+    return (spectrum.occupied_width(frequencies, density), spectrum.level_width(frequencies, density),
+            frequencies, density)
+
+
 def noise_floor(setting):
     text = run_deck(setting, "noise")
     found = {}
@@ -236,7 +286,7 @@ def pattern_eye(tank, drive, bits, bit_period, floor, seed):
                envelope)
 
 
-def save_curves(path, pulse, grid, envelope, amplitude, edges, model_amplitude, eyes):
+def save_curves(path, pulse, grid, envelope, amplitude, edges, model_amplitude, eyes, spectra):
     """Envelopes around the compared edge and the folded eyes, normalised, for the datasheet's plots."""
     window = (pulse.rise - 10e-9, pulse.fall + 40e-9)
     inside = (grid >= window[0]) & (grid <= window[1])
@@ -252,6 +302,10 @@ def save_curves(path, pulse, grid, envelope, amplitude, edges, model_amplitude, 
         later = eye.time >= IDLE
         curves[f"{name}_phase"] = np.mod(eye.time[later][::10] - IDLE, 2 * period)
         curves[f"{name}_envelope"] = eye.envelope[later][::10] / eye.amplitude
+    for name, (frequencies, density) in spectra.items():
+        stride = max(len(frequencies) // 4000, 1)
+        curves[f"spectrum_{name}_frequency"] = frequencies[::stride]
+        curves[f"spectrum_{name}_db"] = 10 * np.log10(np.maximum(density[::stride] / density.max(), 1e-30))
     np.savez_compressed(path, **curves)
 
 
@@ -279,8 +333,20 @@ def main():
         eye16_band7 = pattern_eye(tanks[7], drive, prbs7(), 62.5e-9, floor, seed + 2)
         stretch20 = pattern_eye(tanks[15], drive, prbs15(PRBS15_STRETCH), 50e-9, floor, seed + 3)
         stretch16 = pattern_eye(tanks[15], drive, prbs15(PRBS15_STRETCH), 62.5e-9, floor, seed + 4)
+        # spectra of both modes over 4095 bits of PRBS15, the OOK one from the envelope alone
+        later = stretch16.time >= IDLE
+        stride = int(round(OOK_SPECTRUM_STEP / model.STEP))
+        ook = widths(stretch16.envelope[later][::stride], OOK_SPECTRUM_STEP, OOK_SEGMENT)
+        tones = fsk_tones(setting)
+        fsk_time, fsk_frequency = model.fsk_frequency(tones, prbs15(PRBS15_STRETCH), IDLE, 1 / FSK_RATE,
+                                                      FSK_SPECTRUM_STEP)
+        fsk = widths(model.fsk_baseband(fsk_frequency[fsk_time >= IDLE], FSK_SPECTRUM_STEP), FSK_SPECTRUM_STEP,
+                     FSK_SEGMENT)
+        spacing = 2 * tones.deviation
+        settle = max(tone_settle(tones, tones.after_rise, spacing), tone_settle(tones, tones.after_fall, spacing))
+
         save_curves(setting.folder / CURVES, pulses[0], grid, envelope, amplitude, edges, model_amplitude,
-                    {"eye20": (eye20, 50e-9), "eye16": (eye16, 62.5e-9)})
+                    {"eye20": (eye20, 50e-9), "eye16": (eye16, 62.5e-9)}, {"ook": ook[2:], "fsk": fsk[2:]})
     except MeasurementError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
@@ -309,6 +375,12 @@ def main():
         ("eye16_prbs15_bit_errors", stretch16.errors),
         ("eye16_band7_height_pct", eye16_band7.height_pct),
         ("eye16_band7_bit_errors", eye16_band7.errors),
+        ("ook_width99_mhz", ook[0] / 1e6),
+        ("ook_width20db_mhz", ook[1] / 1e6),
+        ("fsk_width99_mhz", fsk[0] / 1e6),
+        ("fsk_width20db_mhz", fsk[1] / 1e6),
+        ("fsk_deviation_mhz", tones.deviation / 1e6),
+        ("fsk_tone_settle_ns", settle * 1e9),
         ("noise_floor_uv", noise["noise_released_uv"]),
         ("noise_shorted_uv", noise["noise_shorted_uv"]),
         ("tail_ua", tail * 1e6),

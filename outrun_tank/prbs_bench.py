@@ -202,9 +202,11 @@ def main(argv=None):
             check = run_at(setting, EXTREMES_DECK, "prbs_extremes", "prbs_extremes.raw",
                            {"band": band, "vtune_v": f"{vtune:.3f}"}, CHECK_POINTS, extremes_groups)
             largest, count = check_against(reading, check)
-            figures += [(f"carrier_low_{CHECK_POINTS}_mhz", check[1].min() / 1e6),
-                        (f"carrier_high_{CHECK_POINTS}_mhz", check[1].max() / 1e6),
-                        ("check_largest_mhz", largest / 1e6), ("check_groups", count)]
+            converged = reading.summary(reading.converged)
+            finest = reading.summary(check[1])
+            figures += [(f"carrier_{name}_{CHECK_POINTS}_mhz", finest[name] / 1e6) for name in ("low", "high", "middle")]
+            figures += [("check_figures_mhz", max(abs(finest[name] - converged[name]) for name in ("low", "high", "middle")) / 1e6),
+                        ("check_largest_group_mhz", largest / 1e6), ("check_groups", count)]
         else:
             run_template(setting, PRBS_DECK, "prbs", {"band": band, "vtune_v": f"{vtune:.3f}"})
             figures += post.prbs(setting.folder, Namespace(start_ns=START_NS, bit_ns=BIT_NS, plot=None))

@@ -109,6 +109,23 @@ def start_plot(run, output):
     save(plot, output / "datasheet_start.png")
 
 
+def spectrum_plot(run, output, corner="tt"):
+    curves = load_curves(run, corner)
+    plot = figure()
+    axes = plot.subplots(1, 2)
+    for panel, name, title, span in ((axes[0], "ook", "OOK, 16 Mb/s", 100), (axes[1], "fsk", "FSK, 4 Mb/s", 10)):
+        frequency = curves[f"spectrum_{name}_frequency"] / 1e6
+        inside = np.abs(frequency) <= span
+        panel.plot(frequency[inside], curves[f"spectrum_{name}_db"][inside], color=COLOURS[corner], linewidth=0.8)
+        panel.axvspan(-3, 3, color="0.9", zorder=0)
+        panel.set_ylim(-60, 2)
+        panel.set_title(f"{title}, model, {corner}", fontsize=8)
+        panel.set_xlabel("MHz from the middle of the carrier", fontsize=7)
+        panel.tick_params(labelsize=7)
+    axes[0].set_ylabel("density, dB against its peak", fontsize=7)
+    save(plot, output / "datasheet_spectrum.png")
+
+
 def corner_supplies(path=Path("signoff/outrun_tank.corners.toml")):
     try:
         corners = tomllib.loads(path.read_text())["corner"]
@@ -184,6 +201,7 @@ def main(arguments=None):
         tuning_plot(options.run, options.output)
         eye_plot(options.run, options.output, "eye16", 62.5e-9)
         eye_plot(options.run, options.output, "eye20", 50e-9)
+        spectrum_plot(options.run, options.output)
     except MeasurementError as error:
         print(f"sheet: error: {error}", file=sys.stderr)
         return 1

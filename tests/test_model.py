@@ -246,3 +246,69 @@ def test_no_start_leaves_the_pair_conducting():
     drive = share_drive([])
     time = np.arange(0.0, 1e-6, 1e-9)
     assert np.all(model.pair_share(drive, time, [0.2e-6], [0.5e-6]) == 1.0)
+
+
+def fsk_tones(rise_delay=2e-9, fall_delay=3e-9):
+    """Tones at 416.9 and 415.1 MHz with the gate stepping a little after each data edge."""
+    gate = np.array([0.0, 0.4, 0.8, 1.2])
+    frequency = np.array([416.9e6, 416.8e6, 415.3e6, 415.1e6])
+    after_rise = model.Response(np.array([0.0, rise_delay, rise_delay + 0.1e-9, 50e-9]), np.array([1.2, 1.2, 0.0, 0.0]))
+    after_fall = model.Response(np.array([0.0, fall_delay, fall_delay + 0.1e-9, 50e-9]), np.array([0.0, 0.0, 1.2, 1.2]))
+    return model.Tones(gate, frequency, after_rise, after_fall)
+
+
+def test_fsk_tones_follow_data():
+    tones = fsk_tones()
+    assert tones.deviation == pytest.approx(0.9e6)
+    bits = [1, 1, 0, 1, 0, 0, 1]
+    time, frequency = model.fsk_frequency(tones, bits, 100e-9, 250e-9, step=1e-9)
+    for number, bit in enumerate(bits):
+        middle = 100e-9 + (number + 0.5) * 250e-9
+        expected = 416.9e6 if bit else 415.1e6
+        assert frequency[np.searchsorted(time, middle)] == pytest.approx(expected)
+    # the unit's gate is high, the low tone, before the first one
+    assert frequency[10] == pytest.approx(415.1e6)
+
+
+def test_fsk_tone_changes_after_the_gate_delay_in_both_directions():
+    tones = fsk_tones(rise_delay=2e-9, fall_delay=6e-9)
+    time, frequency = model.fsk_frequency(tones, [1, 0], 100e-9, 250e-9, step=0.5e-9)
+    rise, fall = 100e-9, 350e-9
+    assert frequency[np.searchsorted(time, rise + 1.5e-9)] == pytest.approx(415.1e6)
+    assert frequency[np.searchsorted(time, rise + 2.5e-9)] == pytest.approx(416.9e6)
+    assert frequency[np.searchsorted(time, fall + 5.5e-9)] == pytest.approx(416.9e6)
+    assert frequency[np.searchsorted(time, fall + 6.5e-9)] == pytest.approx(415.1e6)
+
+
+def test_fsk_baseband_turns_at_the_deviation():
+    step = 1e-9
+    frequency = np.concatenate([np.full(1000, 416.9e6), np.full(1000, 415.1e6)])
+    baseband = model.fsk_baseband(frequency, step)
+    assert np.abs(baseband) == pytest.approx(np.ones(2000))
+    turns = np.diff(np.unwrap(np.angle(baseband))) / (2 * np.pi * step)
+    assert turns[10] == pytest.approx(0.9e6, rel=1e-6)
+    assert turns[1500] == pytest.approx(-0.9e6, rel=1e-6)
+
+
+def test_tone_settle_reads_the_slower_edge():
+    tones = fsk_tones(rise_delay=2e-9, fall_delay=6e-9)
+    spacing = 2 * tones.deviation
+    assert model_bench.tone_settle(tones, tones.after_rise, spacing) == pytest.approx(2.1e-9, abs=0.05e-9)
+    assert model_bench.tone_settle(tones, tones.after_fall, spacing) == pytest.approx(6.1e-9, abs=0.05e-9)
+
+
+FSK_TANK_TEXT = "\n".join(f"figure {gate} f0_hz {frequency}" for gate, frequency in
+                          ((0, 416.9e6), (0.4, 416.8e6), (0.8, 415.3e6), (1.2, 415.1e6), (1.32, 415.05e6)))
+
+
+def test_fsk_tones_need_the_tank_to_fall_as_the_unit_switches_in(monkeypatch, bench):
+    swapped = FSK_TANK_TEXT.replace("416900000.0", "414000000.0")
+    monkeypatch.setattr(model_bench, "run_deck", lambda setting, name: swapped)
+    with pytest.raises(MeasurementError, match="does not fall"):
+        model_bench.fsk_tones(bench)
+
+
+def test_fsk_tones_need_enough_gate_points(monkeypatch, bench):
+    monkeypatch.setattr(model_bench, "run_deck", lambda setting, name: "\n".join(FSK_TANK_TEXT.splitlines()[:2]))
+    with pytest.raises(MeasurementError, match="2 gate voltages"):
+        model_bench.fsk_tones(bench)
