@@ -127,14 +127,20 @@ def response(time, values, start, stop):
     return model.Response(delay, level)
 
 
-def drive_waveforms(setting):
-    run_deck(setting, "drive")
-    record = read_raw(setting.folder / "drive.raw")
+def one_pulse_record(setting, name):
+    """Runs the deck NAME, whose record must hold exactly one data pulse that ends."""
+    run_deck(setting, name)
+    record = read_raw(setting.folder / f"{name}.raw")
     time = record.time
     pulses = data_pulses(time, record.vector("v(data)"), np.full(len(time), setting.supply))
     if len(pulses) != 1 or not math.isfinite(pulses[0].fall):
-        raise MeasurementError(f"drive record holds {len(pulses)} data pulses, expected one that ends")
-    pulse = pulses[0]
+        raise MeasurementError(f"{name} record holds {len(pulses)} data pulses, expected one that ends")
+    return record, pulses[0]
+
+
+def drive_waveforms(setting):
+    record, pulse = one_pulse_record(setting, "drive")
+    time = record.time
     tail = record.vector("i(vtail_sense)")
     boost = record.vector("i(vboost_sense)")
     gate = record.vector("v(swb)")
@@ -196,13 +202,8 @@ def fsk_tones(setting):
         raise MeasurementError(f"tank frequency does not fall as the unit switches in: {frequencies[0] / 1e6:.3f} MHz "
                                f"with the gate low, {frequencies[-1] / 1e6:.3f} MHz with it high")
 
-    run_deck(setting, "fsk_drive")
-    record = read_raw(setting.folder / "fsk_drive.raw")
+    record, pulse = one_pulse_record(setting, "fsk_drive")
     time = record.time
-    pulses = data_pulses(time, record.vector("v(data)"), np.full(len(time), setting.supply))
-    if len(pulses) != 1 or not math.isfinite(pulses[0].fall):
-        raise MeasurementError(f"fsk_drive record holds {len(pulses)} data pulses, expected one that ends")
-    pulse = pulses[0]
     gate = record.vector("v(fsk)")
     before = float(np.interp(pulse.rise - 5e-9, time, gate))
     if not before > 0.9 * setting.supply:

@@ -2,16 +2,20 @@
 
 outrun-tank is an on-off keyed transmitter macro in IHP SG13G2 for the 413 to 419 MHz MedRadio band, the uplink of an implantable neural-recording chip. It carries 16 Mb/s from one supply of 1.08 to 1.32 V over 0 to 85 C. A complementary cross-coupled LC oscillator drives the off-chip loop antenna, which is also the tank inductor (20 nH, Q of 30). The oscillator runs only while data is high. A start-up boost injects a decaying current pulse into one tank node on every rising data edge, an NMOS switch shorts the tank while data is low, and the tail mirror and its reference branch are cut between ones, so the macro draws only leakage then.
 
+With mode high the same tank sends binary continuous-phase FSK at 4 Mb/s instead. The oscillator then runs for the whole packet, the boost fires once as mode rises, and fsk_unit switches a small capacitor across the tank while data is low, so data low sends the low tone and data high the high tone. mode is changed only between packets, with data low.
+
 ```
                       vdd
                        |
   ibias ------- tail_mirror ---- tail
                   |  en  enb      |
-  data -- data_driver             osc_core ------+------ antp --+
-                  |  kick hold swb|              |              |
+  data --+        |               osc_core ------+------ antp --+
+         +-- data_driver                         |              |
+  mode --+        |  kick hold swb               |              |
                   |    |     +-- tank_switch ----+              )  antenna
                   |  boost ---------------------> antp          )  20 nH, Q 30
-  band[3:0] ------------------- cap_bank -------+               )  (off chip)
+                  |  fsk ------- fsk_unit ------+               )  (off chip)
+  band[3:0] ------------------- cap_bank -------+               )
   vtune ----------------------- varactor -------+------ antn --+
 ```
 
@@ -20,10 +24,10 @@ outrun-tank is an on-off keyed transmitter macro in IHP SG13G2 for the 413 to 41
 | ![osc_core](doc/layout_osc_core.png) | ![tank_switch](doc/layout_tank_switch.png) | ![tail_mirror](doc/layout_tail_mirror.png) |
 | **boost** | **cap_bank** | **varactor** |
 | ![boost](doc/layout_boost.png) | ![cap_bank](doc/layout_cap_bank.png) | ![varactor](doc/layout_varactor.png) |
-| **data_driver** | | |
-| ![data_driver](doc/layout_data_driver.png) | | |
+| **data_driver** | **fsk_unit** | |
+| ![data_driver](doc/layout_data_driver.png) | ![fsk_unit](doc/layout_fsk_unit.png) | |
 
-All seven cells are drawn by Magic Tcl scripts in `layout/` and checked in DRC and LVS by CI. The pictures are written from the built layouts by `make plots` (`layout/png.py`).
+All eight cells are drawn by Magic Tcl scripts in `layout/` and checked in DRC and LVS by CI. The pictures are written from the built layouts by `make plots` (`layout/png.py`).
 
 ## Results
 
