@@ -152,10 +152,12 @@ foreach swing small steady large
   let swing_mv = 1000 * (vecmax(vdiff) - vecmin(vdiff)) / 2
   let cap_step_ff = step * 1e15
   let off_ff = c_off * 1e15
-  let on_q = omega * step / (g_on - g_off)
+  let on_q = omega * c_on / g_on
+  let on_loss_us = g_on * 1e6
+  let off_loss_us = g_off * 1e6
   let settle_rise_ns = settle_rise * 1e9
   let settle_fall_ns = settle_fall * 1e9
-  print swing_mv cap_step_ff off_ff on_q settle_rise_ns settle_fall_ns
+  print swing_mv cap_step_ff off_ff on_q on_loss_us off_loss_us settle_rise_ns settle_fall_ns
 end
 
 * lowest node of the off unit on the overshoot swing, settled and while returning after fsk falls
