@@ -57,6 +57,8 @@ meas tran fall_edge when v(fsk)=$&half fall=1
 set rise_at = $&rise_edge
 set fall_at = $&fall_edge
 linearize
+
+* lowest plate of the off unit on the overshoot swing, 50 to 100 ns and after fsk falls
 let floor_off = vecmin(v(xlarge.platep)[1332,2660])
 let floor_off_n = vecmin(v(xlarge.platen)[1332,2660])
 if floor_off_n < floor_off
@@ -67,6 +69,7 @@ let floor_return_n = vecmin(v(xlarge.platen)[6660,11180])
 if floor_return_n < floor_return
   let floor_return = floor_return_n
 end
+
 let omega = 2 * pi * 416e6
 let period = 1 / 416e6
 let cosine = cos(omega * time)
@@ -160,7 +163,6 @@ foreach swing small steady large
   print swing_mv cap_step_ff off_ff on_q on_loss_us off_loss_us settle_rise_ns settle_fall_ns
 end
 
-* lowest node of the off unit on the overshoot swing, settled and while returning after fsk falls
 let off_low_v = floor_off
 let return_low_v = floor_return
 print off_low_v return_low_v
