@@ -1,4 +1,4 @@
-* data_driver: output edges, the lead of hold over kick and the fsk edges, each output loaded by its drawn next stage
+* data_driver: output edges, the lead of hold over kick and the fsk edges, the tank side loaded by its drawn cells
 .include build/merged/tank_switch.spice
 .include build/merged/boost.spice
 .include build/merged/tail_mirror.spice

@@ -12,7 +12,7 @@ T {mirror path: hold, enb, en} -100 1220 0 0 0.2 0.2 {}
 T {MPF1, MNF1 small, adds about 5 fF on data} 1100 -1000 0 0 0.2 0.2 {}
 T {MPF2D, MPF2M NAND pull-ups, one each for data_low and mode} 1100 -970 0 0 0.2 0.2 {}
 T {MNF2D, MNF2M stacked NAND pull-down, as wide as the pull-ups for about equal edges} 1100 -940 0 0 0.2 0.2 {}
-T {MPFSK1, MPFSK2 stacked because fsk is low in standby, 12u each for 150 ps into 50 fF at ss_cold} 1100 -910 0 0 0.2 0.2 {}
+T {MPFSK1, MPFSK2 stacked because fsk is low in standby, 14u each, 150 ps at ss_cold into up to 75 fF} 1100 -910 0 0 0.2 0.2 {}
 T {50 fF estimates the fsk_unit gate: a 14 um switch and two 2 um pull-downs scaled from the bank's LSB, and its wire} 1100 -880 0 0 0.2 0.2 {}
 T {MNFSK holds fsk low whenever mode is low} 1100 -850 0 0 0.2 0.2 {}
 T {MP1D, MP1M series pair of the NOR, each twice the first stage's 6u, so data_b rises as before} 1100 -200 0 0 0.2 0.2 {}
@@ -122,8 +122,8 @@ N 260 -700 260 -600 {lab=vss}
 N 260 -600 260 -500 {lab=vss}
 N 380 -800 480 -800 {lab=fsk_b}
 N 480 -800 580 -800 {lab=fsk_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1000 0 0 {name=MPFSK1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=MPFSK2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1000 0 0 {name=MPFSK1 l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=MPFSK2 l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -650 0 0 {name=MNFSK l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 580 -1000 580 -900 {lab=fsk_b}
 N 580 -900 580 -800 {lab=fsk_b}
