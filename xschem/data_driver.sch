@@ -10,12 +10,12 @@ T {swb path: data and mode, data_b, data_d, swb} 300 -380 0 0 0.2 0.2 {}
 T {boost path: data_b, hold, kick} 300 420 0 0 0.2 0.2 {}
 T {mirror path: hold, enb, en} -100 1220 0 0 0.2 0.2 {}
 T {MPF1, MNF1 small, adds about 5 fF on data} 1100 -1000 0 0 0.2 0.2 {}
-T {MPF2D, MPF2M NAND pull-ups, one each for data_low and mode} 1100 -970 0 0 0.2 0.2 {}
+T {MPF2D, MPF2M NAND pull-ups, 4u drives the output stage's 32 um of gate at a fan-out of 4} 1100 -970 0 0 0.2 0.2 {}
 T {MNF2D, MNF2M stacked NAND pull-down, as wide as the pull-ups for about equal edges} 1100 -940 0 0 0.2 0.2 {}
-T {MPFSK1, MPFSK2 stacked because fsk is low in standby, 14u each, 150 ps at ss_cold into up to 75 fF} 1100 -910 0 0 0.2 0.2 {}
-T {50 fF estimates the fsk_unit gate: a 14 um switch and two 2 um pull-downs scaled from the bank's LSB, and its wire} 1100 -880 0 0 0.2 0.2 {}
-T {MNFSK holds fsk low whenever mode is low} 1100 -850 0 0 0.2 0.2 {}
-T {MP1D, MP1M series pair of the NOR, each twice the first stage's 6u, so data_b rises as before} 1100 -200 0 0 0.2 0.2 {}
+T {MPFSK1, MPFSK2 stacked because fsk is low in standby, 14u each, 140 ps into 70 fF at ss_cold} 1100 -910 0 0 0.2 0.2 {}
+T {the 50 fF load estimate is the fsk_unit gate, a 14 um switch and two 2 um pull-downs scaled from the bank's LSB, with its wire} 1100 -880 0 0 0.2 0.2 {}
+T {MNFSK holds fsk low whenever mode is low, 4u, about 105 ps into 70 fF at ss_cold} 1100 -850 0 0 0.2 0.2 {}
+T {MP1D, MP1M series pair of the NOR, 12u each, as strong as one 6u pull-up, about 25 fF on data with MN1D} 1100 -200 0 0 0.2 0.2 {}
 T {MN1D half the pull-up, equal edges} 1100 -170 0 0 0.2 0.2 {}
 T {MN1M as MN1D, so mode fires kick as a data edge does} 1100 -140 0 0 0.2 0.2 {}
 T {MP2 swb predriver, keeps swb ahead of kick} 1100 -110 0 0 0.2 0.2 {}
