@@ -3,6 +3,7 @@
 .include build/merged/boost.spice
 .include build/merged/tail_mirror.spice
 .include build/merged/osc_core.spice
+.include build/merged/fsk_unit.spice
 
 xdriver driver_vdd 0 data mode en enb swb kick hold fsk data_driver
 vsupply vdd 0 {vdd}
@@ -29,8 +30,10 @@ ireference vcore bias_ref 20u
 xmbias_ref bias_ref bias_ref 0 0 sg13_lv_nmos w=4u l=1u ng=1
 xmbias_out ibias bias_ref 0 0 sg13_lv_nmos w=4u l=1u ng=1
 
-* fsk_unit's switch and pull-down gates with their wire, an estimate until that cell is drawn
-cfsk fsk 0 50f
+* the drawn fsk_unit on fsk, its pins at the running common mode
+xfsk vdd 0 fsk fsk_p fsk_n fsk_unit
+vfsk_p fsk_p 0 0.3
+vfsk_n fsk_n 0 0.3
 
 * OOK: one 200 ns one after 100 ns low, mode low
 * FSK: mode rises at 400 ns with data low, then data toggles at 4 Mb/s

@@ -141,6 +141,23 @@ The model bench compares the envelope model's rise with a transient of the whole
 
 After the fifth attempt, between 7 and 20 ns after the edge at tt, the in-phase drive that the transistors' envelope needs (2C dA/dt + A/R_tank) lies within 3 to 8% of the describing function at the same amplitude and boost current. The remaining error is in the first 5 ns, while the boost and tail currents charge the common-mode capacitance before the NMOS pair conducts, and it is largest at ss_cold, where that takes longest. model_rise_agreement stood on signoff/pending with the figures of the fifth attempt until the sixth.
 
+Envelope model after a single zero
+----------------------------------
+
+The model bench also compares the rise on an edge that follows a single zero (not a row). In the CI run of release 4 (commit e3808d8) it read 6.26, 16.38 and 2.93% at tt, ss_cold and ff_hot, and at ss_cold the model rose late, in 17.89 ns against 15.37 ns on the transistors. The same bench was rerun at ss_cold on the circuit of release 4 (``signoff sim signoff/outrun_tank.toml model --corner ss_cold --samples 0``, 2026-12-25) with the same figures, and its records were read with a script outside the project. The model follows the transistors' envelope within about 0.02 of the steady amplitude for the first 10 ns after that edge. After it the transistors overshoot to 1.16 times steady while the model levels off at 1.02, so the 90% crossing comes 2.5 ns later in the model.
+
+The boost is the part of the drive that the model takes least faithfully. The model reads the boost current from its drive deck, where the boost fires into a pair held at 0.35 V, and there it peaks at 1.26 mA with 13.9 pC at ss_cold. In the start deck, where the boost fires into the tank as in the macro, it peaks at 1.88 mA (15.4 pC) after the idle, 1.55 mA (14.5 pC) after one zero and 1.75 mA (15.0 pC) after six zeros. After one zero the common mode is still charged, so the NMOS pair conducts at once and steers all of that larger current as drive. Two changes were tried on those records with the model's code, and neither was kept:
+
+#. Scaling the drive deck's boost by its peak after each zero length, against the peak after the idle, made the single-zero rise 34.99 ns (127.7%), since it takes boost away from the edge that already has too little.
+#. Taking the boost waveform of the start deck for each zero length gave 16.50 ns after a single zero (7.4%) but 17.06 ns against 21.89 ns on the first edge after the idle (22.1% short), where the locked row holds 15%. After the idle the transistors spend much of the boost charging the tank common mode, while the model's kick term passes the whole boost edge to the tank.
+
+The single-zero figure is therefore explained and not mended. Taking the boost from the tank for every edge would need the kick term to follow the NMOS pair's share as the limit does, which release 5 did not attempt. The locked model_rise_agreement row stays on the first edge after the idle.
+
+Step pacer at the converged steps
+---------------------------------
+
+The converged carrier reading runs the extremes pattern at 15 and 30 ps with the step pacer through the 2 us idle. With the pacer's period left at 1.2 ns both runs kept the circuit's own step, 32 ps on average over the active part, and wrote 31765 and 31701 points (``signoff sim`` of the carrier check at tt, 2026-12-25). The pacer's swing grows as the cube of its period over the requested step, so at 15 ps its nodes carried so much charge that the error control measured them against reltol and no longer followed them. The period is now scaled with the step (1.2 ns at 55 ps), which keeps the swing of the fitted case. On 80 ns of the same deck the steps were then 15.00 ps and 30.01 ps at the median, against 31.3 ps for both before.
+
 Layout faults met while drawing
 -------------------------------
 
