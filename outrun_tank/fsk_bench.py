@@ -17,9 +17,10 @@ TONES_DECK = ROOT / "benches" / "fsk_tones.spice"
 PRBS_DECK = ROOT / "benches" / "fsk_prbs.spice"
 TARGET = 416e6
 WINDOW = 0.4e6
-# the 40-point search reads both tones low, so it first aims this much below the target
-# and then at the bias that the converged reading measures
-FIRST_BIAS = 1.0e6
+# the 40-point search reads both tones low, so it first aims this much below the target (the
+# converged tones of the first tt run read 1.56 MHz above their 40-point middle), and then at
+# the bias that the converged reading measures
+FIRST_BIAS = 1.5e6
 SEARCH_TOLERANCE = 0.2e6
 START_BAND = 5
 BANDS = range(16)
@@ -147,6 +148,7 @@ class Tones:
     low: dict
     high: dict
     settles: list
+    fine_settles: list
 
     @property
     def middle(self):
@@ -172,7 +174,8 @@ def converged_tones(reading, holds, path):
                                ("", reading.converged)):
             low[suffix], high[suffix] = fsk.tone_values(reading.times, values, holds)
         settles = fsk.tone_settle(reading.times, reading.converged, holds, high[""] - low[""])
-    return Tones(low, high, settles)
+        fine_settles = fsk.tone_settle(reading.times, reading.fine, holds, high[""] - low[""])
+    return Tones(low, high, settles, fine_settles)
 
 
 def band_edges(middle, width):
@@ -272,6 +275,9 @@ def describe(tones, pattern, reference):
         print(f"edge at {settle.edge * 1e9:.1f} ns to the {'high' if settle.level else 'low'} tone: settled to "
               f"{settle.settled_value / 1e6:.3f} MHz in {settle.time * 1e9:.2f} ns"
               f"{'' if settle.reached else ', not within the band before the next edge'}", file=sys.stderr)
+    worst = max(settle.time for settle in tones.fine_settles)
+    print(f"tone settle read on the extrapolated groups of the tones runs; the 160-point run alone gives "
+          f"{worst * 1e9:.2f} ns", file=sys.stderr)
     print(f"tone amplitudes {pattern.amplitude_low * 1e3:.1f} and {pattern.amplitude_high * 1e3:.1f} mV", file=sys.stderr)
 
 

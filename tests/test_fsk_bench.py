@@ -47,7 +47,7 @@ def test_search_centres_the_40_point_middle_on_its_aim(top, step_at):
     assert len(runs) == len(set(runs)) <= fsk_bench.MAX_RUNS
 
 
-@pytest.mark.parametrize("bias, slope", [(1.0e6, 0.0), (1.6e6, 0.0), (2.1e6, 0.5e6), (0.4e6, -0.5e6)])
+@pytest.mark.parametrize("bias, slope", [(1.5e6, 0.0), (1.0e6, 0.0), (2.1e6, 0.5e6), (0.4e6, -0.5e6)])
 def test_tune_lands_the_converged_middle_in_its_window(bias, slope):
     middle, measure, runs = tank(bias=bias, bias_slope=slope)
     confirmations = []
@@ -115,13 +115,13 @@ def test_converged_tones_from_two_steps(tmp_path):
     assert tones.high[""] == pytest.approx(HIGH_TONE, abs=20e3)
     assert tones.high["_80"] == pytest.approx(HIGH_TONE - 0.8e6, abs=20e3)
     assert tones.deviation == pytest.approx((HIGH_TONE - LOW_TONE) / 2, abs=20e3)
-    assert len(tones.settles) == 6
+    assert len(tones.settles) == len(tones.fine_settles) == 6
 
 
 def test_figures_name_every_row_of_the_bench():
     tones = fsk_bench.Tones({"_160": 414.7e6, "_80": 414.1e6, "": 414.9e6},
                             {"_160": 416.3e6, "_80": 415.7e6, "": 416.5e6},
-                            [fsk.Settle(300e-9, 1, 9e-9, 416.5e6, True), fsk.Settle(400e-9, 0, 12e-9, 414.9e6, True)])
+                            [fsk.Settle(300e-9, 1, 9e-9, 416.5e6, True), fsk.Settle(400e-9, 0, 12e-9, 414.9e6, True)], [])
     frequencies = np.where(prbs5() > 0, 415.0e6, 413.4e6)
     pattern = fsk.PatternFigures(fsk.Decoded(frequencies, 414.2e6), 0.40, 0.41, fsk.Start(20e-9, True), 470e-6)
     tuned = fsk_bench.Tuned(5, 0.6, 414.7e6, tones)
