@@ -3,13 +3,14 @@
 .include benches/fixture.spice
 .param mode_ns=50
 
-* mode rises at 50 ns with data low, then ones and zeros of 100 ns from 250 ns
-vdata data_pwl 0 pwl(0 0 250n 0 250.1n {vdd} 350n {vdd} 350.1n 0
-+ 450n 0 450.1n {vdd} 550n {vdd} 550.1n 0
-+ 650n 0 650.1n {vdd} 750n {vdd} 750.1n 0)
+* mode rises at 50 ns with data low, then ones and zeros of 80 ns from 650 ns; the 600 ns lead lets
+* the tones settle from the start (at tt they still climb by about 0.1 MHz 400 ns after it)
+vdata data_pwl 0 pwl(0 0 650n 0 650.1n {vdd} 730n {vdd} 730.1n 0
++ 810n 0 810.1n {vdd} 890n {vdd} 890.1n 0
++ 970n 0 970.1n {vdd} 1050n {vdd} 1050.1n 0)
 
 .save v(antp) v(antn) v(data) v(mode) v(vdd)
-.tran {step} 850n 0 {step}
+.tran {step} 1130n 0 {step}
 
 .control
 set filetype=binary

@@ -12,6 +12,8 @@ from .supply import delivered_power, energy
 from .timing import STEADY_WINDOW, falling_crossings, rising_crossings
 
 SKIP = 25e-9
+# a record that stops at the end of the last bit may stop a rounding error short of it
+END_SLACK = 1e-12
 MINIMUM_CROSSINGS = 20
 GROUP_CYCLES = 4
 GRID_STEP = 1e-9
@@ -48,7 +50,7 @@ def half_period(crossings):
 def bit_frequencies(time, differential, start, bit_period, count, skip=SKIP):
     """Frequency of every bit from its crossings after SKIP, NaN where too few crossings fall in it."""
     end = start + count * bit_period
-    if time[-1] < end:
+    if time[-1] < end - END_SLACK:
         raise MeasurementError(f"record ends at {time[-1] * 1e9:.1f} ns, before the last bit ends at {end * 1e9:.1f} ns")
     crossings = zero_crossings(time, differential)
     frequencies = np.full(count, np.nan)
@@ -319,6 +321,8 @@ def pattern_figures(path, start, bit_period, reference):
     decoded = decode(path, start, bit_period, reference)
     record = read_raw(path)
     stop = start + len(reference) * bit_period
+    if record.time[-1] >= stop - END_SLACK:
+        stop = min(stop, float(record.time[-1]))
     with post.about(path):
         rise = mode_rise(record)
         if rise >= start:

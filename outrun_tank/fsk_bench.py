@@ -17,10 +17,10 @@ TONES_DECK = ROOT / "benches" / "fsk_tones.spice"
 PRBS_DECK = ROOT / "benches" / "fsk_prbs.spice"
 TARGET = 416e6
 WINDOW = 0.4e6
-# the 40-point search reads both tones low, so it first aims this much below the target (the
-# converged tones of the first tt run read 1.56 MHz above their 40-point middle), and then at
-# the bias that the converged reading measures
-FIRST_BIAS = 1.5e6
+# the 40-point search reads both tones low and early in their start, so it first aims this much
+# below the target, as the first runs at tt and ss_cold measured, and then at the bias that the
+# converged reading shows
+FIRST_BIAS = 1.7e6
 SEARCH_TOLERANCE = 0.2e6
 START_BAND = 5
 BANDS = range(16)

@@ -232,6 +232,16 @@ def test_record_that_ends_early_names_the_file(tmp_path):
         fsk.decode(path, START, BIT, prbs5())
 
 
+def test_record_that_stops_at_the_last_bit_decodes(tmp_path):
+    # the bench gives the start and bit in nanoseconds, so the last bit ends a rounding error after the record
+    start, bit = 1100 * 1e-9, 250 * 1e-9
+    highs = bits_to_holds(prbs5(), start)
+    vectors = fsk_record(Transmitter(), highs, 1000e-9, 1.1e-6 + 31 * 0.25e-6)
+    assert start + 31 * bit > vectors["time"][-1]
+    path = fsk_records.write(tmp_path / "fsk_prbs.raw", vectors)
+    assert fsk.pattern_figures(path, start, bit, prbs5()).decoded.errors(prbs5()) == 0
+
+
 def test_other_data_than_the_reference_fails(tmp_path, prbs_path):
     with pytest.raises(MeasurementError, match="fsk_prbs.raw"):
         fsk.decode(prbs_path, START, BIT, 1 - prbs5())

@@ -47,7 +47,7 @@ def test_search_centres_the_40_point_middle_on_its_aim(top, step_at):
     assert len(runs) == len(set(runs)) <= fsk_bench.MAX_RUNS
 
 
-@pytest.mark.parametrize("bias, slope", [(1.5e6, 0.0), (1.0e6, 0.0), (2.1e6, 0.5e6), (0.4e6, -0.5e6)])
+@pytest.mark.parametrize("bias, slope", [(1.7e6, 0.0), (1.0e6, 0.0), (2.1e6, 0.5e6), (0.4e6, -0.5e6)])
 def test_tune_lands_the_converged_middle_in_its_window(bias, slope):
     middle, measure, runs = tank(bias=bias, bias_slope=slope)
     confirmations = []
