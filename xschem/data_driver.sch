@@ -13,7 +13,7 @@ T {MPF1, MNF1 small, adds about 5 fF on data} 1100 -1000 0 0 0.2 0.2 {}
 T {MPF2D, MPF2M NAND pull-ups, 4u drives the output stage's 32 um of gate at a fan-out of 4} 1100 -970 0 0 0.2 0.2 {}
 T {MNF2D, MNF2M stacked NAND pull-down, as wide as the pull-ups for about equal edges} 1100 -940 0 0 0.2 0.2 {}
 T {MPFSK1, MPFSK2 stacked because fsk is low in standby, 14u each, 140 ps into 70 fF at ss_cold} 1100 -910 0 0 0.2 0.2 {}
-T {the 50 fF load estimate is the fsk_unit gate, a 14 um switch and two 2 um pull-downs scaled from the bank's LSB, with its wire} 1100 -880 0 0 0.2 0.2 {}
+T {fsk drives the drawn fsk_unit (35 um switch, two 5 um pull-downs), 122 ps at ss_cold extracted} 1100 -880 0 0 0.2 0.2 {}
 T {MNFSK holds fsk low whenever mode is low, 4u, about 105 ps into 70 fF at ss_cold} 1100 -850 0 0 0.2 0.2 {}
 T {MP1D, MP1M series pair of the NOR, 12u each, as strong as one 6u pull-up, about 25 fF on data with MN1D} 1100 -200 0 0 0.2 0.2 {}
 T {MN1D half the pull-up, equal edges} 1100 -170 0 0 0.2 0.2 {}
