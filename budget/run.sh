@@ -43,6 +43,9 @@ for name in ${*:-vdd_low vdd_high temp_cold temp_hot schematic power_mismatch ca
         carrier_temperature) configure carrier; run carrier --corner tt -j 1 --at temp=0,85 & ;;
         carrier_schematic) configure carrier; run carrier --corner tt,ss_cold,ff_hot -j 1 --schematic & ;;
 
+        # the converged carrier reading against 320 points a cycle at the setting that the search picks
+        converged_check) configure converged; run carrier_check --corner tt,ss_cold,ff_hot -j 3 & ;;
+
         # the integrator's bias on the steady carrier, 60 ps against 15 ps
         integration) configure integration; run integration --corner tt,ss_cold,ff_hot -j 1 & ;;
         *) echo "budget/run.sh: no run named $name" >&2; exit 2 ;;
