@@ -173,6 +173,8 @@ def converged_tones(reading, holds, path):
         for suffix, values in ((f"_{FINE_POINTS}", reading.fine), (f"_{COARSE_POINTS}", reading.coarse),
                                ("", reading.converged)):
             low[suffix], high[suffix] = fsk.tone_values(reading.times, values, holds)
+        # the settle is read on the extrapolated groups, since a 40-point run's bias is not one offset
+        # while the step control reacts to an edge, and 10% of the spacing is only 0.2 MHz
         settles = fsk.tone_settle(reading.times, reading.converged, holds, high[""] - low[""])
         fine_settles = fsk.tone_settle(reading.times, reading.fine, holds, high[""] - low[""])
     return Tones(low, high, settles, fine_settles)
