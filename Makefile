@@ -58,10 +58,10 @@ sheet:
 budget: netlists layouts merged stimulus
 	budget/run.sh
 
-stimulus: benches/prbs7_data.spice
+stimulus: benches/prbs7_data.spice benches/prbs5_data.spice
 
-benches/prbs7_data.spice: benches/prbs7_stimulus.py outrun_tank/prbs.py
-	$(PYTHON) benches/prbs7_stimulus.py
+benches/%_data.spice: benches/prbs_stimulus.py outrun_tank/prbs.py
+	$(PYTHON) benches/prbs_stimulus.py $*
 
 # one bench at one corner while designing: make bench BENCH=edges CORNER=ss_cold
 bench: all

@@ -55,11 +55,12 @@ def test_prbs5_recurrence():
     assert np.array_equal(bits[5:], bits[:-5] ^ bits[2:-3])
 
 
-def test_prbs5_stimulus_is_current(tmp_path):
-    copy = tmp_path / "prbs5_stimulus.py"
-    shutil.copy(ROOT / "benches" / "prbs5_stimulus.py", copy)
-    subprocess.run([sys.executable, str(copy)], check=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
-    assert (tmp_path / "prbs5_data.spice").read_text() == (ROOT / "benches" / "prbs5_data.spice").read_text()
+@pytest.mark.parametrize("name", ["prbs5", "prbs7"])
+def test_stimulus_is_current(tmp_path, name):
+    copy = tmp_path / "prbs_stimulus.py"
+    shutil.copy(ROOT / "benches" / "prbs_stimulus.py", copy)
+    subprocess.run([sys.executable, str(copy), name], check=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
+    assert (tmp_path / f"{name}_data.spice").read_text() == (ROOT / "benches" / f"{name}_data.spice").read_text()
 
 
 def test_prbs_decodes_exactly_with_both_tones(prbs_path):
