@@ -115,7 +115,7 @@ The project needs the chip machine's tools where they lie: ngspice 45, xschem, M
 | tank_switch | swb vss antp antn | one 105 um / 0.13 um NMOS in 21 fingers across the tank |
 | cap_bank | vss vdd band0 band1 band2 band3 antp antn | 4.8 pF fixed cap_cmim and four binary units (series NMOS between two cap_cmim, pull-downs to vss, off nodes held on their pin through 200 kOhm), mirrored about the antp and antn axis; vdd is not used |
 | varactor | vss vtune antp antn | 18 two-finger PMOS a half (10 um / 0.8 um, rfmode=1), each in its own tapped well, with source, drain and well on vtune, gates coupled through 2.66 pF cap_cmim and biased from vss through 150 kOhm rppd; a 64 kOhm rppd from the half's own tank pin (Rtp, Rtn) rests the gates at 0.70 of the pin, inside the coupling's range, so that a common-mode step leaves little for the bias to recover |
-| fsk_unit | vdd vss fsk antp antn | @FSKUNITROW@ |
+| fsk_unit | vdd vss fsk antp antn | two 11.2 um square cap_cmim (193 fF a side) from the pins with a 35 um / 0.13 um series NMOS switch in 7 fingers between them and 5 um pull-downs to vss, switched in while fsk is high for about 69 fF of step at tt; the off plates held on their own pin through the bank's 200 kOhm rppd, mirrored about the antp and antn axis like a bank unit; vdd is not used |
 
 The leaf schematics in `xschem/` are drawn by hand, each device with the reason for its size beside it; the build netlists them with xschem into `build/xschem/`. The level above them is hand-written SPICE in `spice/ook_tx.spice`. The layouts in `layout/` are short Magic Tcl scripts that place the kit's devices with its generators and wire them by hand; the build writes their GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves out of rppd (`layout/extblock.py`).
 
@@ -144,7 +144,7 @@ The benches in `benches/` are plain ngspice decks. They share `benches/fixture.s
 | cap_bank_q | cap_bank | MSB unit Q, steps and off-state loss at 416 MHz |
 | varactor_swing | varactor | differential capacitance and loss at both vtune ends |
 | data_driver | data_driver | 10 to 90% edges of swb, kick and en, and the lead of hold over kick on both data edges, with the drawn tank switch, boost, tail mirror and core pair as loads; fsk on both data edges with mode high |
-| fsk_unit_step | fsk_unit | @FSKUNITBENCH@ |
+| fsk_unit_step | fsk_unit | differential capacitance step at 416 MHz between fsk low and high at 300, 750 and 1125 mV of swing, pins at 0.25 V with 0.3 pF pads, fsk from a kit buffer; also the on unit's Q, the off plates' lowest voltage and the settle after each fsk edge |
 
 The RF benches (`*_rf.spice`) compare each cell under the kit's models with rfmode=0, rfmode=1 as one instance and rfmode=1 finger by finger; no row uses them (design review, Findings of release 2).
 
