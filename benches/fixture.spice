@@ -1,5 +1,9 @@
 * common bench fixture: antenna, pads, bias, tuning and band sources
 
+* a teraohm from every node to ground, because the extracted bank's rppd thermal nodes can stall
+* the first picoseconds of a run with 'timestep too small' (the prbs search deck at tt, band 7)
+.option rshunt=1e12
+
 .param fcarrier=416e6 lantenna=20n qantenna=30
 .param rantenna={2*3.14159265*fcarrier*lantenna/qantenna}
 .param bit0={band-2*floor(band/2)}

@@ -158,6 +158,11 @@ Step pacer at the converged steps
 
 The converged carrier reading runs the extremes pattern at 15 and 30 ps with the step pacer through the 2 us idle. With the pacer's period left at 1.2 ns both runs kept the circuit's own step, 32 ps on average over the active part, and wrote 31765 and 31701 points (``signoff sim`` of the carrier check at tt, 2026-12-25). The pacer's swing grows as the cube of its period over the requested step, so at 15 ps its nodes carried so much charge that the error control measured them against reltol and no longer followed them. The period is now scaled with the step (1.2 ns at 55 ps), which keeps the swing of the fitted case. On 80 ns of the same deck the steps were then 15.00 ps and 30.01 ps at the median, against 31.3 ps for both before.
 
+Search deck stopped at tt with the drawn data_driver
+----------------------------------------------------
+
+Once data_driver with the mode pin was drawn and extracted, the first run of the prbs search at tt (band 7, vtune 0.600 V) stopped 0.6 ps into the transient with 'timestep too small' at the thermal node of an rppd in the extracted bank (carrier check of ``budget/run.sh converged_check``, 2026-12-25). The same deck had run with data_driver on its schematic. As in the tuning and model tank decks (Tuning bench stopped at tt), the fixture now puts a teraohm from every node to ground (``.option rshunt=1e12``), and the same deck then ran to its end. The shunt draws about a picoampere a node; the benches were not rerun beside the old fixture to compare figures, and the CI run of release 5 is the first with it.
+
 Layout faults met while drawing
 -------------------------------
 
