@@ -77,8 +77,17 @@ demo: setup all
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# the models configuration runs beside the cells' own, whose DRC, LVS and short benches fill the
+# cores that its last benches and planted faults leave idle; its report is printed when it ends
+MODELS_LOG := build/signoff_outrun_tank.log
+
 signoff: all
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@status=0; \
+	signoff run $(CONFIG) >$(MODELS_LOG) 2>&1 & models=$$!; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do signoff run $$config || status=1; done; \
+	wait $$models || status=1; \
+	cat $(MODELS_LOG); \
+	exit $$status
 
 check: test signoff
 	@echo "signoff/pending:"
