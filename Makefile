@@ -77,8 +77,8 @@ demo: setup all
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# the models configuration runs beside the cells' own, whose DRC, LVS and short benches fill the
-# cores that its last benches and planted faults leave idle; its report is printed when it ends
+# the models configuration runs beside the cells' own, which are short, and its report is
+# printed when it ends
 MODELS_LOG := build/signoff_outrun_tank.log
 
 signoff: all

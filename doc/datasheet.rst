@@ -1,7 +1,9 @@
-outrun-tank OOK transmitter
-===========================
+outrun-tank OOK and FSK transmitter
+===================================
 
 outrun-tank is an on-off keyed transmitter macro in IHP SG13G2 for the 413 to 419 MHz MedRadio band. It is the uplink of an implantable neural-recording chip and carries 16 Mb/s or more from one supply of 1.08 to 1.32 V over 0 to 85 C. A complementary cross-coupled LC oscillator drives the off-chip loop antenna, which is also the tank inductor. The oscillator runs only while data is high. On every rising data edge a start-up boost injects a decaying current pulse into antp, so the tank starts from a defined amplitude and grows with extra drive. While data is low an NMOS switch shorts the tank and the tail mirror and its reference branch are cut, so a one ends within a few nanoseconds and the macro draws only leakage between ones.
+
+With mode high the macro sends binary continuous-phase FSK at 4 Mb/s on the same tank. The oscillator runs for the whole packet after one boost as mode rises, and fsk_unit switches about 70 fF across the tank while data is low, so data low sends the low tone and data high the high tone, about 2 MHz apart.
 
 .. code-block:: text
 
@@ -9,14 +11,16 @@ outrun-tank is an on-off keyed transmitter macro in IHP SG13G2 for the 413 to 41
                           |
      ibias ------- tail_mirror ---- tail
                      |  en  enb      |
-     data -- data_driver             osc_core ------+------ antp --+
-                     |  kick hold swb|              |              |
+     data --+        |               osc_core ------+------ antp --+
+            +-- data_driver                         |              |
+     mode --+        |  kick hold swb               |              |
                      |    |     +-- tank_switch ----+              )  antenna
                      |  boost ---------------------> antp          )  20 nH, Q 30
-     band[3:0] ------------------- cap_bank -------+               )  (off chip)
+                     |  fsk ------- fsk_unit ------+               )  (off chip)
+     band[3:0] ------------------- cap_bank -------+               )
      vtune ----------------------- varactor -------+------ antn --+
 
-Figures are marked by their source: *extracted* is a transistor simulation with all seven cells (data_driver, tail_mirror, osc_core, boost, tank_switch, cap_bank and varactor) from their extracted layout, *schematic* is the same with every cell from its schematic, and *model* is the envelope model, whose parameters come from block simulations of the extracted cells at the same corner. The data buffer of the benches, the kit's ``sg13g2_buf_2`` standing for the chip's digital core, is simulated from its netlist in every run. Unless a row names another run, a figure is from the CI run of ``.ci/run`` in a clean clone on 2026-12-25 at commit e3808d8. Runs named *budget* were made by ``make budget`` on 2026-12-24 on the circuit of release 3, before the varactor's gate divider (Rtp, Rtn) and the 28-finger tail, as listed in the error budget (Runs), and were not repeated. The corners are tt (typical devices and passives, 1.2 V, 27 C), ss_cold (slow devices, wcs passives, 1.08 V, 0 C) and ff_hot (fast devices, bcs passives, 1.32 V, 85 C).
+Figures are marked by their source: *extracted* is a transistor simulation with all eight cells (data_driver, tail_mirror, osc_core, boost, tank_switch, cap_bank, varactor and fsk_unit) from their extracted layout, *schematic* is the same with every cell from its schematic, and *model* is the envelope model, whose parameters come from block simulations of the extracted cells at the same corner. The data and mode buffers of the benches, the kit's ``sg13g2_buf_2`` standing for the chip's digital core, are simulated from their netlist in every run. Unless a row names another run, a figure is from the CI run of ``.ci/run`` in a clean clone on 2026-12-25 at commit b973acb. Runs named *budget* were made by ``make budget`` on 2026-12-24 on the circuit of release 3, before the varactor's gate divider (Rtp, Rtn), the 28-finger tail and fsk_unit, as listed in the error budget (Runs), and were not repeated. The corners are tt (typical devices and passives, 1.2 V, 27 C), ss_cold (slow devices, wcs passives, 1.08 V, 0 C) and ff_hot (fast devices, bcs passives, 1.32 V, 85 C).
 
 Pins
 ----
@@ -33,10 +37,13 @@ Pins
      - 1.08 to 1.32 V, one domain with the digital core that drives data
    * - data
      - input
-     - CMOS level, high transmits; driven by a standard cell (the benches use ``sg13g2_buf_2``)
+     - CMOS level; in OOK high transmits, in FSK high sends the high tone; driven by a standard cell (the benches use ``sg13g2_buf_2``)
+   * - mode
+     - input
+     - CMOS level, low for OOK and high for FSK; changed only between packets, while data is low
    * - ibias
      - input
-     - 20 uA drawn out of the pin by the chip's bias source; the macro cuts it while data is low
+     - 20 uA drawn out of the pin by the chip's bias source; the macro cuts it while data and mode are both low
    * - vtune
      - input
      - tuning voltage, 0.1 V to vdd - 0.1 V, from a source of about 10 kOhm
@@ -84,6 +91,11 @@ Operating conditions
      -
      - 16
      - Mb/s
+   * - data rate (FSK, NRZ)
+     -
+     - 4
+     -
+     - Mb/s
    * - antenna inductance, Q at 416 MHz
      -
      - 20, 30
@@ -115,34 +127,34 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
      - source
    * - rise time, data at 10% to envelope at 90%
      - worst edge, bands 0 and 15, first edge after 2 us idle included
-     - 6.57 (ff_hot)
-     - 10.81
-     - 21.89 (ss_cold)
+     - 6.61 (ff_hot)
+     - 10.85
+     - 21.92 (ss_cold)
      - ns
      - extracted
    * - rise time over 20 fixed-seed mismatch samples
-     - tt only, worst edge of each sample
-     - 10.39
-     - 10.94 (mean)
-     - 11.29
+     - tt only, worst edge of each sample, edges stimulus with the step paced through the idle
+     - 10.57
+     - 10.84 (mean)
+     - 11.25
      - ns
      - extracted
    * - fall time, envelope 90% to 10%
      - worst edge, bands 0 and 15
-     - 1.24 (tt)
-     - 1.24
-     - 2.19 (ss_cold)
+     - 1.81 (tt)
+     - 1.81
+     - 2.21 (ss_cold)
      - ns
      - extracted
    * - edge rate, 0.75 / (rise + fall)
      - worst edges
      - 31.1 (ss_cold)
-     - 62.2
-     - 86.5 (ff_hot)
+     - 59.2
+     - 87.2 (ff_hot)
      - Mb/s
      - extracted
    * - PRBS7 bit errors at 16 Mb/s
-     - one period after 1 us of idle, at the tuned setting: band 5, 3 and 8 with vtune 0.600, 0.598 and 0.491 V at tt, ss_cold and ff_hot
+     - one period after 1 us of idle, at the tuned setting: band 5, 3 and 8 with vtune 0.611, 0.599 and 0.516 V at tt, ss_cold and ff_hot
      - 
      - 0
      - 0
@@ -150,72 +162,72 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
      - extracted
    * - PRBS7 eye height at 16 Mb/s
      - as above, best sampling phase, in % of the steady amplitude
-     - 99.89 (ff_hot)
-     - 99.97
-     - 100.09 (ss_cold)
+     - 100.02 (tt)
+     - 100.02
+     - 100.13 (ff_hot)
      - %
      - extracted
-   * - carrier over the ones of PRBS7, four-cycle groups
-     - as above, from 15 ns after each rising edge to 5 ns before each fall
-     - 413.97 (ff_hot)
-     - 414.82 to 417.73
-     - 418.25 (ff_hot)
+   * - carrier, four-cycle groups, converged
+     - at the tuned setting, over the first one after 2 us of idle, the longest one of PRBS7 and single ones after one and six zeros, from 15 ns after each rising edge to 5 ns before each fall, extrapolated from 80 and 160 points a cycle
+     - 413.69 (ff_hot)
+     - 414.72 to 417.72
+     - 418.36 (ff_hot)
      - MHz
      - extracted
-   * - carrier spread within a one
+   * - carrier spread over those ones
      - as above, highest less lowest
-     - 2.22 (ss_cold)
-     - 2.91
-     - 4.28 (ff_hot)
+     - 2.14 (ss_cold)
+     - 3.00
+     - 4.67 (ff_hot)
      - MHz
      - extracted
    * - steady differential amplitude, peak
      - every band at vtune 0.1 V, vdd / 2 and vdd - 0.1 V
-     - 357 (ss_cold, band 15)
-     - 423 to 590
-     - 592 (ff_hot, band 0)
+     - 351 (ss_cold, band 15)
+     - 418 to 579
+     - 580 (ff_hot)
      - mV
      - extracted
    * - steady amplitude over 20 fixed-seed mismatch samples
      - ss_cold only, band 15, vtune vdd - 0.1 V
-     - 320.0
-     - 359.6 (mean), sigma 18.8
-     - 396.3
+     - 312.5
+     - 349.7 (mean), sigma 16.7
+     - 383.3
      - mV
      - extracted
    * - peak envelope over a one against steady
      - bands 0 and 15, first edge after idle included
      - 1.17 (ss_cold)
-     - 1.26
-     - 1.44 (ff_hot)
+     - 1.27
+     - 1.45 (ff_hot)
      - 
      - extracted
    * - lower edge of the continuous tuning range holding 416 MHz
      - all bands and vtune; read at 40 points a carrier cycle, see below
-     - 356.5 (ss_cold)
-     - 371.2
-     - 387.3 (ff_hot)
+     - 355.9 (ss_cold)
+     - 370.5
+     - 386.6 (ff_hot)
      - MHz
      - extracted
    * - upper edge of that range
      - as above
-     - 437.4 (ss_cold)
-     - 451.2
-     - 464.8 (ff_hot)
+     - 436.5 (ss_cold)
+     - 450.3
+     - 463.9 (ff_hot)
      - MHz
      - extracted
    * - integration bias of the carrier figures, simulated against true
-     - band 7, vtune = vdd / 2, 40 against 160 points a carrier cycle (design review, Integration bias); amplitudes read 1.65 to 1.91% low
+     - band 7, vtune = vdd / 2, 40 against 160 points a carrier cycle (design review, Step rule and integration bias), circuit of release 3; amplitudes read 1.65 to 1.91% low
      - -2.07 (tt)
      - -2.07
      - -1.40 (ss_cold)
      - MHz
      - extracted
    * - carrier at band 7, vtune = vdd / 2
-     - data held high, tuning bench
-     - 396.1 (ss_cold)
-     - 407.1
-     - 420.1 (ff_hot)
+     - data held high, tuning bench, 40 points a cycle
+     - 395.4 (ss_cold)
+     - 406.3
+     - 419.3 (ff_hot)
      - MHz
      - extracted
    * - carrier drift with temperature
@@ -242,22 +254,22 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
    * - average power, 1010 at 16 Mb/s, bias included
      - tt only, band 7
      - 
-     - 378
+     - 379
      - 
      - uW
      - extracted
    * - energy per bit, PRBS7 at 16 Mb/s
      - at the tuned setting, vdd and bias
      - 13.71 (ss_cold)
-     - 17.79
-     - 22.55 (ff_hot)
+     - 17.80
+     - 22.57 (ff_hot)
      - pJ
      - extracted
    * - current with data held low, every supplied pin
-     - ff_hot only, bands 0 and 15, 3 us after the last one
-     - 0.36
+     - ff_hot only, bands 0 and 15, 3 us after the last one, mode low
+     - 0.40
      - 
-     - 0.63
+     - 0.66
      - uA
      - extracted
    * - largest voltage across a gate oxide
@@ -277,27 +289,27 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
    * - 16 Mb/s eye height, long PRBS7 (16 periods)
      - band 15, noise floor included, 0 bit errors
      - 95.74 (ss_cold)
-     - 99.96
-     - 99.96 (tt)
+     - 99.97
+     - 99.97 (tt)
      - %
      - model
    * - 16 Mb/s eye height, PRBS15 stretch of 4095 bits
      - as above
      - 95.71 (ss_cold)
-     - 99.78
-     - 99.78 (tt)
+     - 99.73
+     - 99.73 (tt)
      - %
      - model
    * - 20 Mb/s eye height, long PRBS7 (16 periods)
      - as above
      - 95.66 (ss_cold)
-     - 99.93
-     - 99.93 (tt)
+     - 99.97
+     - 99.97 (tt)
      - %
      - model
    * - 20 Mb/s eye height, PRBS15 stretch of 4095 bits
      - as above
-     - 95.65 (ss_cold)
+     - 95.64 (ss_cold)
      - 99.83
      - 99.83 (tt)
      - %
@@ -310,26 +322,176 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
      - uV rms
      - model
 
-The carrier rows are judged where the product runs: the prbs bench first searches, at its own corner, the band and vtune that put the middle of the carrier over a short pattern within 0.3 MHz of 416 MHz (0.254, -0.029 and 0.020 MHz off at tt, ss_cold and ff_hot), then runs PRBS7 there. The carrier spread is the project's own row, with a limit of 3 MHz. It is met at tt and ss_cold and missed at ff_hot, where the carrier climbs inside each one while the envelope settles from the boost's overshoot (design failures, Carrier spread at the tuned setting). The carrier stays within 413 to 419 MHz over the ones of PRBS7 at every corner.
+The carrier rows are judged where the product runs: the prbs bench first searches, at its own corner, the band and vtune that put the middle of the carrier within 0.3 MHz of 416 MHz on the converged reading (0.216, 0.261 and 0.023 MHz off at tt, ss_cold and ff_hot), then runs PRBS7 there. The carrier spread is the project's own row, with a limit of 3 MHz. It is met at ss_cold and missed at tt (3.0009 MHz) and ff_hot, where the carrier climbs inside each one while the envelope settles from the boost's overshoot (design failures, Carrier spread at the tuned setting). The carrier stays within 413 to 419 MHz at every corner, with 0.69 MHz to spare at ff_hot.
 
-Every carrier figure is read from transients at 40 points a carrier cycle, and the integrator reads the carrier 1.4 to 2.1 MHz low there (the integration bias row). The tuning edges therefore lie about that much higher in truth, which leaves the lower edge's margin to 404 MHz slightly smaller and the upper edge's to 428 MHz slightly larger, and the tuned setting puts the true carrier about 1.4 to 2.1 MHz above 416 MHz; a part tuned on the system's own counter is not affected. Spreads are differences at the same step and move far less. Amplitudes read about 2% low.
+The carrier rows and the FSK tones are converged readings: each is run with its step held at 80 and at 160 points a carrier cycle and extrapolated as f160 + (f160 - f80) / 3, which agreed with a run at 320 points a cycle within 0.03 MHz on the row figures (design review, Converged readings). The other frequencies, the tuning range and the carrier at band 7, are read at 40 points a cycle, where the integrator reads the carrier 1.4 to 2.1 MHz low (the integration bias row). The tuning edges therefore lie about that much higher in truth, which leaves the lower edge's margin to 404 MHz slightly smaller and the upper edge's to 428 MHz slightly larger. Amplitudes read about 2% low.
 
 The noise floor is an estimate from a ``.noise`` analysis of the tank with its devices, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's eyes at ss_cold are about 95.7% of the steady amplitude at both rates, against 99% or more at tt and ff_hot.
 
-The energy per bit at ff_hot (22.55 pJ at the tuned setting) and at tt with 1.32 V (20.3 pJ, budget run vdd_high, circuit of release 3) is above the 20 pJ that the specification sets as a stretch target at typical. At tt with 1.2 V it is 17.79 pJ.
+The energy per bit at ff_hot (22.57 pJ at the tuned setting) and at tt with 1.32 V (20.3 pJ, budget run vdd_high, circuit of release 3) is above the 20 pJ that the specification sets as a stretch target at typical. At tt with 1.2 V it is 17.80 pJ.
+
+FSK mode
+~~~~~~~~
+
+With mode high the oscillator runs for the whole packet and data moves its frequency: data low switches fsk_unit across the tank and sends the low tone, data high sends the high tone. The tones below are converged readings at the setting that the fsk bench chose at each corner (band 5 at vtune 0.628 V at tt, band 3 at 0.564 V at ss_cold and band 8 at 0.589 V at ff_hot), and the bits come from one PRBS5 period at 4 Mb/s read at 40 points a carrier cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 7 17
+
+   * - parameter
+     - condition
+     - min
+     - typ
+     - max
+     - unit
+     - source
+   * - PRBS5 bit errors at 4 Mb/s
+     - one period after mode rises, at the tuned setting
+     - 
+     - 0
+     - 0
+     - bits
+     - extracted
+   * - low tone, data low
+     - converged
+     - 414.80 (ss_cold)
+     - 415.25
+     - 415.37 (ff_hot)
+     - MHz
+     - extracted
+   * - high tone, data high
+     - converged
+     - 417.08 (ss_cold)
+     - 417.26
+     - 417.26 (tt)
+     - MHz
+     - extracted
+   * - deviation, half the spacing of the tones
+     - converged
+     - 0.864 (ff_hot)
+     - 1.004
+     - 1.140 (ss_cold)
+     - MHz
+     - extracted
+   * - middle of the tones against 416 MHz
+     - converged, as tuned by the fsk bench
+     - -0.060 (ss_cold)
+     - 0.254
+     - 0.254 (tt)
+     - MHz
+     - extracted
+   * - 99% width of continuous-phase FSK at that deviation
+     - 4 Mb/s, PRBS15
+     - 4.55 (ff_hot)
+     - 4.75
+     - 4.96 (ss_cold)
+     - MHz
+     - extracted deviation
+   * - lowest and highest frequency of that width
+     - middle of the tones less and plus half the 99% width
+     - 413.46 (ss_cold)
+     - 413.88 to 418.63
+     - 418.63 (tt)
+     - MHz
+     - extracted
+   * - tone settled within 10% of the spacing after a data edge
+     - converged tones run, worst edge
+     - 4.66 (tt)
+     - 4.66
+     - 5.21 (ff_hot)
+     - ns
+     - extracted
+   * - amplitude of the two tones against each other
+     - PRBS5 run, difference over mean
+     - 0.35 (ff_hot)
+     - 0.43
+     - 0.81 (ss_cold)
+     - %
+     - extracted
+   * - start, mode at 10% to envelope at 90%
+     - after 1 us with mode low
+     - 5.73 (ff_hot)
+     - 8.24
+     - 13.29 (ss_cold)
+     - ns
+     - extracted
+   * - average power in FSK mode, bias included
+     - PRBS5 at 4 Mb/s
+     - 293.6 (ss_cold)
+     - 371.1
+     - 453.0 (ff_hot)
+     - uW
+     - extracted
+   * - capacitance step of fsk_unit
+     - block bench, 416 MHz, 300 to 1125 mV of swing
+     - 60.2 (ff_hot)
+     - 69.0
+     - 77.8 (ss_cold)
+     - fF
+     - extracted
+
+The 99% width is that of ideal continuous-phase FSK at 4 Mb/s and the measured deviation, over PRBS15, and the band edges are the middle of the two tones less and plus half of it. The tone settling is read on the converged tones run, because at 40 points a cycle the integrator's error changes across an edge by more than 10% of the spacing. The PRBS5 run slices each bit against the middle of its own bit frequencies, since at 40 points both tones read low by more than the deviation.
+
+Spectrum
+~~~~~~~~
+
+The widths below are model figures, from the envelope model's records of 4095 bits of PRBS15 at each corner: for OOK the envelope at 16 Mb/s sampled at 1 ns, and for FSK the phase integrated from the tones and their transition at 4 Mb/s sampled at 2 ns (Welch spectra with Hann segments, about 120 and 30 kHz of resolution). The OOK figure follows the envelope alone and leaves out the carrier's own movement within a one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 7 17
+
+   * - parameter
+     - condition
+     - min
+     - typ
+     - max
+     - unit
+     - source
+   * - OOK 99% width
+     - 16 Mb/s, envelope of 4095 bits of PRBS15, band 15
+     - 63.9 (ss_cold)
+     - 73.9
+     - 76.8 (ff_hot)
+     - MHz
+     - model
+   * - OOK -20 dB width
+     - as above, against the carrier line at about 120 kHz of resolution
+     - 9.5 (tt)
+     - 9.5
+     - 11.3 (ff_hot)
+     - MHz
+     - model
+   * - FSK 99% width
+     - 4 Mb/s, phase of 4095 bits of PRBS15, tones of band 7 at vtune vdd / 2
+     - 4.59 (ff_hot)
+     - 4.64
+     - 4.69 (ss_cold)
+     - MHz
+     - model
+   * - FSK -20 dB width
+     - as above, about 30 kHz of resolution
+     - 5.06 (ss_cold)
+     - 5.07
+     - 5.09 (ff_hot)
+     - MHz
+     - model
+
+On-off keying at 16 Mb/s occupies far more than the band's 6 MHz, as its data rate implies: the main lobe of NRZ keying at 16 Mb/s is 32 MHz wide, and the boost's edges widen it. The -20 dB width of OOK is measured against its carrier line, so it depends on the resolution. The FSK mode at 4 Mb/s fits a 6 MHz channel.
 
 Curves
 ------
 
-The curves are written by ``make sheet SHEET_RUN=FOLDER`` (``outrun_tank/sheet.py``) from the run folder of a whole signoff run of the models configuration, here that of the CI run at e3808d8. The layout pictures are written by ``make plots``.
+The curves are written by ``make sheet SHEET_RUN=FOLDER`` (``outrun_tank/sheet.py``) from the run folder of a whole signoff run of the models configuration, here that of the CI run at b973acb. The layout pictures are written by ``make plots``.
 
 .. figure:: datasheet_rise.png
 
-   Envelope of v(antp) - v(antn) on the first rising edge after 2 us of idle at band 15, normalised to its steady amplitude, extracted (solid) and model (dashed) at each corner. Model bench of the CI run at e3808d8.
+   Envelope of v(antp) - v(antn) on the first rising edge after 2 us of idle at band 15, normalised to its steady amplitude, extracted (solid) and model (dashed) at each corner. Model bench of the CI run at b973acb.
 
 .. figure:: datasheet_start.png
 
-   The same edge over its first 40 ns, one panel a corner. The model takes its first nanoseconds from a block simulation of the tank cells with the tail and boost driven as in the macro, while the boost and tail charge the common mode; it rises within 5.4% of the transistors at every corner (1.99% at ff_hot, 4.53% at ss_cold).
+   The same edge over its first 40 ns, one panel a corner. The model takes its first nanoseconds from a block simulation of the tank cells with the tail and boost driven as in the macro, while the boost and tail charge the common mode; it rises within 5.4% of the transistors at every corner (5.37% at tt, 4.80% at ss_cold, 2.05% at ff_hot).
 
 .. figure:: datasheet_fall.png
 
@@ -337,7 +499,7 @@ The curves are written by ``make sheet SHEET_RUN=FOLDER`` (``outrun_tank/sheet.p
 
 .. figure:: datasheet_tuning.png
 
-   Carrier against vtune for every band at each corner, extracted, tuning bench of the CI run at e3808d8. The grey band is 404 to 428 MHz.
+   Carrier against vtune for every band at each corner, extracted, tuning bench of the CI run at b973acb, read at 40 points a carrier cycle. The grey band is 404 to 428 MHz.
 
 .. figure:: datasheet_eye16.png
 
@@ -347,7 +509,11 @@ The curves are written by ``make sheet SHEET_RUN=FOLDER`` (``outrun_tank/sheet.p
 
    The same at 20 Mb/s.
 
-The seven drawn cells, from their GDS:
+.. figure:: datasheet_spectrum.png
+
+   Spectra of both modes on the model at tt, against their peak, with the 6 MHz of the band shaded: OOK at 16 Mb/s from the envelope of 4095 bits of PRBS15 at band 15, and FSK at 4 Mb/s from the phase of the same length of PRBS15 with the tones of band 7.
+
+The eight drawn cells, from their GDS:
 
 .. list-table::
    :header-rows: 1
@@ -371,17 +537,18 @@ The seven drawn cells, from their GDS:
      - .. image:: layout_varactor.png
           :width: 200
    * - data_driver
-     -
+     - fsk_unit
      -
    * - .. image:: layout_data_driver.png
           :width: 200
-     -
+     - .. image:: layout_fsk_unit.png
+          :width: 200
      -
 
 Choosing the band and vtune
 ---------------------------
 
-The bank steps the carrier by about 3.5 to 6.3 MHz per band code, and vtune covers about 7.5 to 12 MHz within one band, so the bands overlap at every corner and the carrier can be set anywhere from the lower to the upper tuning edge above. The band that holds 416 MHz moves with process, supply and temperature (tuning bench and prbs search of the CI run at e3808d8):
+The bank steps the carrier by about 3.5 to 6.3 MHz per band code, and vtune covers about 7.5 to 12 MHz within one band, so the bands overlap at every corner and the carrier can be set anywhere from the lower to the upper tuning edge above. The band that holds 416 MHz moves with process, supply and temperature (tuning bench and the prbs and fsk searches of the CI run at b973acb):
 
 .. list-table::
    :header-rows: 1
@@ -390,24 +557,28 @@ The bank steps the carrier by about 3.5 to 6.3 MHz per band code, and vtune cove
      - bands holding 416 MHz with data held high
      - carrier at band 7, vtune 0.1 V / vdd / 2 / vdd - 0.1 V (MHz)
      - setting that the prbs search chose
+     - setting that the fsk search chose
    * - tt
      - 5, 6
-     - 413.8 / 407.1 / 404.0
-     - band 5, vtune 0.600 V
+     - 413.0 / 406.3 / 403.2
+     - band 5, vtune 0.611 V
+     - band 5, vtune 0.628 V
    * - ss_cold
      - 2, 3
-     - 398.5 / 396.1 / 388.6
-     - band 3, vtune 0.598 V
+     - 397.8 / 395.4 / 387.9
+     - band 3, vtune 0.599 V
+     - band 3, vtune 0.564 V
    * - ff_hot
      - 8, 9
-     - 429.1 / 420.1 / 419.2
-     - band 8, vtune 0.491 V
+     - 428.3 / 419.3 / 418.4
+     - band 8, vtune 0.516 V
+     - band 8, vtune 0.589 V
 
-The frequencies in this table, like every carrier frequency of this datasheet, are read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Integration bias).
+The bands and the band 7 frequencies in this table are read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Step rule and integration bias). The settings of the searches place the converged carrier, or the middle of the converged tones, within 0.3 or 0.4 MHz of 416 MHz. In FSK mode the middle of the tones, not the unswitched tone, is what must be placed at 416 MHz, because the unit lowers only one tone.
 
 The band must therefore be chosen on each part, with the carrier measured by the system (a counter on the chip or the base station), for example by setting vtune to vdd / 2, taking the band whose carrier lies nearest the wanted frequency, and then trimming vtune. The carrier falls as vtune rises. Most of the varactor's swing lies between 0.1 V and vdd / 2 at tt and ff_hot and above vdd / 2 at ss_cold, so the tuning gain is far from constant. The carrier is not locked. After trimming it moves by about -22 kHz/K and, with vtune held at vdd / 2, by about -11.7 MHz/V of supply (budget runs on the circuit of release 3), and within a one it settles by the carrier spread above.
 
 Not characterised
 -----------------
 
-The following have not been simulated or measured, and no figure is given for them: phase noise and the transmitted spectrum (occupied bandwidth, spurs and the MedRadio emission mask), ESD robustness of antp and antn, antennas other than 20 nH with a Q of 30 and pads other than 0.3 pF, supply ripple and ground bounce, data rates above 16 Mb/s on transistors (20 Mb/s is shown on the model only), duty cycles other than PRBS7, 1010 and single edges, ageing, and the macro's own top-level layout (the seven leaf cells are drawn, the level above is not). The noise floor is an estimate. Mismatch was simulated at tt for the rise, the fall, the amplitude, the carrier and the average power, and at ss_cold for the amplitude at band 15 with vtune high (error budget and the amplitude_mismatch row).
+The following have not been simulated or measured, and no figure is given for them: phase noise, spurs and the MedRadio emission mask (the spectra above come from the envelope model and leave out the carrier's own movement within an OOK one), ESD robustness of antp and antn, antennas other than 20 nH with a Q of 30 and pads other than 0.3 pF, supply ripple and ground bounce, data rates above 16 Mb/s on transistors (20 Mb/s is shown on the model only), duty cycles other than PRBS7, PRBS5, 1010 and single edges, FSK on transistors beyond one PRBS5 period, a change of mode during a packet, ageing, and the macro's own top-level layout (the eight leaf cells are drawn, the level above is not). The noise floor is an estimate. Mismatch was simulated at tt for the rise, the fall, the amplitude, the carrier and the average power, and at ss_cold for the amplitude at band 15 with vtune high (error budget and the amplitude_mismatch row); the FSK mode was not run over mismatch.

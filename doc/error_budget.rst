@@ -1,7 +1,7 @@
 Error budget
 ============
 
-Each main figure of the transmitter is split below into the shares that move it away from its typical value: process corner, supply, temperature, mismatch, extraction and the envelope model's own error. The typical value is the tt corner (1.2 V, 27 C) with the six drawn cells extracted. The corners change process, passives, supply and temperature together, so the supply and temperature shares are measured on their own at tt, and the part of a corner that they do not explain is process and passives. The shares are not strictly additive. The margin is the distance from the worst corner to the specification's limit, and is then set against the mismatch spread, which no corner contains. The runs were made on the circuit of release 3, before the varactor's gate divider (Rtp, Rtn) and the 28-finger tail of release 4, and were not repeated; the amplitude section adds the figures of release 4's CI run. Every carrier frequency here is read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Integration bias).
+Each main figure of the transmitter is split below into the shares that move it away from its typical value: process corner, supply, temperature, mismatch, extraction and the envelope model's own error. The typical value is the tt corner (1.2 V, 27 C) with the six drawn cells extracted. The corners change process, passives, supply and temperature together, so the supply and temperature shares are measured on their own at tt, and the part of a corner that they do not explain is process and passives. The shares are not strictly additive. The margin is the distance from the worst corner to the specification's limit, and is then set against the mismatch spread, which no corner contains. The runs were made on the circuit of release 3, before the varactor's gate divider (Rtp, Rtn) and the 28-finger tail of release 4, and were not repeated; the amplitude section adds the figures of release 4's CI run, and the FSK section those of release 5. Every carrier frequency here is read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Integration bias).
 
 Runs
 ----
@@ -315,3 +315,49 @@ Eye at 16 Mb/s
 --------------
 
 The model's eye over one PRBS7 period at band 7 is 99.98% of the steady amplitude at tt, 99.99% at ss_cold and 99.98% at ff_hot, against 99.02%, 99.76% and 99.65% on the extracted transistors (CI, prbs bench). The model's eye is open wider by 0.2 to 1.0 points. Its envelope carries no ripple from the carrier, and its noise floor (about 20 uV) is small against the slicer's half amplitude. Both eyes are far from closing, so this error does not change a decision.
+
+FSK deviation and the tones' place
+----------------------------------
+
+The deviation is half the spacing of the two tones at the setting that the fsk bench chose, on the converged reading, and must lie within 0.8 to 1.2 MHz at every corner. It follows the capacitance step of fsk_unit against the tank's 7.32 pF at 416 MHz, so the unit's cap_cmim sets most of it. The figures come from the CI run of release 5 unless a row names another run; supply, temperature and mismatch were not run for the FSK mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - share
+     - condition
+     - deviation (MHz) or step (fF)
+     - against tt
+     - run
+   * - typical
+     - tt, band 5 at vtune 0.628 V
+     - 1.004 MHz; step 69.0 fF
+     -
+     - CI
+   * - corner
+     - ss_cold / ff_hot
+     - 1.140 / 0.864 MHz; step 77.8 / 60.2 fF
+     - +13.5% / -13.9%; step +12.8% / -12.8%
+     - CI
+   * - crossings
+     - ss, 85 C, 1.08 V, wcs / ff, 0 C, 1.32 V, bcs, block bench
+     - step 77.8 / 60.2 fF
+     - the same as the corners to 0.1 fF
+     - ``signoff sim`` of the fsk_unit configuration, 2026-12-25
+   * - amplitude
+     - block bench, 300 to 1125 mV of swing
+     - step moves by under 0.1 fF
+     - none
+     - CI
+   * - extraction
+     - schematic against extracted, block bench at tt / ss_cold / ff_hot
+     - step 76.5 / 85.5 / 67.5 fF on the schematic
+     - extracted is 7.3 to 7.7 fF lower
+     - ``signoff sim`` of the fsk_unit configuration on its schematic, 2026-12-25
+   * - model
+     - the model's tones from the running tank's AC at band 7 and vtune vdd / 2
+     - 0.955 / 0.985 / 0.921 MHz at tt / ss_cold / ff_hot
+     - -4.9% / -13.6% / +6.6% against the transistors
+     - CI, model bench
+
+The corners move the deviation by about as much as cap_cmim moves (10% at the wcs and bcs passives), plus the tank's own capacitance, so the step tracks the passives and not the devices. The margins are 0.060 MHz at ss_cold and 0.064 MHz at ff_hot, under 6% of the deviation, so a unit sized 6% larger or smaller would miss at one corner. The tones' place has more room: the middle of the tones less and plus half the 99% width lies within 413.46 to 418.63 MHz over the corners, 0.37 MHz from the band at the nearest, and the search puts the middle within 0.4 MHz of 416 MHz. The converged reading itself agrees with 320 points a cycle within 0.05 MHz on the tones at tt (one 320-point run of the tones deck with data_driver and fsk_unit on their schematics, made while the fsk bench was designed).

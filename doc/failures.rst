@@ -163,6 +163,21 @@ Search deck stopped at tt with the drawn data_driver
 
 Once data_driver with the mode pin was drawn and extracted, the first run of the prbs search at tt (band 7, vtune 0.600 V) stopped 0.6 ps into the transient with 'timestep too small' at the thermal node of an rppd in the extracted bank (carrier check of ``budget/run.sh converged_check``, 2026-12-25). The same deck had run with data_driver on its schematic. As in the tuning and model tank decks (Tuning bench stopped at tt), the fixture now puts a teraohm from every node to ground (``.option rshunt=1e12``), and the same deck then ran to its end. The shunt draws about a picoampere a node; the benches were not rerun beside the old fixture to compare figures, and the CI run of release 5 is the first with it.
 
+fsk_unit sized on the schematic
+-------------------------------
+
+The unit's first cut held its off plates through 400 kOhm rppd, twice the bank's, because on the schematic the lumped rppd model put 200 kOhm's loss across the tank at a unit Q of about 45. Extracted, the bars behave as an RC line at 416 MHz whose ends show about 15 uS to vss whatever their length, so the longer bar changed neither the loss nor the plate load and only slowed the plates' return. The hold went back to the bank's 200 kOhm cell. With 10 um cap_cmim the schematic gave a step of 52 fF at ff_hot against the row's 56.3 fF, because the switch's junctions and the rppd's own capacitance load the off plate, and the plates were enlarged to 11.2 um (69.0, 77.8 and 60.2 fF extracted at tt, ss_cold and ff_hot). The schematic itself reads the step 8 to 9 fF high, since its lumped rppd hides about 12 fF of plate wiring, and would miss the row's 84.4 fF at ss_cold (85.5 fF), so the unit is judged on its extraction only (``signoff sim`` of the fsk_unit configuration, 2026-12-25).
+
+fsk edge against an estimated load
+----------------------------------
+
+data_driver's fsk stage was first sized into 50 fF that stood for fsk_unit's gate before the unit was drawn. With 12 um stacked pull-ups fsk rose in 125.5 ps at ss_cold, extracted, and a probe on the schematic gave 154 ps into 70 fF, so a larger unit would have missed the 150 ps row. The pull-ups were widened to 14 um each, and the driver's block bench now loads fsk with the drawn unit: 122.0 ps at ss_cold in the CI run of release 5.
+
+FSK bench records and the tones after the start
+-----------------------------------------------
+
+The first fsk bench runs at tt and ss_cold stopped with 'record ends at 8850.0 ns, before the last bit ends', because the end of the last bit, computed as 1100 times 1e-9 plus 31 bit periods, rounded past the record's end. The demodulator now allows 1 ps there, and a test holds it. The same runs showed that at tt the tones read up to 0.3 MHz low for about 600 ns after mode rises and then climb to their steady value, while at ss_cold they do not. The tones deck therefore leads its first data edge by 600 ns after mode rises, and the search aims 1.7 MHz under 416 MHz, the bias that those runs measured between the 40-point search and the converged reading (1.56 to 1.83 MHz). The cause of the climb was not checked; the varactor gates settling through Rtp and Rtn (64 kOhm against about 2.2 pF, about 140 ns) is the likely one.
+
 Layout faults met while drawing
 -------------------------------
 

@@ -31,64 +31,76 @@ All eight cells are drawn by Magic Tcl scripts in `layout/` and checked in DRC a
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25 at commit e3808d8, with all seven cells simulated from their extracted layout. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs). The prbs bench first searches, at its own corner, the band and vtune that centre the carrier on 416 MHz, and judges PRBS7 there: band 5 at vtune 0.600 V at tt, band 3 at 0.598 V at ss_cold and band 8 at 0.491 V at ff_hot.
+Every figure below is from the CI run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25 at commit b973acb, with all eight cells simulated from their extracted layout. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
 
-signoff labels the rows of the models configuration "met on the schematic". The only cell of the benches that is still a schematic is the kit's `sg13g2_buf_2` that feeds data, which stands for the chip's digital core and has no layout here; signoff names it in its notes ("sg13g2_buf_2: simulated from the SPICE netlist, with no layout extracted"). All seven cells of the macro are extracted in every row.
+The prbs bench first searches, at its own corner, the band and vtune that centre the carrier on 416 MHz, and judges PRBS7 there: band 5 at vtune 0.611 V at tt, band 3 at 0.599 V at ss_cold and band 8 at 0.516 V at ff_hot. The fsk bench does the same for the middle of its two tones: band 5 at 0.628 V, band 3 at 0.564 V and band 8 at 0.589 V. Frequencies that place the carrier or a tone in the band (the carrier rows, the tones and their band edges) are converged readings, extrapolated from 80 and 160 points a carrier cycle. The tuning range is read at 40 points a cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low (design review, Step rule and integration bias), so its true edges lie about that much higher.
+
+signoff labels most rows of the models configuration "met on the schematic". The only cells of the benches that are still schematics are the kit's `sg13g2_buf_2` buffers that feed data and mode, which stand for the chip's digital core and have no layout here; signoff names them in its notes. All eight cells of the macro are extracted in every row.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| rise time, data at 10% to envelope at 90%, worst edge (ns) | 35 or less | 10.81 | 21.89 | 6.57 |
-| rise time over 20 fixed-seed mismatch samples (ns) | 35 or less | 11.29 | | |
-| fall time, envelope 90% to 10%, worst edge (ns) | 8 or less | 1.24 | 2.19 | 2.10 |
-| 0.75 / (rise + fall), worst edges (Mb/s) | 16 or more | 62.2 | 31.1 | 86.5 |
+| rise time, data at 10% to envelope at 90%, worst edge (ns) | 35 or less | 10.85 | 21.92 | 6.61 |
+| rise time over 20 fixed-seed mismatch samples, paced deck (ns) | 35 or less | 11.25 | | |
+| fall time, envelope 90% to 10%, worst edge (ns) | 8 or less | 1.81 | 2.21 | 1.99 |
+| 0.75 / (rise + fall), worst edges (Mb/s) | 16 or more | 59.2 | 31.1 | 87.2 |
 | PRBS7 bit errors at 16 Mb/s, at the tuned setting | 0 | 0 | 0 | 0 |
-| steady amplitude, every band and vtune end (mV peak) | 300 to 900 | 423 to 590 | 357 to 554 | 427 to 592 |
-| steady amplitude over 20 mismatch samples, band 15, vtune high (mV) | 300 or more | | 320.0 to 396.3 | |
-| lowest frequency of the range holding 416 MHz (MHz) | 404 or less | 371.2 | 356.5 | 387.3 |
-| highest frequency of the range holding 416 MHz (MHz) | 428 or more | 451.2 | 437.4 | 464.8 |
-| average power, 1010 at 16 Mb/s, bias included (uW) | 750 or less | 378.4 | | |
-| standby current, every supplied pin, bands 0 and 15 (uA) | 2 or less | | | 0.63 |
-| energy per bit on PRBS7 at the tuned setting, stretch (pJ) | 20 or less | 17.79 | | |
+| steady amplitude, every band and vtune end (mV peak) | 300 to 900 | 418 to 579 | 351 to 546 | 423 to 580 |
+| steady amplitude over 20 mismatch samples, band 15, vtune high (mV) | 300 or more | | 312.5 to 383.3 | |
+| lowest frequency of the range holding 416 MHz (MHz) | 404 or less | 370.5 | 355.9 | 386.6 |
+| highest frequency of the range holding 416 MHz (MHz) | 428 or more | 450.3 | 436.5 | 463.9 |
+| average power, 1010 at 16 Mb/s, bias included (uW) | 750 or less | 378.8 | | |
+| standby current, every supplied pin, bands 0 and 15 (uA) | 2 or less | | | 0.66 |
+| energy per bit on PRBS7 at the tuned setting, stretch (pJ) | 20 or less | 17.80 | | |
 | largest gate-oxide voltage, the project's own row (V) | 1.65 or less | | | 1.433 |
-| largest envelope over a one against steady, the project's own row | 1.5 or less | 1.260 | 1.168 | 1.436 |
-| carrier spread over the ones of PRBS7 at the tuned setting, the project's own row (MHz) | 3 or less | 2.91 | 2.22 | 4.28 (missed) |
-| lowest four-cycle carrier over the ones of PRBS7 (MHz) | 413 or more | 414.82 | 414.89 | 413.97 |
-| highest four-cycle carrier over the ones of PRBS7 (MHz) | 419 or less | 417.73 | 417.11 | 418.25 |
-| middle of the carrier over the search pattern, against 416 MHz (MHz) | -0.3 to 0.3 | 0.254 | -0.029 | 0.020 |
-| model rise time against the extracted transistors, band 15 after idle (%) | 15 or less | 5.38 | 4.53 | 1.99 |
-| 20 Mb/s eye on the model, PRBS7 over 16 periods, stretch (%) | 0 or more | 99.93 | 95.66 | 99.04 |
-| model rise, band 15 after idle, the project's own row (ns) | 35 or less | 11.39 | 22.89 | 6.44 |
+| largest envelope over a one against steady, the project's own row | 1.5 or less | 1.268 | 1.174 | 1.447 |
+| carrier spread over the extremes pattern, converged, the project's own row (MHz) | 3 or less | 3.00 (missed) | 2.14 | 4.67 (missed) |
+| lowest four-cycle carrier over the extremes pattern, converged (MHz) | 413 or more | 414.72 | 415.19 | 413.69 |
+| highest four-cycle carrier over the extremes pattern, converged (MHz) | 419 or less | 417.72 | 417.33 | 418.36 |
+| middle of that carrier against 416 MHz, converged (MHz) | -0.3 to 0.3 | 0.216 | 0.261 | 0.023 |
+| model rise time against the extracted transistors, band 15 after idle (%) | 15 or less | 5.37 | 4.80 | 2.05 |
+| 20 Mb/s eye on the model, PRBS7 over 16 periods, stretch (%) | 0 or more | 99.97 | 95.66 | 99.04 |
+| model rise, band 15 after idle, the project's own row (ns) | 35 or less | 11.44 | 22.97 | 6.47 |
+| FSK: PRBS5 bit errors at 4 Mb/s, at the tuned setting | 0 | 0 | 0 | 0 |
+| FSK: deviation, half the spacing of the tones, converged (MHz) | 0.8 to 1.2 | 1.004 | 1.140 | 0.864 |
+| FSK: tone settled within 10% of the spacing after a data edge (ns) | 25 or less | 4.66 | 4.90 | 5.21 |
+| FSK: amplitude of the two tones against each other (%) | 5 or less | 0.43 | 0.81 | 0.35 |
+| FSK: start, mode at 10% to envelope at 90% (ns) | 35 or less | 8.24 | 13.29 | 5.73 |
+| FSK: middle of the tones less half the 99% width, converged (MHz) | 413 or more | 413.88 | 413.46 | 413.95 |
+| FSK: middle of the tones plus half the 99% width, converged (MHz) | 419 or less | 418.63 | 418.42 | 418.51 |
+| FSK: average power, PRBS5 at 4 Mb/s, bias included (uW) | 750 or less | 371.1 | | |
 
-Every frequency in the table is read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Integration bias), so the true carrier and tuning edges lie about that much higher.
+The carrier spread reads 3.0009 MHz at tt, just over its row, and 4.67 MHz at ff_hot; both stay in `signoff/pending` for release 6 (design review, findings 26 and 27). The carrier itself lies inside 413 to 419 MHz at every corner on the converged reading, with 0.69 MHz to spare at ff_hot.
 
-Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and a block row on its extracted layout. All seven are clean in DRC and matched in LVS in the same CI run.
+Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and a block row on its extracted layout. All eight are clean in DRC and matched in LVS in the same CI run.
 
 | configuration | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | boost | charge per edge (pC) | 12.5 to 25 | 17.21 | 13.81 | 21.95 |
-| tail_mirror | tail at 90% after en rises (ns) | 4.5 or less | 3.60 | 4.10 | 3.19 |
+| tail_mirror | tail at 90% after en rises (ns) | 4.5 or less | 3.63 | 4.14 | 3.22 |
 | osc_core | negative conductance at 416 MHz (mS) | 3.5 or more | 2.77 (missed) | 2.55 (missed) | 2.63 (missed) |
 | tank_switch | on resistance at 0.45 V (Ohm) | 100 or less | 20.8 | 81.6 | 11.8 |
 | cap_bank | MSB unit Q at 416 MHz | 60 or more | 141 | 100 | 160 |
 | varactor | differential swing over vtune (pF) | 0.26 or more | 0.321 | 0.323 | 0.302 |
-| data_driver | swb on both edges and kick as it falls, 10 to 90% (ps) | 150 or less | 69.0 | 107.2 | 58.0 |
-| data_driver | hold at 50% ahead of kick at 50%, both data edges (ps) | 0 or more | 58.6 | 101.2 | 37.2 |
+| data_driver | swb on both edges and kick as it falls, 10 to 90% (ps) | 150 or less | 69.3 | 107.4 | 58.6 |
+| data_driver | hold at 50% ahead of kick at 50%, both data edges (ps) | 0 or more | 58.9 | 101.7 | 37.4 |
+| data_driver | fsk on both data edges and as mode rises, into the drawn fsk_unit, 10 to 90% (ps) | 150 or less | 94.6 | 122.0 | 76.0 |
+| fsk_unit | capacitance step at 416 MHz, 300 to 1125 mV of swing (fF) | 56.3 to 84.4 | 69.0 | 77.8 | 60.2 |
 
-The architecture asks for driver edges of 150 ps or less at ss_cold (outrun-tank architecture, Blocks). The edge row of data_driver holds swb on both edges and kick as it falls, which fires the boost. kick rises through a weak pull-up on purpose, to limit the boost gate's overshoot, and takes 10.4 ns at ff_hot, 15.9 ns at tt and 25.5 ns at ss_cold (`signoff sim` of the data_driver bench, 2026-12-24), while hold falls 3.8 to 10.5 ns ahead of it. That edge is not held to 150 ps and stands in `signoff/pending`.
+The architecture asks for driver edges of 150 ps or less at ss_cold (outrun-tank architecture, Blocks). The edge row of data_driver holds swb on both edges and kick as it falls, which fires the boost. kick rises through a weak pull-up on purpose, to limit the boost gate's overshoot, and takes 10.4 ns at ff_hot, 15.9 ns at tt and 25.5 ns at ss_cold (data_driver bench in the same run), while hold falls 3.8 to 10.5 ns ahead of it. That edge is not held to 150 ps and stands in `signoff/pending`.
 
-At the tuned setting the PRBS7 eye height is 99.97% of the steady amplitude at tt, 100.09% at ss_cold and 99.89% at ff_hot, and the energy per bit is 13.71 pJ at ss_cold and 22.55 pJ at ff_hot (the same run). On the first one after the idle the tank common mode overshoots its running value by 150 and 166 mV at tt (bands 0 and 15), 181 and 152 mV at ss_cold and 100 and 129 mV at ff_hot, and settles within 20 mV in 19.5 to 34.3 ns (edges bench). A 64 kOhm rppd from each tank pin to its varactor gates (Rtp, Rtn) keeps the carrier from following it (design failures, Carrier spread at the tuned setting). The same circuits judged at band 7 with vtune at vdd/2, as in release 3, are recorded beside the tuned figures in the design review (Findings of release 4). The model's start over the transistors' for the first 40 ns after the edge is a curve of the datasheet. The integrator reads the carrier 1.4 to 2.1 MHz low at the benches' 40 points a cycle against 160 (design review, Integration bias), so the tuned carrier lies that much above 416 MHz in truth; the spreads are barely affected.
+At the tuned setting the PRBS7 eye height is 100.02% of the steady amplitude at tt, 100.06% at ss_cold and 100.13% at ff_hot, and the energy per bit is 13.71 pJ at ss_cold and 22.57 pJ at ff_hot. On the first one after the idle the tank common mode overshoots its running value by 152 to 166 mV at tt, 150 to 182 mV at ss_cold and 102 to 130 mV at ff_hot (bands 0 and 15), and settles within 20 mV in 19.3 to 33.9 ns (edges bench). A 64 kOhm rppd from each tank pin to its varactor gates (Rtp, Rtn) keeps the carrier from following it at ss_cold (design failures, Carrier spread at the tuned setting). The model's start over the transistors' for the first 40 ns after the edge is a curve of the datasheet.
 
-What stays open is in `signoff/pending` with its cause: the carrier spread at ff_hot, where the carrier climbs inside each one while the envelope settles from the boost's overshoot, after four recorded attempts of this release; the core's negative conductance, which the tail current limits; the two crossing figures of the boost at the fast, hot, high-supply crossing with wcs passives; the slow rise of kick; and the CI run's time (Simulation time). The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
+What stays open is in `signoff/pending` with its cause: the carrier spread at tt and ff_hot on the converged reading, where the carrier climbs inside each one while the envelope settles from the boost's overshoot; the core's negative conductance, which the tail current limits; the planted fault of fsk_unit, which its row does not catch; the two crossing figures of the boost at the fast, hot, high-supply crossing with wcs passives; the slow rise of kick; and the CI run's time (Simulation time). The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
 
 ![PRBS7 envelope at tt](doc/prbs_envelope.png)
 
-The envelope of v(antp) - v(antn) over the PRBS7 period at tt, band 5 and vtune 0.600 V, with data in grey, from the prbs run of the same CI run, drawn by the prbs post with `--plot`. Each rising edge peaks at about 1.23 times the steady amplitude (read off the plot) while the boost lasts and settles within about 30 ns.
+The envelope of v(antp) - v(antn) over the PRBS7 period at tt, band 5 and vtune 0.611 V, with data in grey, from the prbs run of the same CI run, drawn by the prbs post with `--plot`.
 
-The datasheet in `doc/` (outrun-tank OOK transmitter) gives the pins, operating conditions, the electrical table over the corners with each figure's source, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier and energy per bit into the shares of process, supply, temperature, mismatch, extraction and the model; its runs were made on the circuit of release 3. Its main finding was that the lowest amplitude lay only about two standard deviations of mismatch above the 300 mV limit. With the 28-finger tail of release 4 the nominal at ss_cold, band 15, vtune high is 356.64 mV and the 20 fixed-seed samples of the amplitude_mismatch row span 320.04 to 396.29 mV (sigma 18.8 mV), three standard deviations (the same CI run).
+The datasheet in `doc/` (outrun-tank OOK and FSK transmitter) gives the pins, operating conditions, the electrical table over the corners with each figure's source, the FSK mode and the spectrum of both modes, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier, energy per bit and the FSK deviation into the shares of process, supply, temperature, mismatch, extraction and the model; its supply, temperature and mismatch runs were made on the circuit of release 3. The 20 fixed-seed samples of the amplitude_mismatch row span 312.5 to 383.3 mV (mean 349.7 mV, sigma 16.7 mV), against a nominal of 350.6 mV at ss_cold, band 15 and vtune high in the tuning bench, three standard deviations above 300 mV (the same CI run). With fsk_unit on the tank, which adds about 12.5 uS of loss while it is off, the lowest sample fell from 320.0 mV in release 4.
 
 ## Use
 
-The main job simulates one PRBS7 period at 16 Mb/s at the typical corner, prints the decoded bits, the error count and the eye height, and writes the envelope to `build/prbs_envelope.png`:
+The main job tunes the carrier to 416 MHz at the typical corner and simulates one PRBS7 period at 16 Mb/s there, prints the decoded bits, the error count and the eye height, and writes the envelope to `build/prbs_envelope.png`. It takes about ten minutes of one core, most of it the converged reading of the carrier and the PRBS7 run:
 
 ```
 make demo
@@ -100,7 +112,7 @@ The tests of the measurement code and of the netlist merge:
 make test
 ```
 
-Both install the Python packages they need (`requirements.txt`) into the `python3` on the path. The whole check that CI runs, the tests and then `signoff run` on every configuration in `signoff/`, is `make check` (or `.ci/run`). One bench at one corner, while designing, is `make bench BENCH=edges CORNER=ss_cold` (with `CONFIG=signoff/boost.toml BENCH=boost` for a block bench).
+Both install the Python packages they need (`requirements.txt`) into the `python3` on the path. The whole check that CI runs, the tests and then `signoff run` on every configuration in `signoff/`, is `make check` (or `.ci/run`). One bench at one corner, while designing, is `make bench BENCH=edges CORNER=ss_cold` (with `CONFIG=signoff/boost.toml BENCH=boost` for a block bench, and `BENCH=fsk` for the FSK mode).
 
 The project needs the chip machine's tools where they lie: ngspice 45, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row at its corners and ends on one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`, which CI prints.
 
@@ -162,34 +174,40 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 
 | fault | configuration | slip | row that must fail |
 |---|---|---|---|
-| gate_resistor_to_vss | outrun_tank | the boost's differentiator resistor returned to vss instead of the mirror diode, in schematic and layout alike | standby_current at ff_hot: caught, 741.9 uA (CI run at e3808d8) |
-| clamp_on_kick | outrun_tank | the boost's hold pin wired to kick in the level above | gate_oxide at ff_hot: a listed miss, 1.5998 V (CI run at e3808d8) |
-| clamp_on_kick_rise | outrun_tank | the same slip | rise_time: caught, 54.87 ns at tt, 77.11 ns at ss_cold and 36.28 ns at ff_hot (CI run at e3808d8); at ss_cold two ones at band 15 never reach 90% and the edges post times them to the data fall (62.5 ns) and says so |
+| gate_resistor_to_vss | outrun_tank | the boost's differentiator resistor returned to vss instead of the mirror diode, in schematic and layout alike | standby_current at ff_hot: caught, 741.96 uA |
+| clamp_on_kick | outrun_tank | the boost's hold pin wired to kick in the level above | gate_oxide at ff_hot: a listed miss, 1.5998 V, because the mirror boost lifts no gate above vdd |
+| clamp_on_kick_rise | outrun_tank | the same slip | rise_time: caught, 55.21 ns at tt, 77.54 ns at ss_cold and 36.47 ns at ff_hot |
 | switch_strip_short | tank_switch | the switch's via loop one strip short, so the last strip floats | LVS: caught |
-| kick_from_data | outrun_tank | the kick inverter driven from data_b instead of hold, in schematic and layout alike, so kick rises with data and the boost never fires | model_rise: caught, 83.77 ns at tt, 125.49 ns at ss_cold and 92.90 ns at ff_hot (CI run at e3808d8); under the slip the model agrees with the transistors within 10.6, 12.4 and 18.6% |
+| kick_from_data | outrun_tank | the kick inverter driven from data_b instead of hold, in schematic and layout alike, so kick rises with data and the boost never fires | model_rise: caught, 92.97 ns at tt, 127.26 ns at ss_cold and 83.65 ns at ff_hot; under the slip the model agrees with the transistors within 19.1, 12.0 and 11.3% |
+| hold_to_vss | fsk_unit | the unit's hold resistors returned to vss in place of its plates, in schematic and layout alike, so nothing holds the off plates above vss | cap_step: a listed miss, 70.8 to 70.9, 79.5 and 62.1 to 62.3 fF at tt, ss_cold and ff_hot, because the off pull-downs and the switch rectify the swing and lift the plates within a few cycles; the harm shows only in the off plates' lowest voltage, which no row judges |
+
+The figures are from the CI run that the Results name. Under hold_to_vss the off plates fall to -0.31, -0.38 and -0.22 V at tt, ss_cold and ff_hot, against -0.16, -0.17 and -0.14 V in the unit as drawn.
 
 ## Envelope model
 
-`outrun_tank/model.py` integrates the complex envelope of v(antp) - v(antn) (2 C da/dt = (I1/A - 1/R_tank - G_switch) a + the boost edge's kick), with I1 = min(G_neg A, the pair's measured limited drive). `outrun_tank/model_bench.py` is the command bench `model` of the models configuration. At each corner it simulates the drawn cells in `benches/model/` (tank AC over bands 0, 7 and 15 with G_neg over tail and boost current, the pair's describing function over amplitude and boost current, the driver, tail and boost waveforms after an idle, the switch conductance against its gate, a start deck of the tank cells with the tail and boost driven as in the macro after one zero, six zeros and 2 us of idle, from which the model takes the NMOS pair's share of the current while the common mode charges, and a `.noise` floor estimate with the sparse solver) and one transient of the whole macro, and prints the rise against the transistors, after the idle and after a single zero (rise_error_single_zero_pct: 6.26, 16.38 and 2.93% at tt, ss_cold and ff_hot in the CI run at e3808d8, not a row), and the eyes of long PRBS7 (16 periods) and PRBS15 (4095 bits) at 16 and 20 Mb/s. The noise floor (about 20 uV) is an estimate, since ngspice has no periodic noise analysis. Six attempts at the rise agreement are recorded among the design failures (Envelope model rise against the transistors); the sixth, the start deck, meets the row at every corner (5.38, 4.53 and 1.99%). `make sheet SHEET_RUN=FOLDER` writes the datasheet's curves into `doc/` from the run folder of a whole signoff run of the models configuration. `make budget` makes the supply, temperature, schematic and mismatch runs behind the error budget (`budget/run.sh`, four runs side by side), outside CI.
+`outrun_tank/model.py` integrates the complex envelope of v(antp) - v(antn) (2 C da/dt = (I1/A - 1/R_tank - G_switch) a + the boost edge's kick), with I1 = min(G_neg A, the pair's measured limited drive). `outrun_tank/model_bench.py` is the command bench `model` of the models configuration. At each corner it simulates the drawn cells in `benches/model/` (tank AC over bands 0, 7 and 15 with G_neg over tail and boost current, the pair's describing function over amplitude and boost current, the driver, tail and boost waveforms after an idle, the switch conductance against its gate, a start deck of the tank cells with the tail and boost driven as in the macro after one zero, six zeros and 2 us of idle, from which the model takes the NMOS pair's share of the current while the common mode charges, and a `.noise` floor estimate with the sparse solver) and one transient of the whole macro, and prints the rise against the transistors, after the idle and after a single zero, and the eyes of long PRBS7 (16 periods) and PRBS15 (4095 bits) at 16 and 20 Mb/s. The noise floor (about 20 uV) is an estimate, since ngspice has no periodic noise analysis. The rise agreement is 5.37, 4.80 and 2.05% at tt, ss_cold and ff_hot. After a single zero it is 6.42, 17.31 and 2.93% (not a row); at ss_cold the model rises late there, because its boost current comes from a deck in which the boost fires into a held pair, and the design failures give the analysis (Envelope model after a single zero).
 
-The raw-file reader in `outrun_tank/rawfile.py` is kept. The source of the Python libraries that read raw files was read but not run, and only spicelib among them reads ngspice binary transient data. It accepts a header that announces more variables than it lists, values that are not finite and a time vector that runs backwards, finds a truncated data section only when a trace is first read, and gives a bare ValueError for a garbled point count, while the tests require each of these cases to stop with a message that names the file.
+The FSK mode of the model takes the running tank's frequency against fsk_unit's gate voltage from an AC run of the tank cells with the unit at band 7 (`benches/model/fsk_tank.spice`), and the gate's waveform after each data edge from data_driver in FSK mode driving the drawn unit (`benches/model/fsk_drive.spice`). It integrates the phase over 4095 bits of PRBS15 at 4 Mb/s. Its deviation is 0.955, 0.985 and 0.921 MHz at tt, ss_cold and ff_hot, against 1.004, 1.140 and 0.864 MHz on the transistors at the tuned setting, since the model reads its tones at band 7 and vtune at vdd/2. The model bench prints the 99% and -20 dB widths of both modes: 73.9, 63.9 and 76.8 MHz and 9.5, 9.7 and 11.3 MHz for OOK at 16 Mb/s, and 4.64, 4.69 and 4.59 MHz and 5.07, 5.06 and 5.09 MHz for FSK at 4 Mb/s. The OOK widths come from the envelope alone, and its -20 dB width is measured against the carrier line at about 120 kHz of resolution, so it depends on that resolution. The datasheet plots both spectra.
+
+`make sheet SHEET_RUN=FOLDER` writes the datasheet's curves into `doc/` from the run folder of a whole signoff run of the models configuration. `make budget` makes the supply, temperature, schematic, mismatch and converged-reading runs behind the error budget and the design review (`budget/run.sh`, up to four runs side by side), outside CI.
 
 ## Simulation time
 
-The time of each bench in the CI run at commit e3808d8, read from the times of its run folder (from its first file to its last; each ngspice run is one thread, with runs side by side on eight cores, so this is close to its CPU time), and for the prbs and model benches also the CPU time that each deck prints:
+The time of each bench in the CI run at commit b973acb, read from the times of its run folder (from its first file to its last; each ngspice run is one thread, with runs side by side on eight cores and more runs than cores most of the time, so the wall time of a run exceeds its CPU time), and for the command benches also the CPU time that each deck prints:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| edges (band 0 and band 15, 2.71 us each, 60 ps ceiling) | 122 s | 107 s | 114 s |
-| edges, each of 20 mismatch samples at tt | 120 s on average, 2398 s in all | | |
-| prbs (search runs of 1.06 us, then 9.0 us of PRBS7) | 318 s (2 search runs of 28 s, PRBS7 256 s) | 300 s (3 search runs of 23 to 26 s, PRBS7 221 s) | 435 s (9 search runs of 21 to 32 s, PRBS7 198 s) |
-| tuning (48 settings of 160 ns) | 277 s | 238 s | 275 s |
-| model (block decks, the start deck, one transient of the macro, the model's eyes) | 232 s (start 80 s, macro 62 s) | 188 s (start 48 s, macro 47 s) | 196 s (start 53 s, macro 55 s) |
-| amplitude, each of 20 mismatch samples at ss_cold | | 5 s on average, 102 s in all | |
-| power | 63 s | | |
-| standby (paced) | | | 16 s |
-| stress (paced) | | | 32 s |
+| prbs (search runs of 850 ns, the converged pair of the extremes pattern, 9.0 us of PRBS7) | 776 s (4 search runs, 152 s; converged 56 + 102 s; PRBS7 374 s) | 744 s (4 runs, 146 s; 60 + 103 s; PRBS7 348 s) | 978 s (8 runs, 277 s; two converged pairs, 96 + 197 s; PRBS7 318 s) |
+| fsk (search runs of 440 ns, the converged pair of the tones, 8.85 us of PRBS5) | 724 s (3 runs, 70 s; 58 + 117 s; PRBS5 478 s) | 779 s (3 runs, 74 s; 78 + 119 s; PRBS5 507 s) | 723 s (5 runs, 103 s; 62 + 124 s; PRBS5 432 s) |
+| tuning (48 settings of 160 ns) | 539 s | 504 s | 572 s |
+| model (block decks, the start deck, one transient of the macro, the FSK decks, the model's records) | 368 s (start 106 s, macro 59 s) | 348 s (start 74 s, macro 67 s) | 265 s (start 72 s, macro 60 s) |
+| edges (band 0 and band 15, 2.71 us each, 60 ps ceiling) | 211 s | 217 s | 203 s |
+| edges_mismatch, each of 20 samples at tt (paced through the idle) | 113 s on average, 2253 s in all | | |
+| amplitude, each of 20 mismatch samples at ss_cold | | 6 s on average, 111 s in all | |
+| power | 97 s | | |
+| standby (paced) | | | 32 s |
+| stress (paced) | | | 40 s |
 
-The benches of the models configuration took 90.2 core-minutes in all, the planted faults about 15 (kick_from_data reruns the model bench at three corners, 559 s; clamp_on_kick_rise the edges bench, 300 s), and the cells' DRC, LVS, extraction and block benches, the build and the tests the rest. The whole run (2026-12-25, clean clone, empty HOME, `/usr/bin/time -v` around `.ci/run`) took 21.8 minutes on eight cores and 111.6 core-minutes of user and system time (6591 s user, 103 s system). A second clean-clone run at efca966, which changed only documents, the pending list and a row's description, gave the same value in every row and took 20.6 minutes and 105.5 core-minutes (6233 s user, 95 s system), so the same run varies by about 6%. Both runs are over what the release asks (20 minutes and 90 core-minutes), and the time stays on signoff/pending (ci_core_minutes). The PRBS7 deck stays within 10 minutes of one core at every corner (256 s at tt, the longest).
+The whole run (2026-12-25, clean clone, empty HOME, `/usr/bin/time -v` around `.ci/run`) took 37.2 minutes on eight cores and 196.1 core-minutes of user and system time (11621 s user, 146 s system). The models configuration's rows took 1702 s of it and its planted faults 484 s, most of that the model bench rerun at three corners under kick_from_data; the cells' own configurations ran beside it and had ended before its rows did. A first clean-clone run at b49386c, with the same circuits and benches and every figure the same, ran the configurations one after another and took 40.8 minutes and 184.6 core-minutes. Both are over the specification's 30 minutes and the architecture's 90 core-minutes, and the time stays on signoff/pending (ci_core_minutes). The PRBS7 deck (374 s at tt, the longest) and the PRBS5 deck (507 s at ss_cold) each stay within 10 minutes of one core.
 
-Against the CI run at 5d1d254 (20.5 minutes, 115.5 core-minutes), the step pacer took the standby bench from 111 to 16 s and the stress bench from 98 to 32 s, and the tuning bench, now with its teraohm shunt, ran in 238 to 277 s against 329 to 381 s. The new work took more: the prbs search adds 56 to 237 s a corner, most at ff_hot, where it needed 9 runs, and the model's start deck 48 to 80 s. The edges bench, 23 runs, is still about 40% of the CPU time. The run at aaa46b6 took 16.4 minutes and 89.0 core-minutes, and the release 2 run at da3464c 13.2 minutes and 69.2 core-minutes, with the edges bench at 85 to 90 s a corner; the edges bench alone at tt, with nothing beside it, took 131 s on 2026-12-24 with the same deck, so part of the rise comes from the machine.
+Against release 4 (21.8 minutes and 111.6 core-minutes at e3808d8, 105.5 at efca966) the FSK bench adds about 37 core-minutes and the converged carrier reading about 10 (two pairs at ff_hot), while the paced mismatch samples take 113 s a sample against 211 s for the 60 ps edges deck at tt in the same run, about 33 core-minutes less over the 20. The machine was also slower: the edges bench took 203 to 217 s a corner against 107 to 122 s, and the PRBS7 deck 318 to 374 s against 198 to 256 s, with the load of the FSK benches beside them. signoff starts the runs in the order of the rows, the locked rows first, so the fsk bench, whose rows are the project's own and come last, starts about 15 minutes into the run, and its PRBS5 deck sets the end of the rows.
