@@ -76,7 +76,7 @@ Findings of the reviews
      - The varactor's rfmode=1 loss depends on how the device is split into instances.
      - serious
      - 18 two-finger devices a half, each in its own tapped well, rfmode=1 in the schematic, so the rows simulate the split that is drawn. The core, switch, bank and boost stay at rfmode=0, since their worst rfmode=1 loss is small (24 uS for the core as one instance).
-     - Varactor RF bench outside CI (release 2, ``signoff sim``): loss at ss_cold up to 164 uS as one instance and 29 to 88 uS as drawn. The least amplitude is held in CI by the tuning and amplitude_mismatch rows (row 5 and Findings of the builds).
+     - Varactor RF bench outside CI (release 2, ``signoff sim``): loss at ss_cold of 121 to 164 uS as one instance and 12 to 88 uS as drawn over the vtune range. The least amplitude is held in CI by the tuning and amplitude_mismatch rows (row 5 and Findings of the builds).
    * - 13
      - Extracted RF devices simulated finger by finger multiply every tank bench's time.
      - serious

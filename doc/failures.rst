@@ -121,6 +121,8 @@ Nothing else was cut. The edges bench, run for three corners and 20 mismatch sam
 
 The CI run of release 4 at e3808d8 (2026-12-25, clean clone, empty HOME) is the first with the pacer in the standby and stress benches. It took 21.8 minutes and 111.6 core-minutes. The pacer took the standby bench from 111 to 16 s and the stress bench from 98 to 32 s, but the prbs search and the model's start deck of release 4 added about 10 core-minutes, so the run is still over the 20 minutes and 90 core-minutes (README, Simulation time). The 20 mismatch samples of the edges bench, 40 core-minutes, cannot take the paced deck on their own: the specification's mismatch row, copied from the lock, judges edges.rise_ns, so the samples run the deck that the corner rows need, whose first fall the pacer moves. ci_core_minutes stays on signoff/pending.
 
+Release 5 moved the 20 mismatch samples to their own deck, edges_mismatch, with the step paced through the idle, whose rises agree with the edges bench within 0.47% at tt; it took 113 s a sample against 211 s for the 60 ps deck in the same run. The FSK bench and the converged carrier reading added more: the first clean-clone CI run of release 5 (commit b49386c, 2026-12-25) took 40.8 minutes and 184.6 core-minutes. The run showed that signoff starts the runs in the order of the rows, the locked rows first, so the fsk bench, whose rows come last, started about 11 minutes in and its PRBS5 deck set the end of the rows, and that the cells' configurations, run one after another before and after it, took about 8 minutes in all. Listing the fsk bench first in the configuration did not move it, and running the cells' configurations beside the models configuration gave 37.2 minutes and 196.1 core-minutes (commit b973acb), every figure the same. ci_core_minutes stays on signoff/pending.
+
 Tuning bench stopped at tt
 --------------------------
 

@@ -10,6 +10,7 @@ import pytest
 from outrun_tank import fsk
 from outrun_tank.errors import MeasurementError
 from outrun_tank.prbs import prbs5
+from tests.test_prbs import longest_run
 from outrun_tank.rawfile import RawFileError, read_raw
 from tests.cases import fsk_records
 from tests.cases.fsk_records import BIT, HIGH_TONE, LOW_TONE, Transmitter, bits_to_holds, fsk_record, tone_pattern
@@ -17,14 +18,6 @@ from tests.cases.fsk_records import BIT, HIGH_TONE, LOW_TONE, Transmitter, bits_
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODE = 200e-9
 START = 300e-9
-
-
-def longest_run(bits, value):
-    longest = current = 0
-    for bit in bits:
-        current = current + 1 if bit == value else 0
-        longest = max(longest, current)
-    return longest
 
 
 def prbs_vectors(transmitter, bits=None, seed=3):

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from tests.cases.records import SUPPLY, data_waveform, simulator_time, write_raw
+from tests.cases.records import SUPPLY, bits_to_highs, data_waveform, simulator_time, write_raw
 
 LOW_TONE = 414.9e6
 HIGH_TONE = 416.5e6
@@ -71,14 +71,7 @@ class Transmitter:
 
 
 def bits_to_holds(bits, start, bit=BIT):
-    highs = []
-    for index, value in enumerate(bits):
-        begin = start + index * bit
-        if value and highs and math.isclose(highs[-1][1], begin):
-            highs[-1] = (highs[-1][0], begin + bit)
-        elif value:
-            highs.append((begin, begin + bit))
-    return highs
+    return bits_to_highs(bits, start, bit)
 
 
 def fsk_record(transmitter, highs, mode, stop, seed=3, end_high=False):
