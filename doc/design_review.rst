@@ -136,7 +136,7 @@ Findings of the reviews
      - 160 points a cycle still reads a tank 0.2 MHz low, so it cannot be checked against 320 points to 0.05 MHz.
      - serious
      - Frequencies that place a signal in the band are extrapolated as f160 + (f160 - f80) / 3 over groups paired by start time (``outrun_tank/converged.py``).
-     - Check against 320 points a cycle at every corner (Converged readings): @CHECK320@.
+     - Check against 320 points a cycle at every corner (Converged readings): every row figure within 0.031 MHz and every group within 0.050 MHz at all three corners.
    * - 25
      - No single step serves the FSK PRBS5 run: at 40 points both tones read low by more than the deviation, and 160 points is too slow.
      - serious
@@ -250,7 +250,35 @@ Converged readings
 
 The carrier and tone figures are extrapolated from 80 and 160 points a cycle. The extrapolation was checked once at every corner against a run at 320 points a cycle of the same extremes pattern at the setting that the prbs bench chose, with ``budget/run.sh converged_check`` (the carrier check bench, ``python3 -m outrun_tank.prbs_bench --check``).
 
-@CHECKTABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and setting
+     - low, high and middle, extrapolated (MHz)
+     - the same at 320 points (MHz)
+     - largest difference of the three (MHz)
+     - largest difference of one group (MHz)
+     - groups
+   * - tt, band 5, vtune 0.611 V
+     - 414.72, 417.72, 416.22
+     - 414.69, 417.70, 416.19
+     - 0.029
+     - 0.050
+     - 187
+   * - ss_cold, band 3, vtune 0.598 V
+     - 415.23, 417.35, 416.29
+     - 415.23, 417.35, 416.29
+     - 0.006
+     - 0.009
+     - 198
+   * - ff_hot, band 8, vtune 0.515 V
+     - 413.71, 418.38, 416.05
+     - 413.68, 418.39, 416.04
+     - 0.030
+     - 0.047
+     - 192
+
+The tt run was made on the circuits and benches of commit b973acb (``signoff sim`` of the carrier check on a copy of the models configuration, 2026-12-25) and chose the setting of the CI run. The ss_cold and ff_hot runs were made earlier the same day, at commit bc55634, before the fixture's teraohm shunt (design failures, Search deck stopped at tt with the drawn data_driver), where the search chose settings within 0.001 V of the CI run's; the tt run of that batch stopped on the deck fault that the shunt mends. Every row figure agrees with 320 points within 0.031 MHz and every single group within 0.050 MHz. The 320-point run itself reads low by gear's error, about 0.05 MHz by the estimate of finding 24, which is the size of the differences found. The fsk bench's tones were checked the same way at tt only, during its design, with data_driver and fsk_unit on their schematics: the settled tones of a 320-point run read 0.048 and 0.050 MHz below the extrapolated ones.
 
 Crossing runs
 -------------
