@@ -1,7 +1,7 @@
 Error budget
 ============
 
-Each main figure of the transmitter is split below into the shares that move it away from its typical value: process corner, supply, temperature, mismatch, extraction and the envelope model's own error. The typical value is the tt corner (1.2 V, 27 C) with the six drawn cells extracted. The corners change process, passives, supply and temperature together, so the supply and temperature shares are measured on their own at tt, and the part of a corner that they do not explain is process and passives. The shares are not strictly additive. The margin is the distance from the worst corner to the specification's limit, and is then set against the mismatch spread, which no corner contains. The runs were made on the circuit of release 3, before the varactor's gate divider (Rtp, Rtn) and the 28-finger tail of release 4, and were not repeated; the amplitude section adds the figures of release 4's CI run, and the FSK section those of release 5. Every carrier frequency here is read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Integration bias).
+Each main figure of the transmitter is split below into the shares that move it away from its typical value: process corner, supply, temperature, mismatch, extraction and the envelope model's own error. The typical value is the tt corner (1.2 V, 27 C) with the six drawn cells extracted. The corners change process, passives, supply and temperature together, so the supply and temperature shares are measured on their own at tt, and the part of a corner that they do not explain is process and passives. The shares are not strictly additive. The margin is the distance from the worst corner to the specification's limit, and is then set against the mismatch spread, which no corner contains. The runs were made on the circuit of release 3, before the varactor's gate divider (Rtp, Rtn) and the 28-finger tail of release 4, and were not repeated; the amplitude section adds the figures of release 4's CI run, and the FSK section those of release 5. Every carrier frequency here is read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Step rule and integration bias).
 
 Runs
 ----

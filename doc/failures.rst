@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met in simulation or layout, with its cause and the fix that was kept. The entries of the first whole circuit come first, with figures from the schematic. Those of the drawn cells follow. Unless an entry says otherwise, a figure is from a ``signoff sim CONFIG BENCH --corner CORNER`` run made on 2026-12-24, on the schematic where the cell was not yet drawn and on the extracted layout where the entry says so. Every carrier frequency here is read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Integration bias).
+Each entry is a failure met in simulation or layout, with its cause and the fix that was kept. The entries of the first whole circuit come first, with figures from the schematic. Those of the drawn cells follow. Unless an entry says otherwise, a figure is from a ``signoff sim CONFIG BENCH --corner CORNER`` run made on 2026-12-24, on the schematic where the cell was not yet drawn and on the extracted layout where the entry says so. Every carrier frequency here is read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Step rule and integration bias).
 
 Slow rise at ss_cold, band 15
 -----------------------------
@@ -115,7 +115,7 @@ CI over its CPU budget
 The whole CI run at commit d23e038 took 21.5 minutes on eight cores and 115.7 core-minutes (``/usr/bin/time`` around ``.ci/run`` in a clean clone on 2026-12-24), against the 90 core-minutes of the architecture (outrun-tank architecture, Simulation). The run at aaa46b6 had taken 89.0 with the same circuits and decks. Each bench took 1.2 to 1.45 times as long as in the earlier runs (edges 1.4, prbs 1.3, tuning 1.2), and the edges bench alone at tt, with nothing beside it, took 131 s against 85 to 90 s a corner in the run at da3464c, so most of the rise comes from the machine and not from the project.
 
 #. The model's tank deck spent 198 s of CPU at ss_cold, where the operating point of each of its 75 points stalled on singular internal nodes of the bank's extracted rppd. A teraohm from every node to ground (``.option rshunt``) takes it to 32 s, and the model bench printed the same figures at all three corners. The CI run at 5d1d254 still took 115.5 core-minutes, because the other benches ran up to 10% slower than in the d23e038 run.
-#. A step pacer holds the time step at 55 ps only where the tank runs or collapses, with a 1 ns ceiling in the idle (design review, Step rule of release 4). The standby, stress and model drive decks take it and save about 2 core-minutes with every figure within the step rule's bound at every corner (``signoff sim`` runs of 2026-12-24). On the edges bench it halves the time of each of the 23 runs, about 19 core-minutes, but moves the fall of the first edge after the 400 ns one past the bound at tt and ff_hot, as a 59 ps or 58 ps ceiling does too, so that bench keeps its 60 ps ceiling. No CI run has been made with the pacer.
+#. A step pacer holds the time step at 55 ps only where the tank runs or collapses, with a 1 ns ceiling in the idle (design review, Step rule and integration bias). The standby, stress and model drive decks take it and save about 2 core-minutes with every figure within the step rule's bound at every corner (``signoff sim`` runs of 2026-12-24). On the edges bench it halves the time of each of the 23 runs, about 19 core-minutes, but moves the fall of the first edge after the 400 ns one past the bound at tt and ff_hot, as a 59 ps or 58 ps ceiling does too, so that bench keeps its 60 ps ceiling. No CI run has been made with the pacer.
 
 Nothing else was cut. The edges bench, run for three corners and 20 mismatch samples, is about 40% of the CPU time, and its 2 us of idle before the first edge is that of the design review and the architecture. ngspice's KLU solver was tried on 300 ns of the edges deck and stopped with a time step too small within the first picosecond, at the data driver. ci_core_minutes stays on signoff/pending.
 

@@ -158,7 +158,7 @@ The benches in `benches/` are plain ngspice decks. They share `benches/fixture.s
 | data_driver | data_driver | 10 to 90% edges of swb, kick and en, and the lead of hold over kick on both data edges, with the drawn tank switch, boost, tail mirror and core pair as loads; fsk on both data edges with mode high |
 | fsk_unit_step | fsk_unit | differential capacitance step at 416 MHz between fsk low and high at 300, 750 and 1125 mV of swing, pins at 0.25 V with 0.3 pF pads, fsk from a kit buffer; also the on unit's Q, the off plates' lowest voltage and the settle after each fsk edge |
 
-The RF benches (`*_rf.spice`) compare each cell under the kit's models with rfmode=0, rfmode=1 as one instance and rfmode=1 finger by finger; no row uses them (design review, Findings of release 2).
+The RF benches (`*_rf.spice`) compare each cell under the kit's models with rfmode=0, rfmode=1 as one instance and rfmode=1 finger by finger; no row uses them (design review, finding 12).
 
 The measurement code is the Python package `outrun_tank` (numpy and scipy). It reads ngspice binary raw files, takes the envelope of v(antp) - v(antn) as the magnitude of the analytic signal after a zero-phase band-pass of 150 MHz to 1 GHz, times rises from data at 10% of vdd to the envelope at 90% of its steady amplitude and falls from 90% to 10%, and slices the PRBS7 envelope once a bit at the phase of the widest eye against half the steady amplitude. The steady amplitude is the median envelope over the last 100 ns of the longest one. The peak ratio is the largest envelope inside a one over the steady amplitude. The carrier spread is the range of the frequencies of every run of four carrier cycles inside the ones of PRBS7, from 15 ns after each rising edge to 5 ns before each fall. The band-pass is zero-phase, so it spreads the tank's collapse a few nanoseconds back from the fall, and groups there read its ringing and not the carrier. The common mode of the first one after the idle is (v(antp) + v(antn)) / 2 after a zero-phase fourth-order Bessel low-pass at 200 MHz, which removes its ripple at twice the carrier without ringing on the boost's kick. Its running value is its median over the same 100 ns as the steady amplitude. cm_overshoot_mv is its peak above that value inside the one, and cm_settle_ns runs from data at 10% of vdd, as the rise does, until it stays within 20 mV of that value.
 
