@@ -160,11 +160,11 @@ The benches in `benches/` are plain ngspice decks. They share `benches/fixture.s
 
 The RF benches (`*_rf.spice`) compare each cell under the kit's models with rfmode=0, rfmode=1 as one instance and rfmode=1 finger by finger; no row uses them (design review, finding 12).
 
-The measurement code is the Python package `outrun_tank` (numpy and scipy). It reads ngspice binary raw files, takes the envelope of v(antp) - v(antn) as the magnitude of the analytic signal after a zero-phase band-pass of 150 MHz to 1 GHz, times rises from data at 10% of vdd to the envelope at 90% of its steady amplitude and falls from 90% to 10%, and slices the PRBS7 envelope once a bit at the phase of the widest eye against half the steady amplitude. The steady amplitude is the median envelope over the last 100 ns of the longest one. The peak ratio is the largest envelope inside a one over the steady amplitude. The carrier spread is the range of the frequencies of every run of four carrier cycles inside the ones of PRBS7, from 15 ns after each rising edge to 5 ns before each fall. The band-pass is zero-phase, so it spreads the tank's collapse a few nanoseconds back from the fall, and groups there read its ringing and not the carrier. The common mode of the first one after the idle is (v(antp) + v(antn)) / 2 after a zero-phase fourth-order Bessel low-pass at 200 MHz, which removes its ripple at twice the carrier without ringing on the boost's kick. Its running value is its median over the same 100 ns as the steady amplitude. cm_overshoot_mv is its peak above that value inside the one, and cm_settle_ns runs from data at 10% of vdd, as the rise does, until it stays within 20 mV of that value.
+The measurement code is the Python package `outrun_tank` (numpy and scipy). It reads ngspice binary raw files, takes the envelope of v(antp) - v(antn) as the magnitude of the analytic signal after a zero-phase band-pass of 150 MHz to 1 GHz, times rises from data at 10% of vdd to the envelope at 90% of its steady amplitude and falls from 90% to 10%, and slices the PRBS7 envelope once a bit at the phase of the widest eye against half the steady amplitude. The steady amplitude is the median envelope over the last 100 ns of the longest one. The peak ratio is the largest envelope inside a one over the steady amplitude. The carrier spread is the range of the frequencies of every run of four carrier cycles inside the ones of the extremes pattern below, from 15 ns after each rising edge to 5 ns before each fall; the same figure over PRBS7 at 40 points a cycle is printed beside it. The band-pass is zero-phase, so it spreads the tank's collapse a few nanoseconds back from the fall, and groups there read its ringing and not the carrier. The common mode of the first one after the idle is (v(antp) + v(antn)) / 2 after a zero-phase fourth-order Bessel low-pass at 200 MHz, which removes its ripple at twice the carrier without ringing on the boost's kick. Its running value is its median over the same 100 ns as the steady amplitude. cm_overshoot_mv is its peak above that value inside the one, and cm_settle_ns runs from data at 10% of vdd, as the rise does, until it stays within 20 mV of that value.
 
 Figures that place the carrier or a tone in the band are read on converged steps (`outrun_tank/converged.py`). The same deck is run with the step held at 80 and at 160 points a cycle of 416 MHz (30 and 15 ps), by a ceiling or, through a long idle, by the step pacer with its period scaled to the step. The four-cycle groups of the two runs are paired by their start time, and each group's frequency is extrapolated as f160 + (f160 - f80) / 3, since gear of order 2 reads a tank low by an error that goes as the square of the step. The OOK extremes pattern holds the first one after 2 us of idle, the longest one of PRBS7 (seven bits), and single ones after one zero and after six zeros.
 
-The FSK demodulator (`outrun_tank/fsk.py`) takes the interpolated zero crossings of v(antp) - v(antn), fits a least-squares period to the crossings of each bit after its first 25 ns, and slices each bit's frequency against the middle of the run's own bit frequencies, since at 40 points a cycle both tones read low by more than the deviation. A count of crossings is not used, because a 250 ns bit holds about 208 crossings at either tone and the count rounds with the phase at the bit's start. The 99% width of continuous-phase FSK at the measured deviation comes from a Welch spectrum of its phase over PRBS15 (`outrun_tank/spectrum.py`).
+The FSK demodulator (`outrun_tank/fsk.py`) takes the interpolated zero crossings of v(antp) - v(antn), fits a least-squares period to the crossings of each bit after its first 25 ns, and slices each bit's frequency against the middle of the run's own bit frequencies (halfway between the medians of the two groups), since at 40 points a cycle both tones read low by more than the deviation. A count of crossings is not used, because a 250 ns bit holds about 208 crossings at either tone and the count rounds with the phase at the bit's start. The 99% width of continuous-phase FSK at the measured deviation comes from a Welch spectrum of its phase over PRBS15 (`outrun_tank/spectrum.py`).
 
 A one whose envelope never reaches 90% of the steady amplitude before data falls is given the time from data at 10% to data at 90% on its fall as its rise, so the rise row fails with a figure. Such a one has no fall time when the envelope does not reach 90% before the next rising edge either. Both cases are written to stderr, as is a common mode that has not settled when data falls, whose settling time is then taken to the data fall. Bad input (a truncated or garbled raw file, a missing vector, no data edge, no data pulse that falls again, a steady amplitude under 1 mV) ends with a message and a non-zero exit, and no figure is printed.
 
