@@ -28,7 +28,7 @@ VTUNE_MARGIN = 0.1
 BAND_STEP = 5.2e6
 VTUNE_SLOPE = -25e6
 MAX_RUNS = 12
-# the 40-point search reads the carrier 0.7 to 1.4 MHz under the converged reading, so it aims
+# the 40-point search reads the carrier 0.7 to 1.6 MHz under the converged reading, so it aims
 # low by about that; the bias measured at the first confirmation replaces this guess
 SEARCH_BIAS = 1.0e6
 SEARCH_TOLERANCE = 0.15e6
