@@ -120,16 +120,20 @@ def edge_delays(time, rises, falls):
     return time - last_rise, time - last_fall, high
 
 
-def drive_waveforms(drive, time, rises, falls):
+def edge_responses(time, rises, falls, pairs):
+    """Each (after the rise, after the fall) pair of responses, followed from the data edge that came last."""
     since_rise, since_fall, high = edge_delays(time, np.sort(rises), np.sort(falls))
 
     # before the first edge the blocks sit where a long zero leaves them
-    since_fall = np.where(np.isfinite(since_fall), since_fall, drive.tail_off.delay[-1])
+    since_fall = np.where(np.isfinite(since_fall), since_fall, pairs[0][1].delay[-1])
     since_rise = np.where(np.isfinite(since_rise), since_rise, 0.0)
+    return [np.where(high, on.at(since_rise), off.at(since_fall)) for on, off in pairs]
 
-    tail = np.where(high, drive.tail_on.at(since_rise), drive.tail_off.at(since_fall))
-    boost = np.where(high, drive.boost_on.at(since_rise), drive.boost_off.at(since_fall))
-    gate = np.where(high, drive.gate_on.at(since_rise), drive.gate_off.at(since_fall))
+
+def drive_waveforms(drive, time, rises, falls):
+    tail, boost, gate = edge_responses(time, rises, falls, [(drive.tail_on, drive.tail_off),
+                                                            (drive.boost_on, drive.boost_off),
+                                                            (drive.gate_on, drive.gate_off)])
     return tail, boost, drive.switch(gate)
 
 
@@ -298,10 +302,7 @@ def fsk_frequency(tones, bits, start, bit_period, step=STEP):
     """Instantaneous tank frequency over BITS sent from START; the unit's gate is high while data is low."""
     time = np.arange(0.0, start + (len(bits) + 1) * bit_period, step)
     rises, falls = bit_edges(bits, start, bit_period)
-    since_rise, since_fall, high = edge_delays(time, rises, falls)
-    since_fall = np.where(np.isfinite(since_fall), since_fall, tones.after_fall.delay[-1])
-    since_rise = np.where(np.isfinite(since_rise), since_rise, 0.0)
-    gate = np.where(high, tones.after_rise.at(since_rise), tones.after_fall.at(since_fall))
+    gate, = edge_responses(time, rises, falls, [(tones.after_rise, tones.after_fall)])
     return time, tones.frequency_at(gate)
 
 
