@@ -9,7 +9,7 @@ from .envelope import differential_envelope
 from .errors import MeasurementError
 from .rawfile import read_raw
 from .supply import delivered_power, energy
-from .timing import STEADY_WINDOW, falling_crossings, rising_crossings
+from .timing import STEADY_WINDOW, crossing, falling_crossings, rising_crossings
 
 SKIP = 25e-9
 # a record that stops at the end of the last bit may stop a rounding error short of it
@@ -122,7 +122,10 @@ def sent_bits(record, start, bit_period, count):
 
 def decode(path, start, bit_period, reference):
     """Decodes the bits from START in the record at PATH, after checking that its data sends REFERENCE."""
-    record = read_raw(path)
+    return decode_record(read_raw(path), path, start, bit_period, reference)
+
+
+def decode_record(record, path, start, bit_period, reference):
     count = len(reference)
     with post.about(path):
         sent = sent_bits(record, start, bit_period, count)
@@ -291,9 +294,7 @@ def start_time(grid, envelope, rise, amplitude, deadline, fraction=START_FRACTIO
     index = inside[0]
     if index == 0 or grid[index - 1] < rise:
         return Start(max(grid[index] - rise, 0.0), True)
-    before, after = envelope[index - 1], envelope[index]
-    level = fraction * amplitude
-    moment = grid[index - 1] + (level - before) / (after - before) * (grid[index] - grid[index - 1])
+    moment = crossing(grid, envelope, fraction * amplitude, index - 1)
     return Start(max(moment - rise, 0.0), True)
 
 
@@ -318,8 +319,8 @@ class PatternFigures:
 
 def pattern_figures(path, start, bit_period, reference):
     """Bits, tone amplitudes, start and average power of a PRBS record in FSK mode."""
-    decoded = decode(path, start, bit_period, reference)
     record = read_raw(path)
+    decoded = decode_record(record, path, start, bit_period, reference)
     stop = start + len(reference) * bit_period
     if record.time[-1] >= stop - END_SLACK:
         stop = min(stop, float(record.time[-1]))
