@@ -50,12 +50,10 @@ class Reading:
 
     def figures(self, prefix):
         """The 160-point, the 80-point and the extrapolated reading of the lowest, highest, middle and spread."""
-        readings = ((f"_{FINE_POINTS}", self.fine), (f"_{COARSE_POINTS}", self.coarse), ("", self.converged))
-        figures = []
-        for name in ("low", "high", "middle", "spread"):
-            for suffix, values in readings:
-                figures.append((f"{prefix}_{name}{suffix}_mhz", self.summary(values)[name] / 1e6))
-        return figures
+        summaries = [(f"_{FINE_POINTS}", self.summary(self.fine)), (f"_{COARSE_POINTS}", self.summary(self.coarse)),
+                     ("", self.summary(self.converged))]
+        return [(f"{prefix}_{name}{suffix}_mhz", summary[name] / 1e6)
+                for name in ("low", "high", "middle", "spread") for suffix, summary in summaries]
 
 
 def paired_reading(fine, coarse):
