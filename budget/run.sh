@@ -12,6 +12,11 @@ configure() {
     done
 }
 
+configure_boost() {
+    cp signoff/boost.toml build/budget/$name.toml
+    cat budget/crossings.toml >> build/budget/$name.toml
+}
+
 run() {
     echo "$name started $(date -u)"
     if signoff sim build/budget/$name.toml "$@" > build/budget/$name.log 2>&1; then
@@ -48,6 +53,16 @@ for name in ${*:-vdd_low vdd_high temp_cold temp_hot schematic power_mismatch ca
 
         # the integrator's bias on the steady carrier, 60 ps against 15 ps
         integration) configure integration; run integration --corner tt,ss_cold,ff_hot -j 1 & ;;
+        # the crossings of the specification's ranges on the drawn macro: ss with wcs passives at 85 C,
+        # ff with bcs passives at 0 C, and ff at 85 C and 1.32 V with wcs passives
+        crossing_ss) configure; run edges prbs stress fsk --corner ss_cold --samples 0 -j 2 --at temp=85 & ;;
+        crossing_ff_cold) configure; run edges prbs stress fsk --corner ff_hot --samples 0 -j 2 --at temp=0 & ;;
+        crossing_ff_wcs) configure crossings; run edges prbs stress fsk --corner ff_hot_wcs --samples 0 -j 2 & ;;
+        crossing_amplitude) configure; run amplitude --corner ss_cold --samples 20 -j 2 --at temp=85 & ;;
+        crossing_boost_ss) configure_boost; run boost --corner ss_cold -j 1 --at temp=85 & ;;
+        crossing_boost_ff_cold) configure_boost; run boost --corner ff_hot -j 1 --at temp=0 & ;;
+        crossing_boost_ff_wcs) configure_boost; run boost --corner ff_hot_wcs -j 1 & ;;
+
         *) echo "budget/run.sh: no run named $name" >&2; exit 2 ;;
     esac
     started=$((started + 1))

@@ -110,7 +110,7 @@ Findings of the reviews
    * - 19
      - fsk_unit's off nodes left at vss would forward-bias on an OOK one at ff_hot and make the deviation follow the amplitude.
      - serious
-     - The unit's off plates are held on their own pin through 400 kOhm rppd, as the bank's units are.
+     - The unit's off plates are held on their own pin through 200 kOhm rppd (0.5 um by 390 um, seven bars), the bank's own hold cell, as the bank's units are. A first cut drew 400 kOhm and went back to 200 kOhm (design failures, fsk_unit sized on the schematic).
      - fsk_unit block bench at the corners and crossings, lowest off-plate voltage and the step at both amplitude ends: the off plates' lowest voltage on the 1125 mV overshoot is -0.155, -0.166 and -0.140 V at tt, ss_cold and ff_hot, the step 69.0, 77.8 and 60.2 fF moves by under 0.1 fF between 300 and 1125 mV, and the deviation on the macro is 1.004, 1.140 and 0.864 MHz.
    * - 20
      - The model's start depends on the length of the zero before the edge.
