@@ -18,14 +18,18 @@ all: netlists layouts merged stimulus
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-netlists: $(CELLS:%=build/xschem/%.spice)
+netlists: $(CELLS:%=build/xschem/%.spice) build/xschem/ook_tx.spice
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
-layouts: $(DRAWN:%=build/layout/%.gds)
+# the macro's LVS netlist: the level above, then its leaves
+build/xschem/ook_tx.spice: spice/ook_tx.spice $(CELLS:%=build/xschem/%.spice)
+	cat $^ >$@
+
+layouts: $(DRAWN:%=build/layout/%.gds) build/lef/ook_tx.lef
 
 # magic leaves EXTBlock out of its rppd cells
 build/layout/%.gds: layout/%.tcl layout/shapes.tcl layout/extblock.py
@@ -34,8 +38,14 @@ build/layout/%.gds: layout/%.tcl layout/shapes.tcl layout/extblock.py
 	@test -s $@ || { echo "magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
+# the macro reads its leaves' GDS as they are, EXTBlock included, and writes its abstract beside it
+build/layout/ook_tx.gds build/lef/ook_tx.lef &: layout/ook_tx.tcl layout/shapes.tcl $(CELLS:%=build/layout/%.gds)
+	@mkdir -p build/lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ook_tx.tcl </dev/null >ook_tx.log 2>&1 || { tail -20 ook_tx.log; exit 1; }
+	@test -s build/layout/ook_tx.gds -a -s build/lef/ook_tx.lef || { echo "magic wrote no layout or abstract for ook_tx"; tail -20 build/layout/ook_tx.log; exit 1; }
+
 # the models configuration simulates the drawn cells from these, one device per schematic device
-merged: $(DRAWN:%=build/merged/%.spice)
+merged: $(CELLS:%=build/merged/%.spice)
 
 build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml layout/merge_fingers.py
 	@mkdir -p build/merged
