@@ -74,6 +74,26 @@ foreach {x1 y1 x2 y2} [list 0.2 [expr {0.2 - $top}] [expr {$width - 0.2}] [expr 
 set busend 403.0
 mirrored metal7 0 58.0 $busend 78.0
 
+# a second TopMetal2 strip over the fixed capacitors, behind a slit to stay under 30 um wide,
+# dropped onto their straps so that the tank current leaves TopMetal2 beside them and not
+# along the bank's band; metal5 straps get a TopMetal1 cover, all in the bank's own frame
+proc bank {x} {
+    return [expr {259.5 - $x}]
+}
+mirrored metal7 0 23.0 [bank 166.5] 52.5
+foreach {x1 x2 side plate} {
+    168.3 187.5 1 top 190.5 209.7 1 top 213.0 233.5 1 bottom 235.5 256.0 1 bottom
+    167.5 188.0 -1 bottom 190.0 210.5 -1 bottom 213.8 233.0 -1 top 236.0 255.2 -1 top
+} {
+    set left [bank $x2]
+    set right [bank $x1]
+    if {$plate eq "bottom"} {
+        rect metal6 $left [expr {$side * 23.5}] $right [expr {$side * 59.5}]
+        rect via5 [expr {$left + 0.5}] [expr {$side * 24.5}] [expr {$right - 0.5}] [expr {$side * 56.0}]
+    }
+    rect via6 [expr {$left + 1.0}] [expr {$side * 24.0}] [expr {$right - 1.0}] [expr {$side * 51.5}]
+}
+
 # varactor and fsk_unit pins up to the buses along one metal5 band
 mirrored metal5 286.2 57.0 371.93 64.0
 mirrored via5 286.7 60.0 371.43 63.5
@@ -226,8 +246,8 @@ rect metal1 487.68 13.8 $width 14.4
 pin vss metal1 [expr {$width - 1.0}] 0 $width 2.0 2
 
 # antenna pins at the left edge
-pin antp metal7 0 58.0 2.0 78.0 11
-pin antn metal7 0 -78.0 2.0 -58.0 12
+pin antp metal7 0 23.0 2.0 78.0 11
+pin antn metal7 0 -78.0 2.0 -23.0 12
 
 gds write ook_tx.gds
 lef write ../lef/ook_tx.lef
