@@ -19,14 +19,21 @@ vsupply vdd 0 {vdd}
 vcore vcore 0 {vdd}
 
 * antenna loop, pads and pad trunks
-* each trunk is 2 squares of TopMetal2 over TopMetal1 (11 and 18 mOhm/sq), which a capacitance-only extraction leaves out
-.param rtrunk={2/(1/0.011+1/0.018)}
+* each trunk resistor carries its side's wiring in series with the tank, which a capacitance-only
+* extraction leaves out: the pad trunk, 2 squares of TopMetal2 over TopMetal1 (13.7 mOhm), the
+* macro's TopMetal2 strips and the bank's band from the pin to each load (19.0 mOhm), and the via
+* fields, TopMetal1 covers and metal5 straps down to the fixed capacitors and bank units (6.9 mOhm,
+* 252 and 224 TopVia2 cuts and 184 TopVia1 cuts at the fixed capacitors). Each part is weighted by
+* the square of the share of the tank current that it carries at band 15. Sheets of 11, 18 and
+* 88 mOhm/sq and cuts of 1.1 Ohm (TopVia2) and 2.2 Ohm (TopVia1) are those of the kit's Magic
+* extraction rules, whose high corner gives 54.9 mOhm a side
+.param rtrunkp=39.6m rtrunkn=39.6m
 lantenna padp antenna_mid {lantenna}
 rantenna antenna_mid padn {rantenna}
 cpadp padp 0 0.3p
 cpadn padn 0 0.3p
-rtrunkp padp antp {rtrunk}
-rtrunkn padn antn {rtrunk}
+rtrunkp padp antp {rtrunkp}
+rtrunkn padn antn {rtrunkn}
 
 * bias source of the chip: 20 uA mirrored out of the ibias pin
 ireference vcore bias_ref 20u
