@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .decks import run_template
+from .decks import DeckRun
 from .errors import MeasurementError
 
 CARRIER = 416e6
@@ -66,22 +66,42 @@ def paired_reading(fine, coarse):
                    np.asarray(fine[1])[fine_index])
 
 
-def run_at(setting, template, name, raw, params, points, groups):
-    """Runs TEMPLATE with its step at POINTS a carrier cycle and returns GROUPS of its record."""
+def start_at(setting, template, name, raw, params, points):
+    """Starts TEMPLATE with its step at POINTS a carrier cycle, writing its record as NAME_POINTS.raw."""
     run_name = f"{name}_{points}"
-    run_template(setting, template, run_name, {**params, "step": f"{step_seconds(points):.5e}"})
-    written = setting.folder / raw
-    if not written.exists():
-        raise MeasurementError(f"{run_name} deck wrote no {raw}")
-    path = setting.folder / f"{run_name}.raw"
-    written.replace(path)
+    return DeckRun(setting, template, run_name, {**params, "step": f"{step_seconds(points):.5e}"},
+                   raw=(raw, f"{run_name}.raw"))
+
+
+def finish_at(setting, run, groups):
+    """Waits for RUN and returns GROUPS of its record."""
+    run.wait()
+    path = setting.folder / f"{run.name}.raw"
+    if not path.exists():
+        raise MeasurementError(f"{run.name} deck wrote no {path.name}")
     return groups(path)
 
 
-def converged_reading(setting, template, name, raw, params, groups):
-    """Group frequencies at 80 and 160 points a cycle, paired, with their extrapolation."""
-    coarse = run_at(setting, template, name, raw, params, COARSE_POINTS, groups)
-    fine = run_at(setting, template, name, raw, params, FINE_POINTS, groups)
+def run_at(setting, template, name, raw, params, points, groups):
+    """Runs TEMPLATE with its step at POINTS a carrier cycle and returns GROUPS of its record."""
+    return finish_at(setting, start_at(setting, template, name, raw, params, points), groups)
+
+
+def converged_reading(setting, template, name, raw, params, groups, side_by_side=False):
+    """Group frequencies at 80 and 160 points a cycle, paired, with their extrapolation.
+
+    SIDE_BY_SIDE starts both runs at once, each ngspice on its own core.
+    """
+    if side_by_side:
+        runs = [start_at(setting, template, name, raw, params, points) for points in (COARSE_POINTS, FINE_POINTS)]
+        try:
+            coarse, fine = (finish_at(setting, run, groups) for run in runs)
+        finally:
+            for run in runs:
+                run.stop()
+    else:
+        coarse = run_at(setting, template, name, raw, params, COARSE_POINTS, groups)
+        fine = run_at(setting, template, name, raw, params, FINE_POINTS, groups)
     reading = paired_reading(fine, coarse)
     converged = reading.summary(reading.converged)
     print(f"{name}: {len(reading.times)} groups, converged carrier {converged['low'] / 1e6:.3f} to "

@@ -1,13 +1,14 @@
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import model, spectrum
 from .envelope import differential_envelope
-from .decks import ROOT, run_template, setting_from_environment
+from .decks import ROOT, Setting, run_template, setting_from_environment
 from .errors import MeasurementError
 from .post import format_figure
 from .prbs import prbs7, prbs15
@@ -43,10 +44,33 @@ FSK_SPECTRUM_STEP = 2e-9
 OOK_SEGMENT = 8192
 FSK_SEGMENT = 16384
 SETTLE_SHARE = 0.1
+# longest first, by their CPU time at tt, so that the pool's last decks are short
+DECK_ORDER = ("start", "macro", "pair", "fsk_drive", "tank", "drive", "fsk_tank", "noise", "switch")
+WORKERS = 4
+
+
+@dataclass
+class Ran(Setting):
+    logs: dict
+
+
+def run_decks(setting, names=DECK_ORDER, workers=WORKERS):
+    """Runs the decks of NAMES side by side, WORKERS at a time, and returns the corner's setting with their logs."""
+    pool = ThreadPoolExecutor(workers)
+    runs = {name: pool.submit(run_template, setting, DECKS / f"{name}.spice", name) for name in names}
+    try:
+        logs = {name: run.result() for name, run in runs.items()}
+    finally:
+        pool.shutdown(cancel_futures=True)
+    return Ran(**vars(setting), logs=logs)
 
 
 def run_deck(setting, name):
-    """Runs benches/model/NAME.spice at the corner in the run folder."""
+    """The log of benches/model/NAME.spice at the corner, run in the run folder unless SETTING holds it."""
+    if isinstance(setting, Ran):
+        if name not in setting.logs:
+            raise MeasurementError(f"{name} deck is not among the decks run")
+        return setting.logs[name]
     return run_template(setting, DECKS / f"{name}.spice", name)
 
 
@@ -312,7 +336,7 @@ def save_curves(path, pulse, grid, envelope, amplitude, edges, model_amplitude, 
 
 def main():
     try:
-        setting = setting_from_environment()
+        setting = run_decks(setting_from_environment())
         tanks, tail = tank_parameters(setting)
         drive = drive_waveforms(setting)
         drive.starts = start_shares(setting)
