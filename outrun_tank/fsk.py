@@ -22,6 +22,11 @@ GROUP_REACH = 5e-9
 SETTLE_FRACTION = 0.1
 SETTLED_WINDOW = 30e-9
 MODE_FRACTION = 0.1
+# the low tone settles over about a microsecond after mode rises, so the zeros of the pattern's
+# second half give its settled value
+SETTLED_HALF = 0.5
+LEAST_SETTLED_ZEROS = 3
+FINE_BAND = 0.05e6
 START_FRACTION = 0.9
 DATA_FRACTION = 0.5
 
@@ -304,12 +309,62 @@ def average_power(record, begin, end):
 
 
 @dataclass
+class ModeSettle:
+    settled: float
+    first_offset: float
+    time: float
+    fine_time: float
+
+
+def mode_settle(decoded, reference, start, bit_period, rise, fraction=SETTLE_FRACTION, fine_band=FINE_BAND):
+    """The low tone of the zeros after mode rises against its settled value, from the pattern's bit frequencies.
+
+    The settled value is the median of the zeros of the pattern's second half. A settle time runs
+    from mode's rise to the start of the first zero from which every zero reads within the band
+    (FRACTION of the spacing of the two tones, or FINE_BAND), so it is read to a whole bit and is
+    never shorter than the time from mode's rise to the pattern. A last zero still outside the band
+    gives the time to the pattern's end.
+    """
+    reference = np.asarray(reference)
+    frequencies = np.asarray(decoded.frequencies)
+    if len(reference) != len(frequencies):
+        raise MeasurementError(f"{len(frequencies)} bit frequencies against a reference of {len(reference)}")
+    zeros = np.flatnonzero(reference == 0)
+    if not len(zeros):
+        raise MeasurementError("the pattern holds no zero")
+    later = frequencies[zeros[int(len(zeros) * SETTLED_HALF):]]
+    later = later[np.isfinite(later)]
+    if len(later) < LEAST_SETTLED_ZEROS:
+        raise MeasurementError(f"{len(later)} zeros of the pattern's second half decoded, "
+                               f"{LEAST_SETTLED_ZEROS} give the settled low tone")
+    settled = float(np.median(later))
+    first = frequencies[zeros[0]]
+    if not np.isfinite(first):
+        raise MeasurementError(f"the first zero, from {(start + zeros[0] * bit_period) * 1e9:.1f} ns, has too few "
+                               "crossings to read its tone")
+    spacing = decoded.tone(1) - decoded.tone(0)
+    if not spacing > 0:
+        raise MeasurementError(f"the high tone reads {spacing / 1e6:.3f} MHz from the low one, not above it")
+
+    def settle_time(band):
+        # a zero that could not be read counts as unsettled
+        outside = ~(np.abs(frequencies[zeros] - settled) <= band)
+        if outside[-1]:
+            return start + len(reference) * bit_period - rise
+        following = np.flatnonzero(outside)[-1] + 1 if outside.any() else 0
+        return start + zeros[following] * bit_period - rise
+
+    return ModeSettle(settled, float(first - settled), settle_time(fraction * spacing), settle_time(fine_band))
+
+
+@dataclass
 class PatternFigures:
     decoded: Decoded
     amplitude_low: float
     amplitude_high: float
     start: Start
     power: float
+    mode_settle: ModeSettle
 
     @property
     def amplitude_step(self):
@@ -318,7 +373,7 @@ class PatternFigures:
 
 
 def pattern_figures(path, start, bit_period, reference):
-    """Bits, tone amplitudes, start and average power of a PRBS record in FSK mode."""
+    """Bits, tone amplitudes, start, the low tone's settle after mode rises and average power of a PRBS record in FSK mode."""
     record = read_raw(path)
     decoded = decode_record(record, path, start, bit_period, reference)
     stop = start + len(reference) * bit_period
@@ -336,7 +391,8 @@ def pattern_figures(path, start, bit_period, reference):
         first = holds[0]
         started = start_time(grid, envelope, rise, high if first.level else low, first.stop)
         power = average_power(record, start, stop)
+        settle = mode_settle(decoded, reference, start, bit_period, rise)
     if not started.reached:
         print(f"{path}: envelope never reached {START_FRACTION:.0%} of its steady amplitude before data moved at "
               f"{first.stop * 1e9:.1f} ns, start taken as {started.time * 1e9:.1f} ns", file=sys.stderr)
-    return PatternFigures(decoded, low, high, started, power)
+    return PatternFigures(decoded, low, high, started, power, settle)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from . import fsk, post
 from .converged import COARSE_POINTS, FINE_POINTS, converged_reading
-from .decks import ROOT, run_template, setting_from_environment
+from .decks import ROOT, DeckRun, run_template, setting_from_environment
 from .errors import MeasurementError
 from .post import format_figure
 from .prbs import prbs5
@@ -263,6 +263,9 @@ def report(tuned, search_runs, confirmations, pattern, reference, width99):
         ("amplitude_step_pct", 100 * pattern.amplitude_step),
         ("start_ns", pattern.start.time * 1e9),
         ("average_uw", pattern.power * 1e6),
+        ("first_zero_offset_mhz", pattern.mode_settle.first_offset / 1e6),
+        ("mode_settle_ns", pattern.mode_settle.time * 1e9),
+        ("mode_settle_50khz_ns", pattern.mode_settle.fine_time * 1e9),
     ]
     return figures
 
@@ -281,21 +284,69 @@ def describe(tones, pattern, reference):
     print(f"tone settle read on the extrapolated groups of the tones runs; the 160-point run alone gives "
           f"{worst * 1e9:.2f} ns", file=sys.stderr)
     print(f"tone amplitudes {pattern.amplitude_low * 1e3:.1f} and {pattern.amplitude_high * 1e3:.1f} mV", file=sys.stderr)
+    settled = pattern.mode_settle.settled
+    zeros = [f"{(frequency - settled) / 1e6:+.3f}" for frequency, bit in zip(decoded.frequencies, reference) if bit == 0]
+    print(f"zeros of the prbs5 run against the settled low tone of {settled / 1e6:.3f} MHz at 40 points, in order "
+          f"(MHz): {' '.join(zeros)}", file=sys.stderr)
+
+
+class PatternRun:
+    """The PRBS5 run, started at each setting that goes to its converged reading.
+
+    A run whose setting the search leaves is stopped, and a setting that wins after its run was
+    stopped is run again once the tuning ends.
+    """
+
+    def __init__(self, setting):
+        self.setting = setting
+        self.run = None
+        self.place = None
+        self.reruns = 0
+
+    def start(self, band, vtune):
+        if self.place == (band, vtune) and not self.run.stopped:
+            return
+        self.stop()
+        (self.setting.folder / "fsk_prbs.raw").unlink(missing_ok=True)
+        self.run = DeckRun(self.setting, PRBS_DECK, "fsk_prbs", {"band": band, "vtune_v": f"{vtune:.3f}"})
+        self.place = (band, vtune)
+
+    def stop(self):
+        if self.run is not None:
+            self.run.stop()
+
+    def finish(self, band, vtune):
+        """Waits for the run of BAND and VTUNE, running it again if it was stopped."""
+        if self.place != (band, vtune) or self.run.stopped:
+            print(f"prbs5 run at band {band}, vtune {vtune:.3f} V was stopped when the search moved on; "
+                  "running it again", file=sys.stderr)
+            self.reruns += 1
+            self.start(band, vtune)
+        self.run.wait()
+        path = self.setting.folder / "fsk_prbs.raw"
+        if not path.exists():
+            raise MeasurementError(f"fsk_prbs deck wrote no {path.name}")
+        return path
 
 
 def main(argv=None):
     arguments(argv)
+    pattern_run = None
     try:
         setting = setting_from_environment()
         clock = Clock()
+        pattern_run = PatternRun(setting)
 
         def measure(band, vtune):
             run_template(setting, SEARCH_DECK, "fsk_search", {"band": band, "vtune_v": f"{vtune:.3f}"})
             return tones_of_record(setting.folder / "fsk_search.raw")
 
+        # PRBS5 needs only the searched setting, so it runs beside the two tones runs
         def confirm(band, vtune):
+            pattern_run.start(band, vtune)
             params = {"band": band, "vtune_v": f"{vtune:.3f}"}
-            reading = converged_reading(setting, TONES_DECK, "fsk_tones", "fsk_tones.raw", params, tone_groups)
+            reading = converged_reading(setting, TONES_DECK, "fsk_tones", "fsk_tones.raw", params, tone_groups,
+                                        side_by_side=True)
             path = setting.folder / f"fsk_tones_{FINE_POINTS}.raw"
             return converged_tones(reading, tone_holds(path), path)
 
@@ -303,10 +354,10 @@ def main(argv=None):
         print(f"tuned to band {tuned.band}, vtune {tuned.vtune:.3f} V, middle of the tones "
               f"{tuned.tones.middle / 1e6:.3f} MHz converged", file=sys.stderr)
 
-        run_template(setting, PRBS_DECK, "fsk_prbs", {"band": tuned.band, "vtune_v": f"{tuned.vtune:.3f}"})
+        path = pattern_run.finish(tuned.band, tuned.vtune)
         reference = prbs5()
-        pattern = fsk.pattern_figures(setting.folder / "fsk_prbs.raw", START_NS * 1e-9, BIT_NS * 1e-9, reference)
-        print(f"prbs5 run: {clock.lap():.1f} s of CPU", file=sys.stderr)
+        pattern = fsk.pattern_figures(path, START_NS * 1e-9, BIT_NS * 1e-9, reference)
+        print(f"prbs5 run: {pattern_run.run.seconds:.1f} s of CPU, {pattern_run.reruns} reruns", file=sys.stderr)
         describe(tuned.tones, pattern, reference)
 
         width99, width20 = cpfsk_widths(tuned.tones.deviation, BIT_RATE)
@@ -317,6 +368,9 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"fsk: error: {error}", file=sys.stderr)
         return 1
+    finally:
+        if pattern_run is not None:
+            pattern_run.stop()
 
     print("\n".join(lines))
     return 0

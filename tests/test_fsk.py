@@ -239,3 +239,65 @@ def test_record_that_stops_at_the_last_bit_decodes(tmp_path):
 def test_other_data_than_the_reference_fails(tmp_path, prbs_path):
     with pytest.raises(MeasurementError, match="fsk_prbs.raw"):
         fsk.decode(prbs_path, START, BIT, 1 - prbs5())
+
+
+def test_low_tone_after_mode_rises_against_its_settled_value(tmp_path):
+    # both tones 0.35 MHz low for the first two bits and 0.1 MHz low for the third, then settled
+    transmitter = Transmitter(offset=0.02, noise=2e-3, drift=((START - MODE + 2 * BIT, -0.35e6),
+                                                            (START - MODE + 3 * BIT, -0.1e6)))
+    path = fsk_records.write(tmp_path / "drift.raw", prbs_vectors(transmitter))
+    figures = fsk.pattern_figures(path, START, BIT, prbs5())
+    assert figures.decoded.errors(prbs5()) == 0
+    settle = figures.mode_settle
+    assert settle.settled == pytest.approx(LOW_TONE, abs=10e3)
+    assert settle.first_offset == pytest.approx(-0.35e6, abs=20e3)
+    # 10% of the spacing passes the third bit's 0.1 MHz, 0.05 MHz waits for the next zero, the sixth bit
+    # mode's 10% is 20 ps into its ramp
+    assert settle.time == pytest.approx(START - MODE + 2 * BIT, abs=0.1e-9)
+    assert settle.fine_time == pytest.approx(START - MODE + 5 * BIT, abs=0.1e-9)
+
+
+def test_settled_tone_from_the_first_zero_reads_the_pattern_start(tmp_path):
+    path = fsk_records.write(tmp_path / "steady.raw", prbs_vectors(Transmitter()))
+    settle = fsk.pattern_figures(path, START, BIT, prbs5()).mode_settle
+    assert abs(settle.first_offset) < 10e3
+    assert settle.time == settle.fine_time == pytest.approx(START - MODE, abs=0.1e-9)
+
+
+def decoded_zeros(zeros):
+    """PRBS5 bit frequencies with the ones on the high tone and the zeros as given, in order."""
+    frequencies = np.where(prbs5() > 0, HIGH_TONE, LOW_TONE)
+    frequencies[prbs5() == 0] = zeros
+    return fsk.Decoded(frequencies, (HIGH_TONE + LOW_TONE) / 2)
+
+
+def test_a_last_zero_off_its_tone_reads_the_whole_pattern():
+    zeros = np.full(15, LOW_TONE)
+    zeros[-1] += 0.3e6
+    settle = fsk.mode_settle(decoded_zeros(zeros), prbs5(), START, BIT, MODE)
+    assert settle.time == settle.fine_time == pytest.approx(START + 31 * BIT - MODE)
+
+
+def test_a_zero_without_a_tone_counts_as_unsettled():
+    zeros = np.full(15, LOW_TONE)
+    zeros[3] = np.nan
+    settle = fsk.mode_settle(decoded_zeros(zeros), prbs5(), START, BIT, MODE)
+    # the fourth zero is the sixth bit, and the zero after it the tenth
+    assert settle.time == pytest.approx(START + 9 * BIT - MODE)
+
+
+@pytest.mark.parametrize("change", ["first_unread", "second_half_unread", "short_reference", "all_ones"])
+def test_mode_settle_refuses_what_it_cannot_read(change):
+    zeros = np.full(15, LOW_TONE)
+    reference = prbs5()
+    if change == "first_unread":
+        zeros[0] = np.nan
+    elif change == "second_half_unread":
+        zeros[8:] = np.nan
+    decoded = decoded_zeros(zeros)
+    if change == "short_reference":
+        reference = reference[:-1]
+    elif change == "all_ones":
+        reference = np.ones(31, dtype=int)
+    with pytest.raises(MeasurementError):
+        fsk.mode_settle(decoded, reference, START, BIT, MODE)

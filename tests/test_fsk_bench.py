@@ -123,7 +123,8 @@ def test_figures_name_every_row_of_the_bench():
                             {"_160": 416.3e6, "_80": 415.7e6, "": 416.5e6},
                             [fsk.Settle(300e-9, 1, 9e-9, 416.5e6, True), fsk.Settle(400e-9, 0, 12e-9, 414.9e6, True)], [])
     frequencies = np.where(prbs5() > 0, 415.0e6, 413.4e6)
-    pattern = fsk.PatternFigures(fsk.Decoded(frequencies, 414.2e6), 0.40, 0.41, fsk.Start(20e-9, True), 470e-6)
+    settle = fsk.ModeSettle(413.4e6, -0.35e6, 350e-9, 1350e-9)
+    pattern = fsk.PatternFigures(fsk.Decoded(frequencies, 414.2e6), 0.40, 0.41, fsk.Start(20e-9, True), 470e-6, settle)
     tuned = fsk_bench.Tuned(5, 0.6, 414.7e6, tones)
     figures = dict(fsk_bench.report(tuned, 6, 1, pattern, prbs5(), 4.75e6))
 
@@ -138,6 +139,9 @@ def test_figures_name_every_row_of_the_bench():
     assert figures["tone_settle_ns"] == pytest.approx(12)
     assert figures["amplitude_step_pct"] == pytest.approx(100 * 0.01 / 0.405)
     assert figures["average_uw"] == pytest.approx(470)
+    assert figures["first_zero_offset_mhz"] == pytest.approx(-0.35)
+    assert figures["mode_settle_ns"] == pytest.approx(350)
+    assert figures["mode_settle_50khz_ns"] == pytest.approx(1350)
     assert [name for name in figures if name.startswith("tone_low")] == ["tone_low_160_mhz", "tone_low_80_mhz",
                                                                          "tone_low_mhz"]
     assert all(" = " in format_figure(name, value) for name, value in figures.items())

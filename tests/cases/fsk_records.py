@@ -26,6 +26,8 @@ class Transmitter:
     start_tau: float = 6e-9
     offset: float = 0.0
     noise: float = 0.0
+    # steps of both tones after mode rises, as (end after mode, frequency offset) in order
+    drift: tuple = ()
 
     def frequency_edges(self, highs):
         edges = []
@@ -56,6 +58,15 @@ class Transmitter:
             moment, level = stop, targets[index]
         return phase
 
+    def drift_phase(self, time, mode):
+        """Phase of the drift steps, each offset held from the previous step's end to its own."""
+        phase = np.zeros_like(time)
+        begin = mode
+        for end, offset in self.drift:
+            phase += 2 * np.pi * offset * (np.clip(time, begin, mode + end) - begin)
+            begin = mode + end
+        return phase
+
     def envelope(self, time, highs, mode):
         amplitudes = (self.amplitude_low, self.amplitude_high)
         begin = mode + self.start_delay
@@ -78,7 +89,8 @@ def fsk_record(transmitter, highs, mode, stop, seed=3, end_high=False):
     """Vectors of a run in FSK mode, with mode rising at MODE and data high over HIGHS."""
     time = simulator_time(stop, seed)
     envelope = transmitter.envelope(time, highs, mode)
-    differential = envelope * np.sin(transmitter.phase(time, highs) + 0.7) + transmitter.offset
+    phase = transmitter.phase(time, highs) + transmitter.drift_phase(time, mode)
+    differential = envelope * np.sin(phase + 0.7) + transmitter.offset
     if transmitter.noise:
         differential = differential + np.random.default_rng(seed).normal(0, transmitter.noise, len(time))
     mode_level = SUPPLY * np.clip((time - mode) / 0.2e-9, 0, 1)
