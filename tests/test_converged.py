@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from outrun_tank import decks
 from outrun_tank.converged import Reading, check_against, extrapolate, pair_groups, paired_reading, step_seconds
 from outrun_tank.errors import MeasurementError
 
@@ -69,3 +70,15 @@ def test_check_against_a_finer_run():
     largest, count = check_against(reading, (times, np.full(10, biased(320))))
     assert count == 10
     assert largest == pytest.approx(TRUE - biased(320), rel=0.05)
+
+
+def test_a_side_by_side_run_writes_its_own_record(tmp_path):
+    template = tmp_path / "tones.spice"
+    template.write_text("* tones\n.tran {step} 10n\n.control\nrun\nwrite tones.raw v(antp) v(antn)\n.endc\n.end\n")
+    setting = decks.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 0)
+    deck = decks.write_template(setting, template, "tones_160", {"step": "1.5e-11"}, raw=("tones.raw", "tones_160.raw"))
+    text = deck.read_text()
+    assert "write tones_160.raw v(antp) v(antn)" in text
+    assert "tones.raw" not in text.replace("tones_160.raw", "")
+    with pytest.raises(MeasurementError, match="writes no other.raw"):
+        decks.write_template(setting, template, "tones_80", raw=("other.raw", "tones_80.raw"))

@@ -5,7 +5,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from outrun_tank import fsk, fsk_bench
+from outrun_tank import decks, fsk, fsk_bench
 from outrun_tank.converged import paired_reading
 from outrun_tank.post import format_figure
 from outrun_tank.prbs import prbs5
@@ -154,3 +154,52 @@ def test_bench_outside_signoff_fails_without_figures(monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "fsk: error" in captured.err
+
+
+class FakeRun:
+    """A deck run that finishes as soon as it is waited for, writing its record."""
+
+    started = []
+
+    def __init__(self, setting, template, name, params=None, raw=None):
+        self.setting, self.name, self.params = setting, name, params
+        self.stopped = False
+        self.finished = False
+        self.seconds = 1.0
+        FakeRun.started.append(params)
+
+    def stop(self):
+        if not self.finished:
+            self.stopped = True
+
+    def wait(self):
+        assert not self.stopped
+        self.finished = True
+        (self.setting.folder / "fsk_prbs.raw").write_text(f"{self.params}")
+
+
+@pytest.fixture
+def pattern_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(fsk_bench, "DeckRun", FakeRun)
+    FakeRun.started = []
+    return fsk_bench.PatternRun(decks.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 0))
+
+
+def test_pattern_run_of_a_confirmed_setting_is_not_repeated(pattern_run):
+    pattern_run.start(5, 0.628)
+    pattern_run.start(5, 0.628)
+    path = pattern_run.finish(5, 0.628)
+    assert len(FakeRun.started) == 1
+    assert "0.628" in path.read_text()
+    assert pattern_run.reruns == 0
+
+
+def test_pattern_run_left_by_the_search_is_stopped_and_rerun_if_it_wins(pattern_run):
+    pattern_run.start(5, 0.628)
+    first = pattern_run.run
+    pattern_run.start(6, 0.400)
+    assert first.stopped
+    path = pattern_run.finish(5, 0.628)
+    assert pattern_run.reruns == 1
+    assert [params["vtune_v"] for params in FakeRun.started] == ["0.628", "0.400", "0.628"]
+    assert "0.628" in path.read_text()

@@ -312,3 +312,32 @@ def test_fsk_tones_need_enough_gate_points(monkeypatch, bench):
     monkeypatch.setattr(model_bench, "run_deck", lambda setting, name: "\n".join(FSK_TANK_TEXT.splitlines()[:2]))
     with pytest.raises(MeasurementError, match="2 gate voltages"):
         model_bench.fsk_tones(bench)
+
+
+def test_decks_run_side_by_side_keep_each_log(monkeypatch, tmp_path):
+    started = []
+
+    def run_template(setting, template, name):
+        started.append(name)
+        return f"log of {name}"
+
+    monkeypatch.setattr(model_bench, "run_template", run_template)
+    setting = decks.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 0)
+    ran = model_bench.run_decks(setting, names=("tank", "pair", "noise"), workers=2)
+    assert sorted(started) == ["noise", "pair", "tank"]
+    assert model_bench.run_deck(ran, "pair") == "log of pair"
+    assert ran.folder == tmp_path and ran.supply == 1.2
+    with pytest.raises(MeasurementError, match="macro deck"):
+        model_bench.run_deck(ran, "macro")
+
+
+def test_a_failed_deck_of_the_pool_fails_the_bench(monkeypatch, tmp_path):
+    def run_template(setting, template, name):
+        if name == "pair":
+            raise MeasurementError("pair deck failed")
+        return ""
+
+    monkeypatch.setattr(model_bench, "run_template", run_template)
+    setting = decks.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 0)
+    with pytest.raises(MeasurementError, match="pair deck failed"):
+        model_bench.run_decks(setting, names=("tank", "pair", "noise"), workers=2)
