@@ -44,7 +44,8 @@ def subcircuits(text):
         elif keyword == ".ends":
             if current is None:
                 raise MeasurementError(".ends with no open subcircuit")
-            found[current[0]] = (current[1], current[2])
+            # ngspice keeps the first definition and ignores a later one
+            found.setdefault(current[0], (current[1], current[2]))
             current = None
         elif current is not None and keyword.startswith("x"):
             current[2].append(words)

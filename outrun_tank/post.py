@@ -168,21 +168,36 @@ def tuning(folder, options):
     return figures
 
 
+INCLUDE = re.compile(r'\.include\s+"?([^"\s]+)"?', re.IGNORECASE)
+
+
 def netlist_text(folder, names):
+    """The simulated netlist, with each include of a relative file read in its place, as ngspice reads it."""
     texts = []
     for name in names:
         path = folder / name
         try:
-            texts.append(path.read_text())
+            text = path.read_text()
         except OSError as error:
             raise MeasurementError(f"{path}: {error.strerror}") from None
+        for line in text.splitlines():
+            match = INCLUDE.match(line.strip())
+            if match and not Path(match[1]).is_absolute():
+                texts.append(netlist_text(path.parent, [match[1]]))
+            else:
+                texts.append(line)
     return "\n".join(texts)
+
+
+def under(device, instance):
+    """Whether DEVICE lies in INSTANCE, named by hierarchy (x1.xm1) or flattened as Magic names it (x1_xm1)."""
+    return device.name == instance or device.name.startswith((instance + ".", instance + "_"))
 
 
 def stress(folder, options):
     devices = transistors(netlist_text(folder, options.netlist), options.instance)
     prefix = options.boost.lower()
-    boost = [device for device in devices if device.name == prefix or device.name.startswith(prefix + ".")]
+    boost = [device for device in devices if under(device, prefix)]
     if options.boost and not boost:
         raise MeasurementError(f"no transistor at or below {options.boost} in the netlist")
     figures = []
@@ -217,8 +232,9 @@ def parser():
     benches.add_parser("tuning", parents=[common], help="tuning range and amplitude")
     benches.add_parser("amplitude", parents=[common], help="steady amplitude at one setting")
     oxide = benches.add_parser("stress", parents=[common], help="worst gate-oxide voltage")
-    oxide.add_argument("--netlist", type=Path, nargs="+", default=[Path("run.sp"), Path("cells.spice")],
-                       help="files of the simulated deck and its cells, in the record folder unless absolute")
+    oxide.add_argument("--netlist", type=Path, nargs="+", default=[Path("run.sp")],
+                       help="the simulated deck, in the record folder unless absolute; its includes of "
+                            "relative files are read in their place")
     oxide.add_argument("--instance", default="xdut", help="top-level instance of the macro")
     oxide.add_argument("--boost", default="",
                        help="instance whose transistors' largest gate-drain and gate-source peaks are printed")

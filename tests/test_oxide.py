@@ -133,3 +133,41 @@ def test_stress_post_fails_on_an_unknown_device(stress_folder, capsys):
     code = post.main(["stress", "--netlist", str(stress_folder / "deck.spice"), "--boost", "xdut.xnone"])
     assert code != 0
     assert capsys.readouterr().out == ""
+
+
+FLAT_MACRO = """* the macro as one extracted cell, inner nets and devices named by their instance
+.subckt macro vdd vss hot cold
+xpull inner hot vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xleaf_xp cold inner vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xleaf_xn cold inner vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xleaf_xc cold vss cap_cmim w=5u l=5u m=1
+.ends macro
+"""
+
+
+def test_flat_macro_keeps_the_instance_in_its_names():
+    devices = {device.name: device for device in transistors(FLAT_MACRO + "xdut vdd 0 hot cold macro\n", "xdut")}
+    assert sorted(devices) == ["xdut.xleaf_xn", "xdut.xleaf_xp", "xdut.xpull"]
+    assert devices["xdut.xleaf_xp"].gate == "xdut.inner"
+
+
+def test_stress_post_reads_the_first_definition_of_the_macro(stress_folder, capsys):
+    # the deck's own level above follows the cells, so ngspice ignores it; its leaf input is on hot
+    ignored = DECK.split("\n", 1)[1].replace("xdut vdd 0 hot cold macro\n", "").replace(
+        "xleaf vdd vss inner cold leaf", "xleaf vdd vss hot cold leaf")
+    (stress_folder / "run.sp").write_text("* deck\n.include cells.spice\n" + ignored
+                                          + "xdut vdd 0 hot cold macro\n")
+    (stress_folder / "cells.spice").write_text(FLAT_MACRO)
+    code = post.main(["stress", "--boost", "xdut.xleaf"])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0
+    # the flat leaf's gates are on the inner node, so band 15's hot peak of 1.4 V does not reach them
+    assert lines[:3] == ["oxide_v = 1.2", "boost_vgd_v = 0.6", "boost_vgs_v = 1.2"]
+    assert lines[3:] == ["oxide_v = 1.4", "boost_vgd_v = 0.6", "boost_vgs_v = 1.2"]
+
+
+def test_stress_post_fails_on_a_missing_include(stress_folder, capsys):
+    (stress_folder / "run.sp").write_text("* deck\n.include cells.spice\nxdut vdd 0 hot cold macro\n")
+    code = post.main(["stress", "--boost", "xdut.xleaf"])
+    assert code != 0
+    assert "cells.spice" in capsys.readouterr().err
