@@ -42,6 +42,13 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml lay
 	signoff extract signoff/$*.toml $* >build/merged/$*.log 2>&1 || { tail -20 build/merged/$*.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/xschem/$*.spice $@
 
+# the macro's extraction is flat, so its fingers are matched against a flat schematic with Magic's net names
+build/merged/ook_tx.spice: build/layout/ook_tx.gds build/xschem/ook_tx.spice signoff/ook_tx.toml layout/flatten.py layout/merge_fingers.py
+	@mkdir -p build/merged build/flat
+	$(PYTHON) layout/flatten.py ook_tx build/flat/ook_tx.spice build/xschem/ook_tx.spice
+	signoff extract signoff/ook_tx.toml ook_tx >build/merged/ook_tx.log 2>&1 || { tail -20 build/merged/ook_tx.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/ook_tx.spice build/flat/ook_tx.spice $@
+
 # the layout pictures in doc/ are written from the built GDS
 plots: $(DRAWN:%=doc/layout_%.png)
 
