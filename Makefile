@@ -45,7 +45,7 @@ build/layout/ook_tx.gds build/lef/ook_tx.lef &: layout/ook_tx.tcl layout/shapes.
 	@test -s build/layout/ook_tx.gds -a -s build/lef/ook_tx.lef || { echo "magic wrote no layout or abstract for ook_tx"; tail -20 build/layout/ook_tx.log; exit 1; }
 
 # the models configuration simulates the drawn cells from these, one device per schematic device
-merged: $(CELLS:%=build/merged/%.spice)
+merged: $(CELLS:%=build/merged/%.spice) build/merged/ook_tx.spice
 
 build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml layout/merge_fingers.py
 	@mkdir -p build/merged
