@@ -35,7 +35,7 @@ Every figure below is from the CI run of `.ci/run` in a clean clone with an empt
 
 The prbs bench first searches, at its own corner, the band and vtune that centre the carrier on 416 MHz, and judges PRBS7 there: band 5 at vtune 0.611 V at tt, band 3 at 0.599 V at ss_cold and band 8 at 0.516 V at ff_hot. The fsk bench does the same for the middle of its two tones: band 5 at 0.628 V, band 3 at 0.564 V and band 8 at 0.589 V. Frequencies that place the carrier or a tone in the band (the carrier rows, the tones and their band edges) are converged readings, extrapolated from 80 and 160 points a carrier cycle. The tuning range is read at 40 points a cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low (design review, Step rule and integration bias), so its true edges lie about that much higher.
 
-signoff labels most rows of the models configuration "met on the schematic". The only cells of the benches that are still schematics are the kit's `sg13g2_buf_2` buffers that feed data and mode, which stand for the chip's digital core and have no layout here; signoff names them in its notes. All eight cells of the macro are extracted in every row.
+In the run above the level above the leaves was the SPICE of `spice/ook_tx.spice` over the eight leaves' extractions, and the kit's `sg13g2_buf_2` buffers that feed data and mode, which stand for the chip's digital core, were simulated from the kit's netlist. From release 6 both are extracted (The drawn macro at tt, below).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -97,6 +97,29 @@ What stays open is in `signoff/pending` with its cause: the carrier spread at tt
 The envelope of v(antp) - v(antn) over the PRBS7 period at tt, band 5 and vtune 0.611 V, with data in grey, from the prbs run of the same CI run, drawn by the prbs post with `--plot`.
 
 The datasheet in `doc/` (outrun-tank OOK and FSK transmitter) gives the pins, operating conditions, the electrical table over the corners with each figure's source, the FSK mode and the spectrum of both modes, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier, energy per bit and the FSK deviation into the shares of process, supply, temperature, mismatch, extraction and the model; its supply, temperature and mismatch runs were made on the circuit of release 3. The 20 fixed-seed samples of the amplitude_mismatch row span 312.5 to 383.3 mV (mean 349.7 mV, sigma 16.7 mV), against a nominal of 350.6 mV at ss_cold, band 15 and vtune high in the tuning bench, three standard deviations above 300 mV (the same CI run). With fsk_unit on the tank, which adds about 12.5 uS of loss while it is off, the lowest sample fell from 320.0 mV in release 4.
+
+### The drawn macro at tt
+
+The models configuration lists the drawn macro, ook_tx, with its own extraction (`build/merged/ook_tx.spice`, Magic's flat extraction with the fingers merged), so every deck of the whole transmitter simulates the macro with the wiring between its leaves. The block decks of the model bench still instantiate single leaves and simulate the leaves' extractions. The kit's `sg13g2_buf_2` takes the kit's layout, extracted (`parasitics = "c"`), and the kit's standard-cell netlist is no longer included, since the configuration's includes come ahead of the cells and ngspice keeps the first definition of a subcircuit. In the run folders the first definition of ook_tx and of sg13g2_buf_2 is their extraction in `cells.spice`. The deck benches receive no other definition, and the command benches' decks read the SPICE top after the cells, where ngspice ignores it with a redefinition warning.
+
+The table above has not been rerun on the macro. The runs below are single `signoff sim signoff/outrun_tank.toml BENCH --corner CORNER` runs at commit 52d90fa, outside CI, each beside the same bench on the release 5 level above (the SPICE top over the leaves' extractions, with the buffers already extracted, commit 06332cb).
+
+| bench, figure | corner | release 5, CI run | SPICE top over the leaves | drawn macro |
+|---|---|---|---|---|
+| edges, rise, worst edge (ns) | tt | 10.85 | 10.855 | 10.909 |
+| edges, fall, worst edge (ns) | tt | 1.81 | 1.809 | 1.695 |
+| edges, 0.75 / (rise + fall) (Mb/s) | tt | 59.2 | 59.22 | 61.71 |
+| edges, largest envelope over a one against steady | tt | 1.268 | 1.2684 | 1.2689 |
+| edges, steady amplitude, band 0 and band 15 (mV) | tt | | 520.72, 416.56 | 520.21, 416.18 |
+| edges, common-mode overshoot of the first one, bands 0 and 15 (mV) | tt | 152 to 166 | 151.6 to 165.6 | 151.9 to 165.7 |
+| amplitude, band 15 at vtune vdd - 0.1 V, nominal (mV) | tt | | 434.42 | 434.04 |
+| model, rise against the extracted transistors (%) | tt | 5.37 | 5.40 | 4.88 |
+| model, 20 Mb/s eye (%) | tt | 99.97 | 99.97 | 99.97 |
+| model, rise of the model (ns) | tt | 11.44 | 11.44 | 11.44 |
+| standby current (uA) | ff_hot | 0.66 | 0.6615 | 0.6615 |
+| largest gate-oxide voltage (V) | ff_hot | 1.433 | | 1.433 |
+
+On the macro the worst fall shortens from 1.81 to 1.70 ns, and the transistors' rise in the model bench lengthens from 10.855 to 10.909 ns, which brings the model's rise error from 5.40 to 4.88%. The merge leaves out 747 wiring capacitors under 1 fF of the macro, 72.0 fF in all, of which 9.6 fF touch antp or antn. The prbs, fsk and tuning benches and the other corners have not been run on the macro.
 
 ## Use
 
@@ -209,5 +232,7 @@ The time of each bench in the CI run at commit b973acb, read from the times of i
 | stress (paced) | | | 40 s |
 
 The whole run (2026-12-25, clean clone, empty HOME, `/usr/bin/time -v` around `.ci/run`) took 37.2 minutes on eight cores and 196.1 core-minutes of user and system time (11621 s user, 146 s system). The models configuration's rows took 1702 s of it and its planted faults 484 s, most of that the model bench rerun at three corners under kick_from_data; the cells' own configurations ran beside it and had ended before its rows did. A first clean-clone run at b49386c, with the same circuits and benches and every figure the same, ran the configurations one after another and took 40.8 minutes and 184.6 core-minutes. Both are over the specification's 30 minutes and the architecture's 90 core-minutes, and the time stays on signoff/pending (ci_core_minutes). The PRBS7 deck (374 s at tt, the longest) and the PRBS5 deck (507 s at ss_cold) each stay within 10 minutes of one core.
+
+On the drawn macro, the same deck run side by side with its release 5 counterpart on one machine and under the same load took the same CPU time: the edges deck at tt 136.3 s against 138.6 s, and the model bench's macro deck 57.9 s against 57.9 s (`ngspice -b` on the run decks of the runs in The drawn macro at tt). The flat extraction holds 276 wiring capacitors of 1 fF or more, against 279 in the eight leaves' extractions together, and 222 nets against 248, and the decks took the same number of time points (46600 and 53669 against 46616 and 53753 for the edges deck's two bands). Whole `signoff sim` runs of the same benches, made one after another while other jobs shared the machine, read 155.1 s against 140.1 s for edges, 343.7 s against 331.4 s for the model bench and 16.2 s against 12.1 s for amplitude, so the paired runs above put that difference down to the machine's load. The standby bench at ff_hot took 28.4 s and the stress bench 57.6 s on the macro.
 
 Against release 4 (21.8 minutes and 111.6 core-minutes at e3808d8, 105.5 at efca966) the FSK bench adds about 37 core-minutes and the converged carrier reading about 10 (two pairs at ff_hot), while the paced mismatch samples take 113 s a sample against 211 s for the 60 ps edges deck at tt in the same run, about 33 core-minutes less over the 20. The machine was also slower: the edges bench took 203 to 217 s a corner against 107 to 122 s, and the PRBS7 deck 318 to 374 s against 198 to 256 s, with the load of the FSK benches beside them. signoff starts the runs in the order of the rows, the locked rows first, so the fsk bench, whose rows are the project's own and come last, starts about 15 minutes into the run, and its PRBS5 deck sets the end of the rows.
