@@ -4,7 +4,8 @@
 
 .param fcarrier=416e6 lantenna=20n qantenna=30
 .param rantenna={2*3.14159265*fcarrier*lantenna/qantenna}
-.param rtrunk={2/(1/0.011+1/0.018)}
+* each side's loop wiring, as the bench fixture carries it
+.param rtrunk=39.6m
 .param bit0={band-2*floor(band/2)}
 .param bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)}

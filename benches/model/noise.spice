@@ -22,7 +22,7 @@ rtail tail 0 100meg
 * antenna loop, pads and pad trunks as in the bench fixture
 .param fcarrier=416e6 lantenna=20n qantenna=30
 .param rantenna={2*3.14159265*fcarrier*lantenna/qantenna}
-.param rtrunk={2/(1/0.011+1/0.018)}
+.param rtrunk=39.6m
 lantenna padp antenna_mid {lantenna}
 rantenna antenna_mid padn {rantenna}
 cpadp padp 0 0.3p
