@@ -102,24 +102,35 @@ The datasheet in `doc/` (outrun-tank OOK and FSK transmitter) gives the pins, op
 
 The models configuration lists the drawn macro, ook_tx, with its own extraction (`build/merged/ook_tx.spice`, Magic's flat extraction with the fingers merged), so every deck of the whole transmitter simulates the macro with the wiring between its leaves. The block decks of the model bench still instantiate single leaves and simulate the leaves' extractions. The kit's `sg13g2_buf_2` takes the kit's layout, extracted (`parasitics = "c"`), and the kit's standard-cell netlist is no longer included, since the configuration's includes come ahead of the cells and ngspice keeps the first definition of a subcircuit. In the run folders the first definition of ook_tx and of sg13g2_buf_2 is their extraction in `cells.spice`. The deck benches receive no other definition, and the command benches' decks read the SPICE top after the cells, where ngspice ignores it with a redefinition warning.
 
-The table above has not been rerun on the macro. The runs below are single `signoff sim signoff/outrun_tank.toml BENCH --corner CORNER` runs at commit 52d90fa, outside CI, each beside the same bench on the release 5 level above (the SPICE top over the leaves' extractions, with the buffers already extracted, commit 06332cb).
+The table above has not been rerun on the macro. The runs below are single `signoff sim signoff/outrun_tank.toml BENCH --corner CORNER` runs at commits 31994c7 (edges, amplitude, prbs, fsk, standby, stress) and 9c77c0d (model), outside CI, with the fixture's trunk resistors at 39.6 mOhm a side for the macro's loop wiring (13.7 mOhm in release 5). Beside them stand runs of the same benches with the same fixture on the release 5 level above, the SPICE top over the leaves' extractions (the configuration and leaves of commit 06332cb, with the buffers already extracted, run with the same fixture and model decks).
 
 | bench, figure | corner | release 5, CI run | SPICE top over the leaves | drawn macro |
 |---|---|---|---|---|
-| edges, rise, worst edge (ns) | tt | 10.85 | 10.855 | 10.909 |
-| edges, fall, worst edge (ns) | tt | 1.81 | 1.809 | 1.695 |
-| edges, 0.75 / (rise + fall) (Mb/s) | tt | 59.2 | 59.22 | 61.71 |
-| edges, largest envelope over a one against steady | tt | 1.268 | 1.2684 | 1.2689 |
-| edges, steady amplitude, band 0 and band 15 (mV) | tt | | 520.72, 416.56 | 520.21, 416.18 |
-| edges, common-mode overshoot of the first one, bands 0 and 15 (mV) | tt | 152 to 166 | 151.6 to 165.6 | 151.9 to 165.7 |
-| amplitude, band 15 at vtune vdd - 0.1 V, nominal (mV) | tt | | 434.42 | 434.04 |
-| model, rise against the extracted transistors (%) | tt | 5.37 | 5.40 | 4.88 |
+| edges, rise, worst edge (ns) | tt | 10.85 | 10.731 | 10.783 |
+| edges, fall, worst edge (ns) | tt | 1.81 | 1.656 | 1.664 |
+| edges, 0.75 / (rise + fall) (Mb/s) | tt | 59.2 | 60.55 | 62.21 |
+| edges, largest envelope over a one against steady | tt | 1.268 | 1.2785 | 1.2790 |
+| edges, steady amplitude, band 0 and band 15 (mV) | tt | | 512.46, 407.82 | 511.94, 407.42 |
+| edges, common-mode overshoot of the first one, bands 0 and 15 (mV) | tt | 152 to 166 | 153.0 to 165.5 | 153.3 to 165.5 |
+| amplitude, band 15 at vtune vdd - 0.1 V, nominal (mV) | tt | | 425.77 | 425.35 |
+| model, rise against the extracted transistors (%) | tt | 5.37 | 5.26 | 4.75 |
 | model, 20 Mb/s eye (%) | tt | 99.97 | 99.97 | 99.97 |
-| model, rise of the model (ns) | tt | 11.44 | 11.44 | 11.44 |
-| standby current (uA) | ff_hot | 0.66 | 0.6615 | 0.6615 |
+| model, rise of the model (ns) | tt | 11.44 | 11.295 | 11.295 |
+| prbs, tuned band and vtune (V) | tt | 5, 0.611 | | 5, 0.590 |
+| prbs, carrier spread, converged (MHz) | tt | 3.00 (missed) | | 2.944 |
+| prbs, lowest and highest carrier, converged (MHz) | tt | 414.72, 417.72 | | 414.67, 417.61 |
+| prbs, middle against 416 MHz (MHz) | tt | 0.216 | | 0.138 |
+| prbs, PRBS7 bit errors, eye height (%) | tt | 0, 100.02 | | 0, 100.02 |
+| prbs, energy per bit (pJ) | tt | 17.80 | | 17.82 |
+| fsk, PRBS5 bit errors | tt | 0 | | 0 |
+| fsk, deviation (MHz) | tt | 1.004 | | 1.011 |
+| fsk, tone settling, amplitude match, start (ns, %, ns) | tt | 4.66, 0.43, 8.24 | | 4.68, 0.43, 8.21 |
+| fsk, band edges of the tones (MHz) | tt | 413.88, 418.63 | | 413.90, 418.66 |
+| fsk, average power (uW) | tt | 371.1 | | 371.1 |
+| standby current (uA) | ff_hot | 0.66 | | 0.6615 |
 | largest gate-oxide voltage (V) | ff_hot | 1.433 | | 1.433 |
 
-On the macro the worst fall shortens from 1.81 to 1.70 ns, and the transistors' rise in the model bench lengthens from 10.855 to 10.909 ns, which brings the model's rise error from 5.40 to 4.88%. The merge leaves out 747 wiring capacitors under 1 fF of the macro, 72.0 fF in all, of which 9.6 fF touch antp or antn. The prbs, fsk and tuning benches and the other corners have not been run on the macro.
+Against the SPICE top on the same fixture the macro's wiring lengthens the worst rise by 0.05 ns and lowers the steady amplitude by about 0.5 mV. Most of the change from release 5 comes from the fixture's loop resistance, which takes about 9 mV off the steady amplitude at tt. The model's tank decks carry the same trunk resistors as the fixture, and its rise error is 4.75% on the macro against 5.26% on the SPICE top. The carrier spread at tt now reads 2.944 MHz, under its 3 MHz row, at a vtune 21 mV lower than in release 5. The merge leaves out 747 wiring capacitors under 1 fF of the macro, 72.0 fF in all, of which 9.6 fF touch antp or antn. The tuning bench and the corners ss_cold and ff_hot, apart from the standby and stress rows, have not been run on the macro.
 
 ## Use
 
@@ -233,6 +244,14 @@ The time of each bench in the CI run at commit b973acb, read from the times of i
 
 The whole run (2026-12-25, clean clone, empty HOME, `/usr/bin/time -v` around `.ci/run`) took 37.2 minutes on eight cores and 196.1 core-minutes of user and system time (11621 s user, 146 s system). The models configuration's rows took 1702 s of it and its planted faults 484 s, most of that the model bench rerun at three corners under kick_from_data; the cells' own configurations ran beside it and had ended before its rows did. A first clean-clone run at b49386c, with the same circuits and benches and every figure the same, ran the configurations one after another and took 40.8 minutes and 184.6 core-minutes. Both are over the specification's 30 minutes and the architecture's 90 core-minutes, and the time stays on signoff/pending (ci_core_minutes). The PRBS7 deck (374 s at tt, the longest) and the PRBS5 deck (507 s at ss_cold) each stay within 10 minutes of one core.
 
-On the drawn macro, the same deck run side by side with its release 5 counterpart on one machine and under the same load took the same CPU time: the edges deck at tt 136.3 s against 138.6 s, and the model bench's macro deck 57.9 s against 57.9 s (`ngspice -b` on the run decks of the runs in The drawn macro at tt). The flat extraction holds 276 wiring capacitors of 1 fF or more, against 279 in the eight leaves' extractions together, and 222 nets against 248, and the decks took the same number of time points (46600 and 53669 against 46616 and 53753 for the edges deck's two bands). Whole `signoff sim` runs of the same benches, made one after another while other jobs shared the machine, read 155.1 s against 140.1 s for edges, 343.7 s against 331.4 s for the model bench and 16.2 s against 12.1 s for amplitude, so the paired runs above put that difference down to the machine's load. The standby bench at ff_hot took 28.4 s and the stress bench 57.6 s on the macro.
+The drawn macro costs no CPU time of its own. Each deck below was run with `ngspice -b` side by side with the same deck on the release 5 level above (the SPICE top over the leaves' extractions), on one machine under the same load, from the run decks of the runs in The drawn macro at tt:
+
+| deck, tt | drawn macro | SPICE top over the leaves |
+|---|---|---|
+| edges, both bands (13.7 mOhm trunks) | 136.3 s | 138.6 s |
+| model bench's macro deck (13.7 mOhm trunks) | 57.9 s | 57.9 s |
+| fsk bench's PRBS5 deck, band 5 at 0.600 V | 520.1 s | 522.6 s |
+
+The flat extraction holds 276 wiring capacitors of 1 fF or more, against 279 in the eight leaves' extractions together, and 222 nets against 248, and each pair of decks took the same number of time points within 0.2%. Whole `signoff sim` runs made one after another while other jobs shared the machine differed by up to 13% either way (the model bench's macro deck read 66.7 s on the macro and 75.5 s on the SPICE top in two runs side by side), so only the paired decks compare the netlists. The whole runs on the macro took 699.4 s for prbs (4 search runs, 149.6 s; converged 50.7 + 105.6 s; PRBS7 384.1 s), 761.0 s for fsk (1 search run, 24.7 s; 61.0 + 118.5 s; PRBS5 548.1 s), 337.7 s for model, 171.9 s for edges, 28.9 s for standby at ff_hot and 49.6 s for stress at ff_hot, all of user and system time at tt unless named.
 
 Against release 4 (21.8 minutes and 111.6 core-minutes at e3808d8, 105.5 at efca966) the FSK bench adds about 37 core-minutes and the converged carrier reading about 10 (two pairs at ff_hot), while the paced mismatch samples take 113 s a sample against 211 s for the 60 ps edges deck at tt in the same run, about 33 core-minutes less over the 20. The machine was also slower: the edges bench took 203 to 217 s a corner against 107 to 122 s, and the PRBS7 deck 318 to 374 s against 198 to 256 s, with the load of the FSK benches beside them. signoff starts the runs in the order of the rows, the locked rows first, so the fsk bench, whose rows are the project's own and come last, starts about 15 minutes into the run, and its PRBS5 deck sets the end of the rows.
