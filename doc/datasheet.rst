@@ -54,6 +54,62 @@ Pins
      - inout
      - antenna pins; the loop antenna connects across them
 
+Layout
+------
+
+The macro is one drawn cell, ook_tx, 494 um by 164 um (81,055 um2), with a substrate tie ring on vss around it. The antenna edge is on the left. antp and antn run from it as two TopMetal2 buses that mirror each other about the horizontal tank axis, over cap_bank, varactor, fsk_unit and the core. data_driver and tail_mirror sit past the end of the buses at the right. The abstract ``build/lef/ook_tx.lef`` is written from the layout by Magic, with every pin on its own metal and the rest as obstruction. Its picture is written from the built layout by ``make plots``.
+
+.. image:: layout_ook_tx.png
+
+Pin positions are given from the lower-left corner of the abstract, at the label of each pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - pin
+     - layer
+     - edge
+     - position (x, y in um)
+   * - antp
+     - TopMetal2
+     - left
+     - 0, 105 to 160 (label at 1.0, 132.5)
+   * - antn
+     - TopMetal2
+     - left
+     - 0, 4 to 59 (label at 1.0, 31.5)
+   * - vdd
+     - Metal2
+     - right
+     - 493.3, 119.0
+   * - mode
+     - Metal3
+     - right
+     - 493.3, 108.5
+   * - data
+     - Metal3
+     - right
+     - 493.3, 102.0
+   * - vss
+     - Metal1
+     - ring
+     - the ring, labelled at 493.5, 83.0
+   * - band3, band2, band1, band0
+     - Metal4
+     - right
+     - 493.3, 15.0, 13.0, 11.0 and 9.0
+   * - vtune
+     - Metal2
+     - bottom
+     - 273.5, 0.8
+   * - ibias
+     - Metal3
+     - bottom
+     - 471.0, 0.8
+
+The series resistance of the loop wiring between the antenna pins and the tank capacitance (the buses, their via stacks, the bank's straps and the pad trunks) is 39.6 mOhm a side, 79.1 mOhm for the loop, counted in squares and cuts from the kit's sheet and via resistances and weighted by the share of the tank current at band 15. The benches carry it in series with each pin, since a capacitance-only extraction leaves it out. The extracted wiring of antp to vss is 279.5 fF and of antn 273.9 fF, 5.6 fF apart, with the boost's drain on antp.
+
 Operating conditions
 --------------------
 

@@ -180,6 +180,31 @@ FSK bench records and the tones after the start
 
 The first fsk bench runs at tt and ss_cold stopped with 'record ends at 8850.0 ns, before the last bit ends', because the end of the last bit, computed as 1100 times 1e-9 plus 31 bit periods, rounded past the record's end. The demodulator now allows 1 ps there, and a test holds it. The same runs showed that at tt the tones read up to 0.3 MHz low for about 600 ns after mode rises and then climb to their steady value, while at ss_cold they do not. The tones deck therefore leads its first data edge by 600 ns after mode rises, and the search aims 1.7 MHz under 416 MHz, the bias that those runs measured between the 40-point search and the converged reading (1.56 to 1.83 MHz). The cause of the climb was not checked; the varactor gates settling through Rtp and Rtn (64 kOhm against about 2.2 pF, about 140 ns) is the likely one.
 
+tank_switch's gate out of reach of the macro
+--------------------------------------------
+
+The switch's gate bar was 0.16 um of Metal1 inside the generator's substrate ring, so no wire of the level above could reach swb without crossing vss. The ring's top side is now drawn without contacts, the bar rises over it to a Via1 and a Metal2 pad that the macro wires, and the vss pin moves to the bottom side of the ring. The cell's own DRC and LVS pass, and its on resistance at ss_cold reads 81.57 Ohm against 81.6 Ohm before (``signoff sim signoff/tank_switch.toml tank_switch_ron --corner ss_cold``, 2026-12-25).
+
+The macro's configuration with its area as its one row
+------------------------------------------------------
+
+signoff refused the macro's configuration of kind analog with "no binding row is measured by a bench", since the area is read from the layout. The configuration gained the specification's standby row on Magic's own extraction of the whole macro, with the kit buffers extracted as well: 0.66 uA at ff_hot, as in the models configuration, in 2.9 minutes of one core against about half a minute for the merged netlist (``signoff sim signoff/ook_tx.toml standby --corner ff_hot``). The area stays a row beside it.
+
+Model decks with the old loop wiring
+------------------------------------
+
+When the fixture's trunk resistors took the whole loop wiring of the drawn macro (39.6 mOhm a side against 13.7 mOhm for the pad trunk alone), the model's tank, start, FSK tank and noise decks kept the old value, so the model would have run a lighter tank loss than the transistors. They now carry the same 39.6 mOhm, which moved the model's rise error at tt from 6.11 to 4.75% (``signoff sim signoff/outrun_tank.toml model --corner tt``, 2026-12-25). The value stands in the fixture and in those four decks.
+
+PRBS5 deck paced through its idle
+---------------------------------
+
+The step pacer through the 1 us idle before mode rises saved 6.6% of the PRBS5 deck's points and 7.7 s of CPU at tt, against about 50 s estimated, and it moved the tones' amplitude step from 0.4265 to 0.4788%, 12% of its value, against the step rule's 1%. The pacer itself moves nothing: a deck with a 55 ps ceiling throughout reads 0.4762%, the paced deck at 60 ps 0.4676%. The amplitude step is therefore not converged at 40 points a cycle, and it depends on the step's exact value. The deck keeps its 60 ps ceiling throughout (``signoff sim`` of the fsk bench at tt with each deck, 2026-12-25). The PRBS5 run now starts beside the converged tones runs instead, which takes 92 to 181 s off the fsk bench's wall time at the three corners with every figure the same.
+
+Magic's netlist writer stalled on one via
+-----------------------------------------
+
+With one trial position of a vdd via of the macro, Magic's netlist writer inside signoff's extraction ran for over 11 minutes and was stopped. The cause was not found. Moving the via cleared it, and the extraction of the drawn macro takes about 6 s.
+
 Layout faults met while drawing
 -------------------------------
 
