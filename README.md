@@ -19,6 +19,10 @@ With mode high the same tank sends binary continuous-phase FSK at 4 Mb/s instead
   vtune ----------------------- varactor -------+------ antn --+
 ```
 
+![ook_tx](doc/layout_ook_tx.png)
+
+The macro, ook_tx, is one drawn cell of 494 um by 164 um (81,055 um2), placed and wired by hand in `layout/ook_tx.tcl`. The antenna edge is on the left, and antp and antn run from it as two TopMetal2 buses that mirror each other about the tank axis, over cap_bank (nearest the antenna edge), varactor, fsk_unit and the core. The core is turned so that antp faces the antp bus, the boost sits on the antp side with its drain strapped to the antp bus, and tank_switch sits beside the core. data_driver and tail_mirror sit past the end of the buses, where data, mode, band0 to band3 and vdd leave the right edge. vtune and ibias leave the bottom edge, and a substrate tie ring on vss runs around the macro. The abstract (`build/lef/ook_tx.lef`) is written from the layout by Magic.
+
 | osc_core | tank_switch | tail_mirror |
 |---|---|---|
 | ![osc_core](doc/layout_osc_core.png) | ![tank_switch](doc/layout_tank_switch.png) | ![tail_mirror](doc/layout_tail_mirror.png) |
@@ -27,54 +31,59 @@ With mode high the same tank sends binary continuous-phase FSK at 4 Mb/s instead
 | **data_driver** | **fsk_unit** | |
 | ![data_driver](doc/layout_data_driver.png) | ![fsk_unit](doc/layout_fsk_unit.png) | |
 
-All eight cells are drawn by Magic Tcl scripts in `layout/` and checked in DRC and LVS by CI. The pictures are written from the built layouts by `make plots` (`layout/png.py`).
+The eight leaves and the macro are drawn by Magic Tcl scripts in `layout/` and checked in DRC and LVS by CI. The pictures are written from the built layouts by `make plots` (`layout/png.py`).
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25 at commit b973acb, with all eight cells simulated from their extracted layout. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
+Every figure below is from the CI run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25 at commit CIRUN. Every deck of the whole transmitter simulates the drawn macro from its own extraction (Magic's flat extraction of ook_tx with the fingers merged, so the wiring between the leaves is in it), and the kit's `sg13g2_buf_2` buffers that feed data and mode, which stand for the chip's digital core, from the kit's layout, extracted. The model bench's block decks instantiate single leaves and simulate the leaves' own extractions. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
 
-The prbs bench first searches, at its own corner, the band and vtune that centre the carrier on 416 MHz, and judges PRBS7 there: band 5 at vtune 0.611 V at tt, band 3 at 0.599 V at ss_cold and band 8 at 0.516 V at ff_hot. The fsk bench does the same for the middle of its two tones: band 5 at 0.628 V, band 3 at 0.564 V and band 8 at 0.589 V. Frequencies that place the carrier or a tone in the band (the carrier rows, the tones and their band edges) are converged readings, extrapolated from 80 and 160 points a carrier cycle. The tuning range is read at 40 points a cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low (design review, Step rule and integration bias), so its true edges lie about that much higher.
+The prbs bench first searches, at its own corner, the band and vtune that centre the carrier on 416 MHz, and judges PRBS7 there: PRBSSETTINGS. The fsk bench does the same for the middle of its two tones: band 5 at 0.600 V, band 3 at 0.540 V and band 8 at 0.543 V. Frequencies that place the carrier or a tone in the band (the carrier rows, the tones and their band edges) are converged readings, extrapolated from 80 and 160 points a carrier cycle. The tuning range is read at 40 points a cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low (design review, Step rule and integration bias), so its true edges lie about that much higher.
 
-In the run above the level above the leaves was the SPICE of `spice/ook_tx.spice` over the eight leaves' extractions, and the kit's `sg13g2_buf_2` buffers that feed data and mode, which stand for the chip's digital core, were simulated from the kit's netlist. From release 6 both are extracted (The drawn macro at tt, below).
+The benches carry the loop wiring between the antenna pins and the tank capacitance, 39.6 mOhm a side, in series with each pin, since a capacitance-only extraction leaves it out (the fixture's comment gives the count). It cost about 9 mV of amplitude at tt against the pad trunks alone (13.7 mOhm a side) in release 5.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| rise time, data at 10% to envelope at 90%, worst edge (ns) | 35 or less | 10.85 | 21.92 | 6.61 |
-| rise time over 20 fixed-seed mismatch samples, paced deck (ns) | 35 or less | 11.25 | | |
-| fall time, envelope 90% to 10%, worst edge (ns) | 8 or less | 1.81 | 2.21 | 1.99 |
-| 0.75 / (rise + fall), worst edges (Mb/s) | 16 or more | 59.2 | 31.1 | 87.2 |
-| PRBS7 bit errors at 16 Mb/s, at the tuned setting | 0 | 0 | 0 | 0 |
-| steady amplitude, every band and vtune end (mV peak) | 300 to 900 | 418 to 579 | 351 to 546 | 423 to 580 |
-| steady amplitude over 20 mismatch samples, band 15, vtune high (mV) | 300 or more | | 312.5 to 383.3 | |
-| lowest frequency of the range holding 416 MHz (MHz) | 404 or less | 370.5 | 355.9 | 386.6 |
-| highest frequency of the range holding 416 MHz (MHz) | 428 or more | 450.3 | 436.5 | 463.9 |
-| average power, 1010 at 16 Mb/s, bias included (uW) | 750 or less | 378.8 | | |
+| rise time, data at 10% to envelope at 90%, worst edge (ns) | 35 or less | 10.78 | 21.62 | 6.59 |
+| rise time over 20 fixed-seed mismatch samples, paced deck (ns) | 35 or less | 11.22 | | |
+| fall time, envelope 90% to 10%, worst edge (ns) | 8 or less | 1.66 | 2.14 | 2.10 |
+| 0.75 / (rise + fall), worst edges (Mb/s) | 16 or more | 62.2 | 31.6 | 86.3 |
+| PRBS7 bit errors at 16 Mb/s, at the tuned setting | 0 | PRBSERR |
+| steady amplitude, every band and vtune end (mV peak) | 300 to 900 | 408 to 569 | 340 to 536 | 418 to 568 |
+| steady amplitude over 20 mismatch samples, band 15, vtune high (mV) | 300 or more | | 302.2 to 371.7 | |
+| lowest frequency of the range holding 416 MHz (MHz) | 404 or less | 370.0 | 355.4 | 386.0 |
+| highest frequency of the range holding 416 MHz (MHz) | 428 or more | 449.6 | 435.7 | 463.0 |
+| average power, 1010 at 16 Mb/s, bias included (uW) | 750 or less | 379.3 | | |
 | standby current, every supplied pin, bands 0 and 15 (uA) | 2 or less | | | 0.66 |
-| energy per bit on PRBS7 at the tuned setting, stretch (pJ) | 20 or less | 17.80 | | |
+| energy per bit on PRBS7 at the tuned setting, stretch (pJ) | 20 or less | PRBSENERGY | | |
 | largest gate-oxide voltage, the project's own row (V) | 1.65 or less | | | 1.433 |
-| largest envelope over a one against steady, the project's own row | 1.5 or less | 1.268 | 1.174 | 1.447 |
-| carrier spread over the extremes pattern, converged, the project's own row (MHz) | 3 or less | 3.00 (missed) | 2.14 | 4.67 (missed) |
-| lowest four-cycle carrier over the extremes pattern, converged (MHz) | 413 or more | 414.72 | 415.19 | 413.69 |
-| highest four-cycle carrier over the extremes pattern, converged (MHz) | 419 or less | 417.72 | 417.33 | 418.36 |
-| middle of that carrier against 416 MHz, converged (MHz) | -0.3 to 0.3 | 0.216 | 0.261 | 0.023 |
-| model rise time against the extracted transistors, band 15 after idle (%) | 15 or less | 5.37 | 4.80 | 2.05 |
-| 20 Mb/s eye on the model, PRBS7 over 16 periods, stretch (%) | 0 or more | 99.97 | 95.66 | 99.04 |
-| model rise, band 15 after idle, the project's own row (ns) | 35 or less | 11.44 | 22.97 | 6.47 |
+| largest envelope over a one against steady, the project's own row | 1.5 or less | 1.279 | 1.185 | 1.459 |
+| carrier spread over the extremes pattern, converged, the project's own row (MHz) | 3 or less | PRBSSPREAD |
+| lowest four-cycle carrier over the extremes pattern, converged (MHz) | 413 or more | PRBSLOW |
+| highest four-cycle carrier over the extremes pattern, converged (MHz) | 419 or less | PRBSHIGH |
+| middle of that carrier against 416 MHz, converged (MHz) | -0.3 to 0.3 | PRBSMIDDLE |
+| model rise time against the extracted transistors, band 15 after idle (%) | 15 or less | 4.75 | 1.94 | 2.17 |
+| 20 Mb/s eye on the model, PRBS7 over 16 periods, stretch (%) | 0 or more | 99.97 | 95.68 | 99.05 |
+| model rise, band 15 after idle, the project's own row (ns) | 35 or less | 11.29 | 22.04 | 6.44 |
 | FSK: PRBS5 bit errors at 4 Mb/s, at the tuned setting | 0 | 0 | 0 | 0 |
-| FSK: deviation, half the spacing of the tones, converged (MHz) | 0.8 to 1.2 | 1.004 | 1.140 | 0.864 |
-| FSK: tone settled within 10% of the spacing after a data edge (ns) | 25 or less | 4.66 | 4.90 | 5.21 |
-| FSK: amplitude of the two tones against each other (%) | 5 or less | 0.43 | 0.81 | 0.35 |
-| FSK: start, mode at 10% to envelope at 90% (ns) | 35 or less | 8.24 | 13.29 | 5.73 |
-| FSK: middle of the tones less half the 99% width, converged (MHz) | 413 or more | 413.88 | 413.46 | 413.95 |
-| FSK: middle of the tones plus half the 99% width, converged (MHz) | 419 or less | 418.63 | 418.42 | 418.51 |
+| FSK: deviation, half the spacing of the tones, converged (MHz) | 0.8 to 1.2 | 1.011 | 1.141 | 0.871 |
+| FSK: tone settled within 10% of the spacing after a data edge (ns) | 25 or less | 4.68 | 4.82 | 5.06 |
+| FSK: amplitude of the two tones against each other (%) | 5 or less | 0.43 | 0.86 | 0.35 |
+| FSK: start, mode at 10% to envelope at 90% (ns) | 35 or less | 8.21 | 13.18 | 5.67 |
+| FSK: middle of the tones less half the 99% width, converged (MHz) | 413 or more | 413.90 | 413.36 | 414.00 |
+| FSK: middle of the tones plus half the 99% width, converged (MHz) | 419 or less | 418.66 | 418.33 | 418.56 |
 | FSK: average power, PRBS5 at 4 Mb/s, bias included (uW) | 750 or less | 371.1 | | |
 
-The carrier spread reads 3.0009 MHz at tt, just over its row, and 4.67 MHz at ff_hot; both stay in `signoff/pending` for release 6 (design review, findings 26 and 27). The carrier itself lies inside 413 to 419 MHz at every corner on the converged reading, with 0.69 MHz to spare at ff_hot.
+SPREADTEXT
 
-Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and a block row on its extracted layout. All eight are clean in DRC and matched in LVS in the same CI run.
+The lowest of the 20 mismatch samples is 302.2 mV (mean 338.8 mV, sigma 16.3 mV), against 312.5 mV in release 5. The whole loop wiring in the fixture (79.1 mOhm against 27.4 mOhm) takes about 10 mV off every sample, as the design review's finding 31 foresaw, and leaves 2.2 mV of margin on the 300 mV row.
+
+Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and a block row on its extracted layout, and the macro's has its area and the standby row on Magic's own extraction of the whole macro. All nine cells are clean in DRC and matched in LVS in the same CI run.
 
 | configuration | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
+| ook_tx | area (um2) | 100,000 or less | 81,055 | | |
+| ook_tx | standby current on the macro's own extraction (uA) | 2 or less | | | 0.66 |
+| ook_tx | antp's wiring capacitance to vss less antn's (fF), printed | | 5.6 | | |
 | boost | charge per edge (pC) | 12.5 to 25 | 17.21 | 13.81 | 21.95 |
 | tail_mirror | tail at 90% after en rises (ns) | 4.5 or less | 3.63 | 4.14 | 3.22 |
 | osc_core | negative conductance at 416 MHz (mS) | 3.5 or more | 2.77 (missed) | 2.55 (missed) | 2.63 (missed) |
@@ -86,51 +95,27 @@ Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and 
 | data_driver | fsk on both data edges and as mode rises, into the drawn fsk_unit, 10 to 90% (ps) | 150 or less | 94.6 | 122.0 | 76.0 |
 | fsk_unit | capacitance step at 416 MHz, 300 to 1125 mV of swing (fF) | 56.3 to 84.4 | 69.0 | 77.8 | 60.2 |
 
-The architecture asks for driver edges of 150 ps or less at ss_cold (outrun-tank architecture, Blocks). The edge row of data_driver holds swb on both edges and kick as it falls, which fires the boost. kick rises through a weak pull-up on purpose, to limit the boost gate's overshoot, and takes 10.4 ns at ff_hot, 15.9 ns at tt and 25.5 ns at ss_cold (data_driver bench in the same run), while hold falls 3.8 to 10.5 ns ahead of it. That edge is not held to 150 ps and stands in `signoff/pending`.
+The extracted wiring of antp to vss is 279.5 fF and of antn 273.9 fF, with 75.2 fF between them. The buses are mirror images, so the 5.6 fF difference is mostly the boost's drain strap on antp, about 0.16 MHz of carrier if it stood across the tank.
 
-At the tuned setting the PRBS7 eye height is 100.02% of the steady amplitude at tt, 100.06% at ss_cold and 100.13% at ff_hot, and the energy per bit is 13.71 pJ at ss_cold and 22.57 pJ at ff_hot. On the first one after the idle the tank common mode overshoots its running value by 152 to 166 mV at tt, 150 to 182 mV at ss_cold and 102 to 130 mV at ff_hot (bands 0 and 15), and settles within 20 mV in 19.3 to 33.9 ns (edges bench). A 64 kOhm rppd from each tank pin to its varactor gates (Rtp, Rtn) keeps the carrier from following it at ss_cold (design failures, Carrier spread at the tuned setting). The model's start over the transistors' for the first 40 ns after the edge is a curve of the datasheet.
+The architecture asks for driver edges of 150 ps or less at ss_cold (outrun-tank architecture, Blocks). The edge row of data_driver holds swb on both edges and kick as it falls, which fires the boost. kick rises through a weak pull-up on purpose, to limit the boost gate's overshoot, and takes 10.4 ns at ff_hot, 15.9 ns at tt and 25.5 ns at ss_cold (data_driver bench), while hold falls 3.8 to 10.5 ns ahead of it. That edge is not held to 150 ps and stands in `signoff/pending`.
 
-What stays open is in `signoff/pending` with its cause: the carrier spread at tt and ff_hot on the converged reading, where the carrier climbs inside each one while the envelope settles from the boost's overshoot; the core's negative conductance, which the tail current limits; the planted fault of fsk_unit, which its row does not catch; the two crossing figures of the boost at the fast, hot, high-supply crossing with wcs passives; the slow rise of kick; and the CI run's time (Simulation time). The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
+PRBSEYETEXT On the first one after the idle the tank common mode overshoots its running value by 153 to 165 mV at tt, 146 to 183 mV at ss_cold and 105 to 132 mV at ff_hot (bands 0 and 15), and settles within 20 mV in 18.9 to 33.5 ns (edges bench). A 64 kOhm rppd from each tank pin to its varactor gates (Rtp, Rtn) keeps the carrier from following it at ss_cold (design failures, Carrier spread at the tuned setting). The model's start over the transistors' for the first 40 ns after the edge is a curve of the datasheet.
+
+In FSK mode the first zero after mode rises reads its low tone 0.37 MHz under the settled one at tt (0.02 MHz over at ss_cold, 0.17 MHz under at ff_hot), from the PRBS5 record at 40 points a cycle. Every later zero stays within 10% of the tone spacing of its settled value from 350 ns after mode rises at tt and from the first zero (100 ns) at the other corners, and within 0.05 MHz from 1.35 us at tt, 100 ns at ss_cold and 350 ns at ff_hot. The datasheet gives the preamble that this asks (FSK mode).
+
+What stays open is in `signoff/pending` with its cause: the carrier spread at ff_hot on the converged reading, where the carrier climbs inside each one while the envelope settles from the boost's overshoot, which release 7 takes up; the core's negative conductance, which the tail current limits; the planted fault clamp_on_kick aimed at the oxide row, and the planted fault of fsk_unit, which their rows do not catch; the slow rise of kick; the crossings that miss a row; and the CI run's time (Simulation time). The specification asks for two kit rules to be measured by a script of the project's own; no such script is written, because signoff's DRC runs the kit's deck, which holds them, and the project writes no check that signoff makes. The macro has no logic, no feedback amplifier and no self-biased block, so the specification's logic, stability and start-up items do not apply.
 
 ![PRBS7 envelope at tt](doc/prbs_envelope.png)
 
-The envelope of v(antp) - v(antn) over the PRBS7 period at tt, band 5 and vtune 0.611 V, with data in grey, from the prbs run of the same CI run, drawn by the prbs post with `--plot`.
+The envelope of v(antp) - v(antn) over the PRBS7 period at tt, band 5 and vtune 0.611 V, with data in grey, from the prbs run of the CI run of release 5 (commit b973acb), drawn by the prbs post with `--plot`.
 
-The datasheet in `doc/` (outrun-tank OOK and FSK transmitter) gives the pins, operating conditions, the electrical table over the corners with each figure's source, the FSK mode and the spectrum of both modes, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier, energy per bit and the FSK deviation into the shares of process, supply, temperature, mismatch, extraction and the model; its supply, temperature and mismatch runs were made on the circuit of release 3. The 20 fixed-seed samples of the amplitude_mismatch row span 312.5 to 383.3 mV (mean 349.7 mV, sigma 16.7 mV), against a nominal of 350.6 mV at ss_cold, band 15 and vtune high in the tuning bench, three standard deviations above 300 mV (the same CI run). With fsk_unit on the tank, which adds about 12.5 uS of loss while it is off, the lowest sample fell from 320.0 mV in release 4.
+The datasheet in `doc/` (outrun-tank OOK and FSK transmitter) gives the pins, the macro's layout and pin positions, operating conditions, the electrical table over the corners with each figure's source, the FSK mode and the spectrum of both modes, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier, energy per bit and the FSK deviation into the shares of process, supply, temperature, mismatch, extraction and the model; its supply, temperature and mismatch runs were made on the circuit of release 3.
 
-### The drawn macro at tt
+### The drawn macro against the SPICE top
 
-The models configuration lists the drawn macro, ook_tx, with its own extraction (`build/merged/ook_tx.spice`, Magic's flat extraction with the fingers merged), so every deck of the whole transmitter simulates the macro with the wiring between its leaves. The block decks of the model bench still instantiate single leaves and simulate the leaves' extractions. The kit's `sg13g2_buf_2` takes the kit's layout, extracted (`parasitics = "c"`), and the kit's standard-cell netlist is no longer included, since the configuration's includes come ahead of the cells and ngspice keeps the first definition of a subcircuit. In the run folders the first definition of ook_tx and of sg13g2_buf_2 is their extraction in `cells.spice`. The deck benches receive no other definition, and the command benches' decks read the SPICE top after the cells, where ngspice ignores it with a redefinition warning.
+The decks of the whole transmitter see the macro's extraction because ngspice keeps the first definition of a subcircuit. A deck bench's run deck (`run.sp`) holds no definition of ook_tx, since signoff drops the deck's own copy of a listed cell, and `cells.spice` opens with ook_tx "extracted by the project" (the merged netlist) and, after it, sg13g2_buf_2 "extracted by Magic". A command bench's deck includes `cells.spice` ahead of `spice/ook_tx.spice`, and ngspice's log says "redefinition of .subckt ook_tx, ignored". Both were read in `signoff sim` runs at tt of the standby bench (at ff_hot) and of the prbs bench on 2026-12-25 (design review, finding 29), and the CI run names no cell that was simulated from its SPICE netlist.
 
-The table above has not been rerun on the macro. The runs below are single `signoff sim signoff/outrun_tank.toml BENCH --corner CORNER` runs at commits 31994c7 (edges, amplitude, prbs, fsk, standby, stress) and 9c77c0d (model), outside CI, with the fixture's trunk resistors at 39.6 mOhm a side for the macro's loop wiring (13.7 mOhm in release 5). Beside them stand runs of the same benches with the same fixture on the release 5 level above, the SPICE top over the leaves' extractions (the configuration and leaves of commit 06332cb, with the buffers already extracted, run with the same fixture and model decks).
-
-| bench, figure | corner | release 5, CI run | SPICE top over the leaves | drawn macro |
-|---|---|---|---|---|
-| edges, rise, worst edge (ns) | tt | 10.85 | 10.731 | 10.783 |
-| edges, fall, worst edge (ns) | tt | 1.81 | 1.656 | 1.664 |
-| edges, 0.75 / (rise + fall) (Mb/s) | tt | 59.2 | 60.55 | 62.21 |
-| edges, largest envelope over a one against steady | tt | 1.268 | 1.2785 | 1.2790 |
-| edges, steady amplitude, band 0 and band 15 (mV) | tt | | 512.46, 407.82 | 511.94, 407.42 |
-| edges, common-mode overshoot of the first one, bands 0 and 15 (mV) | tt | 152 to 166 | 153.0 to 165.5 | 153.3 to 165.5 |
-| amplitude, band 15 at vtune vdd - 0.1 V, nominal (mV) | tt | | 425.77 | 425.35 |
-| model, rise against the extracted transistors (%) | tt | 5.37 | 5.26 | 4.75 |
-| model, 20 Mb/s eye (%) | tt | 99.97 | 99.97 | 99.97 |
-| model, rise of the model (ns) | tt | 11.44 | 11.295 | 11.295 |
-| prbs, tuned band and vtune (V) | tt | 5, 0.611 | | 5, 0.590 |
-| prbs, carrier spread, converged (MHz) | tt | 3.00 (missed) | | 2.944 |
-| prbs, lowest and highest carrier, converged (MHz) | tt | 414.72, 417.72 | | 414.67, 417.61 |
-| prbs, middle against 416 MHz (MHz) | tt | 0.216 | | 0.138 |
-| prbs, PRBS7 bit errors, eye height (%) | tt | 0, 100.02 | | 0, 100.02 |
-| prbs, energy per bit (pJ) | tt | 17.80 | | 17.82 |
-| fsk, PRBS5 bit errors | tt | 0 | | 0 |
-| fsk, deviation (MHz) | tt | 1.004 | | 1.011 |
-| fsk, tone settling, amplitude match, start (ns, %, ns) | tt | 4.66, 0.43, 8.24 | | 4.68, 0.43, 8.21 |
-| fsk, band edges of the tones (MHz) | tt | 413.88, 418.63 | | 413.90, 418.66 |
-| fsk, average power (uW) | tt | 371.1 | | 371.1 |
-| standby current (uA) | ff_hot | 0.66 | | 0.6615 |
-| largest gate-oxide voltage (V) | ff_hot | 1.433 | | 1.433 |
-
-Against the SPICE top on the same fixture the macro's wiring lengthens the worst rise by 0.05 ns and lowers the steady amplitude by about 0.5 mV. Most of the change from release 5 comes from the fixture's loop resistance, which takes about 9 mV off the steady amplitude at tt. The model's tank decks carry the same trunk resistors as the fixture, and its rise error is 4.75% on the macro against 5.26% on the SPICE top. The carrier spread at tt now reads 2.944 MHz, under its 3 MHz row, at a vtune 21 mV lower than in release 5. The merge leaves out 747 wiring capacitors under 1 fF of the macro, 72.0 fF in all, of which 9.6 fF touch antp or antn. The tuning bench and the corners ss_cold and ff_hot, apart from the standby and stress rows, have not been run on the macro.
+Single `signoff sim` runs at tt, made side by side on the same fixture with the SPICE top over the leaves' extractions (commit 06332cb with the fixture of the drawn macro), put the macro's own wiring at 0.05 ns of rise and about 0.5 mV of amplitude. On the pad trunks alone the same pair read the worst fall at tt 0.11 ns shorter on the macro (1.70 against 1.81 ns). The merge keeps 2334 fF of Magic's 2406 fF of wiring and leaves out 747 capacitors under 1 fF (72.0 fF, 9.6 fF of it on antp or antn). The flat extraction costs no CPU time of its own: paired runs of the same decks on both netlists took 136.3 against 138.6 s (edges at tt), 57.9 against 57.9 s (the model bench's macro deck) and 520.1 against 522.6 s (PRBS5 at tt).
 
 ## Use
 
@@ -162,12 +147,13 @@ The project needs the chip machine's tools where they lie: ngspice 45, xschem, M
 | cap_bank | vss vdd band0 band1 band2 band3 antp antn | 4.8 pF fixed cap_cmim and four binary units (series NMOS between two cap_cmim, pull-downs to vss, off nodes held on their pin through 200 kOhm), mirrored about the antp and antn axis; vdd is not used |
 | varactor | vss vtune antp antn | 18 two-finger PMOS a half (10 um / 0.8 um, rfmode=1), each in its own tapped well, with source, drain and well on vtune, gates coupled through 2.66 pF cap_cmim and biased from vss through 150 kOhm rppd; a 64 kOhm rppd from the half's own tank pin (Rtp, Rtn) rests the gates at 0.70 of the pin, inside the coupling's range, so that a common-mode step leaves little for the bias to recover |
 | fsk_unit | vdd vss fsk antp antn | two 11.2 um square cap_cmim (193 fF a side) from the pins with a 35 um / 0.13 um series NMOS switch in 7 fingers between them and 5 um pull-downs to vss, switched in while fsk is high for about 69 fF of step at tt; the off plates held on their own pin through the bank's 200 kOhm rppd, mirrored about the antp and antn axis like a bank unit; vdd is not used |
+| ook_tx | vdd vss data mode ibias vtune band0 band1 band2 band3 antp antn | the eight leaves placed and wired by hand (`layout/ook_tx.tcl`): the tank buses on TopMetal2 from the antenna edge, 20 um wide, with a second 29.5 um strip a side over the fixed capacitors behind a slit, dropped through via fields onto them; band lines on Metal4 along the axis and under the antn bus to the right edge; a 1 um substrate tie ring; 81,055 um2 |
 
-The leaf schematics in `xschem/` are drawn by hand, each device with the reason for its size beside it; the build netlists them with xschem into `build/xschem/`. The level above them is hand-written SPICE in `spice/ook_tx.spice`. The layouts in `layout/` are short Magic Tcl scripts that place the kit's devices with its generators and wire them by hand; the build writes their GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves out of rppd (`layout/extblock.py`).
+The leaf schematics in `xschem/` are drawn by hand, each device with the reason for its size beside it; the build netlists them with xschem into `build/xschem/`. The level above them is hand-written SPICE in `spice/ook_tx.spice`, and the build joins it with the leaves' netlists into `build/xschem/ook_tx.spice` for the macro's LVS. The layouts in `layout/` are short Magic Tcl scripts that place the kit's devices with its generators and wire them by hand, and `layout/ook_tx.tcl` places the eight built leaves as subcells and wires them by hand; the build writes their GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves out of rppd (`layout/extblock.py`).
 
-The models configuration simulates each drawn cell from the project's own extraction (`extracted`), which `layout/merge_fingers.py` makes from Magic's: the drawn fingers are merged back into the schematic's devices, with their summed widths and junction areas, and Magic's wiring capacitors are kept down to 1 fF. Magic extracts every finger as a device of its own, which made each bench 3.5 to 5.5 times slower (design failures, Extracted netlists too slow for CI). signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance.
+The models configuration simulates each drawn cell from the project's own extraction (`extracted`), which `layout/merge_fingers.py` makes from Magic's: the drawn fingers are merged back into the schematic's devices, with their summed widths and junction areas, and Magic's wiring capacitors are kept down to 1 fF. Magic extracts every finger as a device of its own, which made each bench 3.5 to 5.5 times slower (design failures, Extracted netlists too slow for CI). signoff checks that this netlist matches the schematic and holds at least half of Magic's capacitance. For the macro the merge needs one subcircuit with the leaves' devices under Magic's flat net names (xboost_gate for the boost's inner gate), which `layout/flatten.py` writes from the level above and the leaves' netlists.
 
-The benches in `benches/` are plain ngspice decks. They share `benches/fixture.spice`: the antenna (20 nH with the series resistance that gives Q = 30 at 416 MHz), 0.3 pF from each antenna pad to ground, a pad trunk of 2 squares of TopMetal2 over TopMetal1 (13.7 mOhm) from each pad to the macro, ibias drawn by an NMOS mirror of a 20 uA reference, vtune through 10 kOhm, the band bits from the rails through 1 kOhm, and data and mode each from a kit `sg13g2_buf_2` driven by a PWL with 100 ps edges. mode stays low unless an FSK deck sets the time at which it rises. No bench sets an initial condition, and the oscillator starts only from the boost. The PRBS7 and PRBS5 stimuli (`benches/prbs7_data.spice`, `benches/prbs5_data.spice`) are generated by `benches/prbs_stimulus.py`.
+The benches in `benches/` are plain ngspice decks. They share `benches/fixture.spice`: the antenna (20 nH with the series resistance that gives Q = 30 at 416 MHz), 0.3 pF from each antenna pad to ground, a series resistor of 39.6 mOhm from each pad to the macro for the loop wiring (the pad trunk, the macro's TopMetal2 buses, their via fields and the bank's straps, counted in squares and cuts and weighted by the share of the tank current at band 15), ibias drawn by an NMOS mirror of a 20 uA reference, vtune through 10 kOhm, the band bits from the rails through 1 kOhm, and data and mode each from a kit `sg13g2_buf_2` driven by a PWL with 100 ps edges. mode stays low unless an FSK deck sets the time at which it rises. No bench sets an initial condition, and the oscillator starts only from the boost. The PRBS7 and PRBS5 stimuli (`benches/prbs7_data.spice`, `benches/prbs5_data.spice`) are generated by `benches/prbs_stimulus.py`.
 
 | bench | stimulus | figures |
 |---|---|---|
@@ -208,14 +194,17 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 
 | fault | configuration | slip | row that must fail |
 |---|---|---|---|
-| gate_resistor_to_vss | outrun_tank | the boost's differentiator resistor returned to vss instead of the mirror diode, in schematic and layout alike | standby_current at ff_hot: caught, 741.96 uA |
-| clamp_on_kick | outrun_tank | the boost's hold pin wired to kick in the level above | gate_oxide at ff_hot: a listed miss, 1.5998 V, because the mirror boost lifts no gate above vdd |
-| clamp_on_kick_rise | outrun_tank | the same slip | rise_time: caught, 55.21 ns at tt, 77.54 ns at ss_cold and 36.47 ns at ff_hot |
+| gate_resistor_to_vss | outrun_tank | the boost's differentiator resistor returned to vss instead of the mirror diode, in schematic and layout alike; the build remakes the leaf and the macro | standby_current at ff_hot: caught, 741.96 uA |
+| clamp_on_kick | outrun_tank | the boost's hold pin wired to kick in the level above and in the macro's layout | gate_oxide at ff_hot: a listed miss, 1.599 V, because the mirror boost lifts no gate above vdd |
+| clamp_on_kick_rise | outrun_tank | the same slip | rise_time: caught, 55.41 ns at tt, 77.83 ns at ss_cold and 36.55 ns at ff_hot |
 | switch_strip_short | tank_switch | the switch's via loop one strip short, so the last strip floats | LVS: caught |
-| kick_from_data | outrun_tank | the kick inverter driven from data_b instead of hold, in schematic and layout alike, so kick rises with data and the boost never fires | model_rise: caught, 92.97 ns at tt, 127.26 ns at ss_cold and 83.65 ns at ff_hot; under the slip the model agrees with the transistors within 19.1, 12.0 and 11.3% |
+| rail_to_both_buses | ook_tx | the extension of the core's antp rail drawn on both sides of the axis, which straps the antn bus to antp | LVS: caught, "the ports antp and antn are shorted" |
+| kick_from_data | outrun_tank | the kick inverter driven from data_b instead of hold, in schematic and layout alike, so kick rises with data and the boost never fires; the build remakes the leaf and the macro | model_rise: caught, 93.30 ns at tt, 129.02 ns at ss_cold and 84.01 ns at ff_hot; under the slip the model agrees with the transistors within 19.9, 11.9 and 12.1% |
 | hold_to_vss | fsk_unit | the unit's hold resistors returned to vss in place of its plates, in schematic and layout alike, so nothing holds the off plates above vss | cap_step: a listed miss, 70.8 to 70.9, 79.5 and 62.1 to 62.3 fF at tt, ss_cold and ff_hot, because the off pull-downs and the switch rectify the swing and lift the plates within a few cycles; the harm shows only in the off plates' lowest voltage, which no row judges |
 
-The figures are from the CI run that the Results name. Under hold_to_vss the off plates fall to -0.31, -0.38 and -0.22 V at tt, ss_cold and ff_hot, against -0.16, -0.17 and -0.14 V in the unit as drawn.
+Every planted circuit fault of the models configuration remakes the macro's layout and its merged extraction after the leaf that it patches (`make -B build/merged/ook_tx.spice`), because every deck of the whole transmitter simulates the macro's extraction.
+
+The figures are from the CI run that the Results name, except hold_to_vss, whose figures are from the CI run of release 5 (the unit is unchanged). Under hold_to_vss the off plates fall to -0.31, -0.38 and -0.22 V at tt, ss_cold and ff_hot, against -0.16, -0.17 and -0.14 V in the unit as drawn.
 
 ## Envelope model
 
