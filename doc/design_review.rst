@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again before releases 2, 4 and 5, by reviewers who had no part in it (Design review of the architecture, Review of the release 2 changes, Review of the release 4 and 5 changes, Review of the release 5 and 6 changes). Each of their findings is a row below, numbered as in those records, followed by the faults that the builds themselves found. A row gives the failing case, its severity, the fix or the reason for none, and the run that covers it with its result.
+The plan was reviewed before design work, and again before releases 2, 4, 5 and 6, by reviewers who had no part in it (Design review of the architecture, Review of the release 2 changes, Review of the release 4 and 5 changes, Review of the release 5 and 6 changes, Review of the release 6 and 7 changes). Each of their findings is a row below, numbered as in those records, followed by the faults that the builds themselves found. A row gives the failing case, its severity, the fix or the reason for none, and the run that covers it with its result.
 
-Unless a row names another run, its result comes from the CI run of release 5 (``.ci/run`` in a clean clone with an empty HOME, commit b973acb, 2026-12-25), in which the eight drawn cells are simulated from their extracted layout. Carrier and tone frequencies that place a signal in the band are converged readings, extrapolated from runs at 80 and 160 points a carrier cycle. Every other frequency is read at 40 points a cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low (Step rule and integration bias).
+Unless a row names another run, its result comes from the CI run of release 5 (``.ci/run`` in a clean clone with an empty HOME, commit b973acb, 2026-12-25), in which the eight drawn cells are simulated from their extracted layout under the SPICE level above. The rows of release 6 (29 to 33) and the builds' findings of release 6 name the CI run at CIRUN, in which every deck of the whole transmitter simulates the drawn macro's own extraction. Carrier and tone frequencies that place a signal in the band are converged readings, extrapolated from runs at 80 and 160 points a carrier cycle. Every other frequency is read at 40 points a cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low (Step rule and integration bias).
 
 Findings of the reviews
 -----------------------
@@ -157,6 +157,31 @@ Findings of the reviews
      - moderate
      - The searches run at 40 points with one converged run at the chosen setting, and the mismatch samples run edges_mismatch, the edges stimulus with the step paced through the idle.
      - edges_mismatch at tt without samples (``signoff sim``, 2026-12-25) against the edges bench of the CI run: every rise within 0.47%, the slowest 10.833 against 10.853 ns. The first fall after the 400 ns one at band 15 moves from 1.81 to 2.17 ns, a figure that the mismatch row does not read. The same comparison on the circuit of release 4 gave 0.46%. CI time: the mismatch samples took 113 s each against 211 s for the edges bench at tt in the same run, but the whole run still took 37.2 minutes (row 9).
+   * - 29
+     - The command benches and the deck benches would build the SPICE top over the leaves' extractions, and the kit's standard-cell netlist, included ahead of the cells, would shadow an extracted buffer, so no figure would hold the wiring between the leaves.
+     - serious
+     - The models configuration lists ook_tx with its layout and its own merged extraction, the command benches list ook_tx and sg13g2_buf_2, the buffers take the kit's layout, extracted, and the standard-cell netlist left the includes. The stress post finds the boost under the flat macro's names.
+     - Two ``signoff sim`` runs at tt (standby at ff_hot and prbs, 2026-12-25): in both, ``cells.spice`` defines ook_tx first as the project's extraction and sg13g2_buf_2 as Magic's; the deck bench's run deck holds no other ook_tx and the command bench's log reads "redefinition of .subckt ook_tx, ignored" for the SPICE top included after the cells. The CI run at CIRUN names no cell simulated from its SPICE netlist, and gate_oxide reads 1.433 V at ff_hot on the flat names.
+   * - 30
+     - The planted circuit faults rebuilt only their leaf and patched only the level above, so they would run on the clean macro and count as no catch.
+     - serious
+     - Every circuit fault's build remakes the macro's layout and its merged extraction after the leaf, and clamp_on_kick patches ``layout/ook_tx.tcl`` as well as ``spice/ook_tx.spice``.
+     - CI run at CIRUN, on the rebuilt macro: gate_resistor_to_vss caught (741.96 uA), clamp_on_kick_rise caught (rise 55.41, 77.83 and 36.55 ns), kick_from_data caught (model rise 93.30, 129.02 and 84.01 ns), clamp_on_kick a listed miss (1.599 V against 1.65 V) for the reason it had in release 5, the macro's own fault rail_to_both_buses caught by LVS.
+   * - 31
+     - The 0.15 Ohm loop budget was looser than the amplitude margin, and the fixture carried only the pad trunks.
+     - serious
+     - The loop is counted in squares and cuts (pad trunks, TopMetal2 buses, via fields, TopMetal1 covers and the bank's straps, each weighted by the square of its share of the tank current at band 15) at 39.6 mOhm a side, 79.1 mOhm for the loop, within 0.10 Ohm, and each trunk resistor of the fixture carries its side. The high corner of the kit's sheet and via resistances gives 54.9 mOhm a side, 0.110 Ohm for the loop.
+     - amplitude_mismatch row in the CI run at CIRUN: 302.2 to 371.7 mV over the 20 samples at ss_cold (mean 338.8 mV, sigma 16.3 mV), against 312.5 mV lowest on the pad trunks alone in release 5. The row holds with 2.2 mV of margin.
+   * - 32
+     - Release 7's boost had no charge target that closes the carrier spread.
+     - serious
+     - Release 7 holds the charge at ff_hot within about 1.1 times that at ss_cold. Not built in release 6.
+     - Belongs to release 7. The spread stays in signoff/pending (4.59 MHz at ff_hot in the CI run at CIRUN).
+   * - 33
+     - Running decks side by side cuts wall time and not CPU, and the plan's sum of core-minutes was about 90 short of the measured run.
+     - moderate
+     - The fsk bench starts PRBS5 beside its converged tones, the model bench runs its block decks four at a time, the prbs bench runs its converged pair side by side and PRBS7 beside it, and the README keeps a table of each bench's time from a whole run. Pacing the PRBS5 idle moved the tones' amplitude step by 12% and was not kept (design failures, PRBS5 deck paced through its idle).
+     - README, Simulation time: CITIMETEXT
 
 The review records also name cases to run outside CI: power-up with data held high and low, an open bias input, and the crossings of the ranges. They are covered under Crossing runs and Power-up and an open bias input.
 
@@ -237,6 +262,22 @@ These were found in the simulations, layouts and CI runs of releases 1 to 5. Whe
      - moderate
      - Every leaf is drawn by hand in xschem with wires, and the script is gone.
      - CI builds every netlist from the drawn schematics in a clean clone.
+   * - The tank switch's gate bar lay inside its substrate ring, so the level above could not reach swb without crossing vss.
+     - moderate
+     - The ring's top side is drawn without contacts, and the bar rises over it to a Via1 and a Metal2 pad (design failures, tank_switch's gate out of reach of the macro).
+     - tank_switch configuration: DRC and LVS clean, on resistance 81.57 Ohm at ss_cold against 81.6 Ohm before.
+   * - signoff refuses a configuration of kind analog whose one binding row is the layout's area.
+     - minor
+     - The macro's configuration also holds the standby row on Magic's own extraction of the whole macro.
+     - ook_tx configuration in the CI run at CIRUN: SIGNOFF PASS, area 81,055 um2, standby 0.66 uA at ff_hot.
+   * - The model's tank decks kept the pad trunks alone when the fixture took the whole loop wiring.
+     - minor
+     - The four decks carry the fixture's 39.6 mOhm a side.
+     - model_rise_agreement in the CI run at CIRUN: 4.75, 1.94 and 2.17% at tt, ss_cold and ff_hot.
+   * - The tones' amplitude step is not converged at 40 points a cycle: it moves by 12% of its value between 55 and 60 ps.
+     - minor
+     - The PRBS5 deck keeps its 60 ps ceiling, and the figure is read on it as before. The step is 0.43 to 0.86% against the 5% row.
+     - fsk_amplitude_match row; ``signoff sim`` of the fsk bench at tt with the 55 ps and 60 ps decks (design failures, PRBS5 deck paced through its idle).
 
 Step rule and integration bias
 ------------------------------

@@ -90,7 +90,7 @@ Each drawn cell has a configuration of its own (kind analog), with DRC, LVS and 
 | tank_switch | on resistance at 0.45 V (Ohm) | 100 or less | 20.8 | 81.6 | 11.8 |
 | cap_bank | MSB unit Q at 416 MHz | 60 or more | 141 | 100 | 160 |
 | varactor | differential swing over vtune (pF) | 0.26 or more | 0.321 | 0.323 | 0.302 |
-| data_driver | swb on both edges and kick as it falls, 10 to 90% (ps) | 150 or less | 69.3 | 107.4 | 58.6 |
+| data_driver | swb on both edges and kick as it falls, 10 to 90% (ps) | 150 or less | 69.3 | 107.4 | 58.7 |
 | data_driver | hold at 50% ahead of kick at 50%, both data edges (ps) | 0 or more | 58.9 | 101.7 | 37.4 |
 | data_driver | fsk on both data edges and as mode rises, into the drawn fsk_unit, 10 to 90% (ps) | 150 or less | 94.6 | 122.0 | 76.0 |
 | fsk_unit | capacitance step at 416 MHz, 300 to 1125 mV of swing (fF) | 56.3 to 84.4 | 69.0 | 77.8 | 60.2 |
