@@ -20,7 +20,7 @@ With mode high the macro sends binary continuous-phase FSK at 4 Mb/s on the same
      band[3:0] ------------------- cap_bank -------+               )
      vtune ----------------------- varactor -------+------ antn --+
 
-Figures are marked by their source: *extracted* is a transistor simulation with all eight cells (data_driver, tail_mirror, osc_core, boost, tank_switch, cap_bank, varactor and fsk_unit) from their extracted layout, *schematic* is the same with every cell from its schematic, and *model* is the envelope model, whose parameters come from block simulations of the extracted cells at the same corner. The data and mode buffers of the benches, the kit's ``sg13g2_buf_2`` standing for the chip's digital core, are simulated from their netlist in every run. Unless a row names another run, a figure is from the CI run of ``.ci/run`` in a clean clone on 2026-12-25 at commit b973acb. Runs named *budget* were made by ``make budget`` on 2026-12-24 on the circuit of release 3, before the varactor's gate divider (Rtp, Rtn), the 28-finger tail and fsk_unit, as listed in the error budget (Runs), and were not repeated. The corners are tt (typical devices and passives, 1.2 V, 27 C), ss_cold (slow devices, wcs passives, 1.08 V, 0 C) and ff_hot (fast devices, bcs passives, 1.32 V, 85 C).
+Figures are marked by their source: *extracted* is a transistor simulation of the drawn macro ook_tx from its own extraction (Magic's flat extraction of the whole macro with the fingers merged, so the wiring between the eight cells is in it), or, for a block bench, of its cell's own extraction. *schematic* is the same with every cell from its schematic, and *model* is the envelope model, whose parameters come from block simulations of the extracted cells at the same corner. The data and mode buffers of the benches, the kit's ``sg13g2_buf_2`` standing for the chip's digital core, are simulated from the kit's layout, extracted. Unless a row names another run, a figure is from the CI run of ``.ci/run`` in a clean clone on 2026-12-25 at commit c867591. The figures of the prbs bench (the PRBS7 rows, the converged carrier rows and their spread, the energy per bit at the tuned setting and the settings that the prbs search chose) are still those of the CI run at commit b973acb of release 5, made on the SPICE top over the cells' extractions with the pad trunks alone (13.7 mOhm a side) in place of the loop wiring below. Runs named *budget* were made by ``make budget`` on 2026-12-24 on the circuit of release 3, before the varactor's gate divider (Rtp, Rtn), the 28-finger tail and fsk_unit, as listed in the error budget (Runs), and were not repeated. The corners are tt (typical devices and passives, 1.2 V, 27 C), ss_cold (slow devices, wcs passives, 1.08 V, 0 C) and ff_hot (fast devices, bcs passives, 1.32 V, 85 C).
 
 Pins
 ----
@@ -183,30 +183,30 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
      - source
    * - rise time, data at 10% to envelope at 90%
      - worst edge, bands 0 and 15, first edge after 2 us idle included
-     - 6.61 (ff_hot)
-     - 10.85
-     - 21.92 (ss_cold)
+     - 6.59 (ff_hot)
+     - 10.78
+     - 21.62 (ss_cold)
      - ns
      - extracted
    * - rise time over 20 fixed-seed mismatch samples
      - tt only, worst edge of each sample, edges stimulus with the step paced through the idle
-     - 10.57
-     - 10.84 (mean)
-     - 11.25
+     - 10.49
+     - 10.78 (mean)
+     - 11.22
      - ns
      - extracted
    * - fall time, envelope 90% to 10%
      - worst edge, bands 0 and 15
-     - 1.81 (tt)
-     - 1.81
-     - 2.21 (ss_cold)
+     - 1.66 (tt)
+     - 1.66
+     - 2.14 (ss_cold)
      - ns
      - extracted
    * - edge rate, 0.75 / (rise + fall)
      - worst edges
-     - 31.1 (ss_cold)
-     - 59.2
-     - 87.2 (ff_hot)
+     - 31.6 (ss_cold)
+     - 62.2
+     - 86.3 (ff_hot)
      - Mb/s
      - extracted
    * - PRBS7 bit errors at 16 Mb/s
@@ -239,37 +239,37 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
      - extracted
    * - steady differential amplitude, peak
      - every band at vtune 0.1 V, vdd / 2 and vdd - 0.1 V
-     - 351 (ss_cold, band 15)
-     - 418 to 579
-     - 580 (ff_hot)
+     - 340 (ss_cold, band 15)
+     - 408 to 569
+     - 569 (tt)
      - mV
      - extracted
    * - steady amplitude over 20 fixed-seed mismatch samples
      - ss_cold only, band 15, vtune vdd - 0.1 V
-     - 312.5
-     - 349.7 (mean), sigma 16.7
-     - 383.3
+     - 302.2
+     - 338.8 (mean), sigma 16.3
+     - 371.7
      - mV
      - extracted
    * - peak envelope over a one against steady
      - bands 0 and 15, first edge after idle included
-     - 1.17 (ss_cold)
-     - 1.27
-     - 1.45 (ff_hot)
+     - 1.19 (ss_cold)
+     - 1.28
+     - 1.46 (ff_hot)
      - 
      - extracted
    * - lower edge of the continuous tuning range holding 416 MHz
      - all bands and vtune; read at 40 points a carrier cycle, see below
-     - 355.9 (ss_cold)
-     - 370.5
-     - 386.6 (ff_hot)
+     - 355.4 (ss_cold)
+     - 370.0
+     - 386.0 (ff_hot)
      - MHz
      - extracted
    * - upper edge of that range
      - as above
-     - 436.5 (ss_cold)
-     - 450.3
-     - 463.9 (ff_hot)
+     - 435.7 (ss_cold)
+     - 449.6
+     - 463.0 (ff_hot)
      - MHz
      - extracted
    * - integration bias of the carrier figures, simulated against true
@@ -281,9 +281,9 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
      - extracted
    * - carrier at band 7, vtune = vdd / 2
      - data held high, tuning bench, 40 points a cycle
-     - 395.4 (ss_cold)
-     - 406.3
-     - 419.3 (ff_hot)
+     - 394.8 (ss_cold)
+     - 405.4
+     - 418.6 (ff_hot)
      - MHz
      - extracted
    * - carrier drift with temperature
@@ -344,28 +344,28 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
      - extracted
    * - 16 Mb/s eye height, long PRBS7 (16 periods)
      - band 15, noise floor included, 0 bit errors
-     - 95.74 (ss_cold)
+     - 95.79 (ss_cold)
      - 99.97
      - 99.97 (tt)
      - %
      - model
    * - 16 Mb/s eye height, PRBS15 stretch of 4095 bits
      - as above
-     - 95.71 (ss_cold)
+     - 95.78 (ss_cold)
      - 99.73
      - 99.73 (tt)
      - %
      - model
    * - 20 Mb/s eye height, long PRBS7 (16 periods)
      - as above
-     - 95.66 (ss_cold)
+     - 95.68 (ss_cold)
      - 99.97
      - 99.97 (tt)
      - %
      - model
    * - 20 Mb/s eye height, PRBS15 stretch of 4095 bits
      - as above
-     - 95.64 (ss_cold)
+     - 95.67 (ss_cold)
      - 99.83
      - 99.83 (tt)
      - %
@@ -382,14 +382,14 @@ The carrier rows are judged where the product runs: the prbs bench first searche
 
 The carrier rows and the FSK tones are converged readings: each is run with its step held at 80 and at 160 points a carrier cycle and extrapolated as f160 + (f160 - f80) / 3, which agreed with a run at 320 points a cycle within 0.031 MHz on the row figures (design review, Converged readings). The other frequencies, the tuning range and the carrier at band 7, are read at 40 points a cycle, where the integrator reads the carrier 1.4 to 2.1 MHz low (the integration bias row). The tuning edges therefore lie about that much higher in truth, which leaves the lower edge's margin to 404 MHz slightly smaller and the upper edge's to 428 MHz slightly larger. Amplitudes read about 2% low.
 
-The noise floor is an estimate from a ``.noise`` analysis of the tank with its devices, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's eyes at ss_cold are about 95.7% of the steady amplitude at both rates, against 99% or more at tt and ff_hot.
+The noise floor is an estimate from a ``.noise`` analysis of the tank with its devices, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's eyes at ss_cold are 95.7 to 95.8% of the steady amplitude at both rates, against 99% or more at tt and ff_hot.
 
 The energy per bit at ff_hot (22.57 pJ at the tuned setting) and at tt with 1.32 V (20.3 pJ, budget run vdd_high, circuit of release 3) is above the 20 pJ that the specification sets as a stretch target at typical. At tt with 1.2 V it is 17.80 pJ.
 
 FSK mode
 ~~~~~~~~
 
-With mode high the oscillator runs for the whole packet and data moves its frequency: data low switches fsk_unit across the tank and sends the low tone, data high sends the high tone. The tones below are converged readings at the setting that the fsk bench chose at each corner (band 5 at vtune 0.628 V at tt, band 3 at 0.564 V at ss_cold and band 8 at 0.589 V at ff_hot), and the bits come from one PRBS5 period at 4 Mb/s read at 40 points a carrier cycle.
+With mode high the oscillator runs for the whole packet and data moves its frequency: data low switches fsk_unit across the tank and sends the low tone, data high sends the high tone. The tones below are converged readings at the setting that the fsk bench chose at each corner (band 5 at vtune 0.600 V at tt, band 3 at 0.540 V at ss_cold and band 8 at 0.543 V at ff_hot), and the bits come from one PRBS5 period at 4 Mb/s read at 40 points a carrier cycle.
 
 .. list-table::
    :header-rows: 1
@@ -411,51 +411,51 @@ With mode high the oscillator runs for the whole packet and data moves its frequ
      - extracted
    * - low tone, data low
      - converged
-     - 414.80 (ss_cold)
-     - 415.25
-     - 415.37 (ff_hot)
+     - 414.70 (ss_cold)
+     - 415.27
+     - 415.41 (ff_hot)
      - MHz
      - extracted
    * - high tone, data high
      - converged
-     - 417.08 (ss_cold)
-     - 417.26
-     - 417.26 (tt)
+     - 416.98 (ss_cold)
+     - 417.29
+     - 417.29 (tt)
      - MHz
      - extracted
    * - deviation, half the spacing of the tones
      - converged
-     - 0.864 (ff_hot)
-     - 1.004
-     - 1.140 (ss_cold)
+     - 0.871 (ff_hot)
+     - 1.011
+     - 1.141 (ss_cold)
      - MHz
      - extracted
    * - middle of the tones against 416 MHz
      - converged, as tuned by the fsk bench
-     - -0.060 (ss_cold)
-     - 0.254
-     - 0.254 (tt)
+     - -0.157 (ss_cold)
+     - 0.283
+     - 0.283 (tt)
      - MHz
      - extracted
    * - 99% width of continuous-phase FSK at that deviation
      - 4 Mb/s, PRBS15
-     - 4.55 (ff_hot)
-     - 4.75
+     - 4.57 (ff_hot)
+     - 4.76
      - 4.96 (ss_cold)
      - MHz
      - extracted deviation
    * - lowest and highest frequency of that width
      - middle of the tones less and plus half the 99% width
-     - 413.46 (ss_cold)
-     - 413.88 to 418.63
-     - 418.63 (tt)
+     - 413.36 (ss_cold)
+     - 413.90 to 418.66
+     - 418.66 (tt)
      - MHz
      - extracted
    * - tone settled within 10% of the spacing after a data edge
      - converged tones run, worst edge
-     - 4.66 (tt)
-     - 4.66
-     - 5.21 (ff_hot)
+     - 4.68 (tt)
+     - 4.68
+     - 5.06 (ff_hot)
      - ns
      - extracted
    * - amplitude of the two tones against each other
@@ -467,16 +467,37 @@ With mode high the oscillator runs for the whole packet and data moves its frequ
      - extracted
    * - start, mode at 10% to envelope at 90%
      - after 1 us with mode low
-     - 5.73 (ff_hot)
-     - 8.24
-     - 13.29 (ss_cold)
+     - 5.67 (ff_hot)
+     - 8.21
+     - 13.18 (ss_cold)
+     - ns
+     - extracted
+   * - low tone of the first zero after mode rises, against the settled low tone
+     - PRBS5 run, mode rising after 1 us low, first bit 100 ns later
+     - -0.370 (tt)
+     - -0.370
+     - +0.016 (ss_cold)
+     - MHz
+     - extracted
+   * - low tone within 10% of the tone spacing of its settled value, from mode rising
+     - as above, every later zero inside
+     - 100 (ss_cold, ff_hot)
+     - 350
+     - 350 (tt)
+     - ns
+     - extracted
+   * - low tone within 0.05 MHz of its settled value, from mode rising
+     - as above
+     - 100 (ss_cold)
+     - 1350
+     - 1350 (tt)
      - ns
      - extracted
    * - average power in FSK mode, bias included
      - PRBS5 at 4 Mb/s
      - 293.6 (ss_cold)
      - 371.1
-     - 453.0 (ff_hot)
+     - 453.1 (ff_hot)
      - uW
      - extracted
    * - capacitance step of fsk_unit
@@ -488,6 +509,10 @@ With mode high the oscillator runs for the whole packet and data moves its frequ
      - extracted
 
 The 99% width is that of ideal continuous-phase FSK at 4 Mb/s and the measured deviation, over PRBS15, and the band edges are the middle of the two tones less and plus half of it. The tone settling is read on the converged tones run, because at 40 points a cycle the integrator's error changes across an edge by more than 10% of the spacing. The PRBS5 run slices each bit against the middle of its own bit frequencies, since at 40 points both tones read low by more than the deviation.
+
+The tone settles far more slowly after mode rises than after a data edge. The low tone of each zero of the PRBS5 run is compared with the settled low tone of the same run (the median of the zeros of its second half), both read at 40 points a cycle, so the integration bias largely cancels. The first zero reads 0.370 MHz low at tt, 0.016 MHz high at ss_cold and 0.166 MHz low at ff_hot. Every zero stays within 10% of the tone spacing of the settled value from 350 ns after mode rises at tt and from the first zero (100 ns) at ss_cold and ff_hot, and within 0.05 MHz from 1.35 us at tt, 100 ns at ss_cold and 350 ns at ff_hot. The times are taken at the start of a zero, so they are resolved to one bit (250 ns), and only the low tone is read. The bench's own slicer decodes every bit, the first included.
+
+A packet in FSK mode must therefore open with a preamble. The first bit that must be read within 10% of the tone spacing must start at least 350 ns after mode rises, which is a preamble of 2 bits at 4 Mb/s (500 ns) when the first bit starts as mode rises. Within 0.05 MHz it must start at least 1.35 us after mode rises, which is a preamble of 6 bits (1.5 us). tt sets both figures. ss_cold needs 1 bit for either, and ff_hot 1 and 2 bits (fsk bench of the CI run at c867591).
 
 Spectrum
 ~~~~~~~~
@@ -509,7 +534,7 @@ The widths below are model figures, from the envelope model's records of 4095 bi
      - 16 Mb/s, envelope of 4095 bits of PRBS15, band 15
      - 63.9 (ss_cold)
      - 73.9
-     - 76.8 (ff_hot)
+     - 76.9 (ff_hot)
      - MHz
      - model
    * - OOK -20 dB width
@@ -539,27 +564,27 @@ On-off keying at 16 Mb/s occupies far more than the band's 6 MHz, as its data ra
 Curves
 ------
 
-The curves are written by ``make sheet SHEET_RUN=FOLDER`` (``outrun_tank/sheet.py``) from the run folder of a whole signoff run of the models configuration, here that of the CI run at b973acb. The layout pictures are written by ``make plots``.
+The curves are written by ``make sheet SHEET_RUN=FOLDER`` (``outrun_tank/sheet.py``) from the run folder of a whole signoff run of the models configuration, here that of the CI run at c867591. They read the model bench's and the tuning bench's records only. The layout pictures are written by ``make plots``.
 
 .. figure:: datasheet_rise.png
 
-   Envelope of v(antp) - v(antn) on the first rising edge after 2 us of idle at band 15, normalised to its steady amplitude, extracted (solid) and model (dashed) at each corner. Model bench of the CI run at b973acb.
+   Envelope of v(antp) - v(antn) on the first rising edge after 2 us of idle at band 15, normalised to its steady amplitude, extracted (solid) and model (dashed) at each corner. Model bench of the CI run at c867591.
 
 .. figure:: datasheet_start.png
 
-   The same edge over its first 40 ns, one panel a corner. The model takes its first nanoseconds from a block simulation of the tank cells with the tail and boost driven as in the macro, while the boost and tail charge the common mode; it rises within 5.4% of the transistors at every corner (5.37% at tt, 4.80% at ss_cold, 2.05% at ff_hot).
+   The same edge over its first 40 ns, one panel a corner. The model takes its first nanoseconds from a block simulation of the tank cells with the tail and boost driven as in the macro, while the boost and tail charge the common mode; it rises within 4.8% of the transistors at every corner (4.75% at tt, 1.94% at ss_cold, 2.17% at ff_hot).
 
 .. figure:: datasheet_fall.png
 
-   The falling edge that follows the same one. The transistor envelope falls to about 12 to 15% within about 1 ns and then decays more slowly; the model's fall is slower at ss_cold and ff_hot, and no row uses it.
+   The falling edge that follows the same one. The transistor envelope falls to about 15% of its steady amplitude within 0.7 ns at tt, 1.0 ns at ff_hot and 1.9 ns at ss_cold, and then decays more slowly. The model's fall is slower at every corner, most at ss_cold and ff_hot, and no row uses it.
 
 .. figure:: datasheet_tuning.png
 
-   Carrier against vtune for every band at each corner, extracted, tuning bench of the CI run at b973acb, read at 40 points a carrier cycle. The grey band is 404 to 428 MHz.
+   Carrier against vtune for every band at each corner, extracted, tuning bench of the CI run at c867591, read at 40 points a carrier cycle. The grey band is 404 to 428 MHz.
 
 .. figure:: datasheet_eye16.png
 
-   Eye of a long PRBS7 (16 periods) at 16 Mb/s on the model at tt, band 15, over two bit periods, with the chosen sampling phase dotted.
+   Eye of a long PRBS7 (16 periods) at 16 Mb/s on the model at tt, band 15, model bench of the CI run at c867591, over two bit periods, with the chosen sampling phase dotted.
 
 .. figure:: datasheet_eye20.png
 
@@ -604,7 +629,7 @@ The eight drawn cells, from their GDS:
 Choosing the band and vtune
 ---------------------------
 
-The bank steps the carrier by about 3.5 to 6.3 MHz per band code, and vtune covers about 7.5 to 12 MHz within one band, so the bands overlap at every corner and the carrier can be set anywhere from the lower to the upper tuning edge above. The band that holds 416 MHz moves with process, supply and temperature (tuning bench and the prbs and fsk searches of the CI run at b973acb):
+The bank steps the carrier by about 3.5 to 6.3 MHz per band code, and vtune covers about 7.5 to 12 MHz within one band, so the bands overlap at every corner and the carrier can be set anywhere from the lower to the upper tuning edge above. The band that holds 416 MHz moves with process, supply and temperature (tuning bench and the fsk search of the CI run at c867591, prbs search of the CI run at b973acb):
 
 .. list-table::
    :header-rows: 1
@@ -616,19 +641,19 @@ The bank steps the carrier by about 3.5 to 6.3 MHz per band code, and vtune cove
      - setting that the fsk search chose
    * - tt
      - 5, 6
-     - 413.0 / 406.3 / 403.2
+     - 412.4 / 405.4 / 402.5
      - band 5, vtune 0.611 V
-     - band 5, vtune 0.628 V
+     - band 5, vtune 0.600 V
    * - ss_cold
      - 2, 3
-     - 397.8 / 395.4 / 387.9
+     - 397.1 / 394.8 / 387.2
      - band 3, vtune 0.599 V
-     - band 3, vtune 0.564 V
+     - band 3, vtune 0.540 V
    * - ff_hot
      - 8, 9
-     - 428.3 / 419.3 / 418.4
+     - 427.6 / 418.6 / 417.8
      - band 8, vtune 0.516 V
-     - band 8, vtune 0.589 V
+     - band 8, vtune 0.543 V
 
 The bands and the band 7 frequencies in this table are read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Step rule and integration bias). The settings of the searches place the converged carrier, or the middle of the converged tones, within 0.3 or 0.4 MHz of 416 MHz. In FSK mode the middle of the tones, not the unswitched tone, is what must be placed at 416 MHz, because the unit lowers only one tone.
 
@@ -637,4 +662,4 @@ The band must therefore be chosen on each part, with the carrier measured by the
 Not characterised
 -----------------
 
-The following have not been simulated or measured, and no figure is given for them: phase noise, spurs and the MedRadio emission mask (the spectra above come from the envelope model and leave out the carrier's own movement within an OOK one), ESD robustness of antp and antn, antennas other than 20 nH with a Q of 30 and pads other than 0.3 pF, supply ripple and ground bounce, data rates above 16 Mb/s on transistors (20 Mb/s is shown on the model only), duty cycles other than PRBS7, PRBS5, 1010 and single edges, FSK on transistors beyond one PRBS5 period, a change of mode during a packet, ageing, and the macro's own top-level layout (the eight leaf cells are drawn, the level above is not). The noise floor is an estimate. Mismatch was simulated at tt for the rise, the fall, the amplitude, the carrier and the average power, and at ss_cold for the amplitude at band 15 with vtune high (error budget and the amplitude_mismatch row); the FSK mode was not run over mismatch.
+The following have not been simulated or measured, and no figure is given for them: phase noise, spurs and the MedRadio emission mask (the spectra above come from the envelope model and leave out the carrier's own movement within an OOK one), ESD robustness of antp and antn, antennas other than 20 nH with a Q of 30 and pads other than 0.3 pF, supply ripple and ground bounce, data rates above 16 Mb/s on transistors (20 Mb/s is shown on the model only), duty cycles other than PRBS7, PRBS5, 1010 and single edges, FSK on transistors beyond one PRBS5 period, a change of mode during a packet, ageing, and the resistance of the macro's wiring beyond the loop wiring counted above, since its extraction holds capacitance only. The noise floor is an estimate. Mismatch was simulated at tt for the rise, the fall, the amplitude, the carrier and the average power, and at ss_cold for the amplitude at band 15 with vtune high (error budget and the amplitude_mismatch row); the FSK mode was not run over mismatch.
