@@ -113,3 +113,46 @@ class DeckRun:
 def run_template(setting, template, name, params=None, raw=None):
     """Writes TEMPLATE as NAME.sp with the corner's header and cells, and any PARAMS, and runs it in the run folder."""
     return DeckRun(setting, template, name, params, raw).wait()
+
+
+class PatternRun:
+    """A long pattern run, started at each setting that goes to its converged reading.
+
+    A run whose setting the search leaves is stopped, and a setting that wins after its run was
+    stopped is run again once the tuning ends.
+    """
+
+    def __init__(self, setting, template, name, record, label):
+        self.setting = setting
+        self.template = template
+        self.name = name
+        self.path = setting.folder / record
+        self.label = label
+        self.run = None
+        self.place = None
+        self.reruns = 0
+
+    def start(self, band, vtune):
+        if self.place == (band, vtune) and not self.run.stopped:
+            return
+        self.stop()
+        self.path.unlink(missing_ok=True)
+        self.run = DeckRun(self.setting, self.template, self.name, {"band": band, "vtune_v": f"{vtune:.3f}"})
+        self.place = (band, vtune)
+
+    def stop(self):
+        if self.run is not None:
+            self.run.stop()
+
+    def finish(self, band, vtune):
+        """Waits for the run of BAND and VTUNE, running it again if it was stopped."""
+        if self.place != (band, vtune) or self.run.stopped:
+            if self.run is not None:
+                print(f"{self.label} run at band {band}, vtune {vtune:.3f} V was stopped when the search moved on; "
+                      "running it again", file=sys.stderr)
+                self.reruns += 1
+            self.start(band, vtune)
+        self.run.wait()
+        if not self.path.exists():
+            raise MeasurementError(f"{self.name} deck wrote no {self.path.name}")
+        return self.path

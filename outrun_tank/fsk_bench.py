@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from . import fsk, post
 from .converged import COARSE_POINTS, FINE_POINTS, converged_reading
-from .decks import ROOT, DeckRun, run_template, setting_from_environment
+from .decks import ROOT, PatternRun, run_template, setting_from_environment
 from .errors import MeasurementError
 from .post import format_figure
 from .prbs import prbs5
@@ -290,52 +290,13 @@ def describe(tones, pattern, reference):
           f"(MHz): {' '.join(zeros)}", file=sys.stderr)
 
 
-class PatternRun:
-    """The PRBS5 run, started at each setting that goes to its converged reading.
-
-    A run whose setting the search leaves is stopped, and a setting that wins after its run was
-    stopped is run again once the tuning ends.
-    """
-
-    def __init__(self, setting):
-        self.setting = setting
-        self.run = None
-        self.place = None
-        self.reruns = 0
-
-    def start(self, band, vtune):
-        if self.place == (band, vtune) and not self.run.stopped:
-            return
-        self.stop()
-        (self.setting.folder / "fsk_prbs.raw").unlink(missing_ok=True)
-        self.run = DeckRun(self.setting, PRBS_DECK, "fsk_prbs", {"band": band, "vtune_v": f"{vtune:.3f}"})
-        self.place = (band, vtune)
-
-    def stop(self):
-        if self.run is not None:
-            self.run.stop()
-
-    def finish(self, band, vtune):
-        """Waits for the run of BAND and VTUNE, running it again if it was stopped."""
-        if self.place != (band, vtune) or self.run.stopped:
-            print(f"prbs5 run at band {band}, vtune {vtune:.3f} V was stopped when the search moved on; "
-                  "running it again", file=sys.stderr)
-            self.reruns += 1
-            self.start(band, vtune)
-        self.run.wait()
-        path = self.setting.folder / "fsk_prbs.raw"
-        if not path.exists():
-            raise MeasurementError(f"fsk_prbs deck wrote no {path.name}")
-        return path
-
-
 def main(argv=None):
     arguments(argv)
     pattern_run = None
     try:
         setting = setting_from_environment()
         clock = Clock()
-        pattern_run = PatternRun(setting)
+        pattern_run = PatternRun(setting, PRBS_DECK, "fsk_prbs", "fsk_prbs.raw", "prbs5")
 
         def measure(band, vtune):
             run_template(setting, SEARCH_DECK, "fsk_search", {"band": band, "vtune_v": f"{vtune:.3f}"})

@@ -7,7 +7,7 @@ import numpy as np
 from . import post
 from .carrier import carrier_frequencies, carrier_groups
 from .converged import CHECK_POINTS, check_against, converged_reading, run_at
-from .decks import ROOT, run_template, setting_from_environment
+from .decks import ROOT, PatternRun, run_template, setting_from_environment
 from .envelope import differential_carrier
 from .errors import MeasurementError
 from .post import format_figure
@@ -28,9 +28,11 @@ VTUNE_MARGIN = 0.1
 BAND_STEP = 5.2e6
 VTUNE_SLOPE = -25e6
 MAX_RUNS = 12
-# the 40-point search reads the carrier 0.7 to 1.6 MHz under the converged reading, so it aims
-# low by about that; the bias measured at the first confirmation replaces this guess
-SEARCH_BIAS = 1.0e6
+# the 40-point search reads the carrier low, so it aims low by the bias that the CI run of commit
+# c867591 measured on the drawn macro: the converged middle lay 1.225 (tt), 1.249 (ss_cold), 1.344
+# and 1.443 MHz (ff_hot) above the search run, all within the search's tolerance of 1.3 MHz. The
+# bias measured at the first confirmation replaces this one
+SEARCH_BIAS = 1.3e6
 SEARCH_TOLERANCE = 0.15e6
 MAX_CONFIRMATIONS = 3
 START_NS = 1000.0
@@ -172,12 +174,18 @@ def arguments(argv):
 
 def main(argv=None):
     args = arguments(argv)
+    pattern_run = None
     try:
         setting = setting_from_environment()
+        if not args.check:
+            pattern_run = PatternRun(setting, PRBS_DECK, "prbs", "prbs.raw", "prbs7")
 
+        # PRBS7 needs only the searched setting, so it runs beside the two extremes runs
         def confirm(band, vtune):
+            if pattern_run is not None:
+                pattern_run.start(band, vtune)
             return converged_reading(setting, EXTREMES_DECK, "prbs_extremes", "prbs_extremes.raw",
-                                     {"band": band, "vtune_v": f"{vtune:.3f}"}, extremes_groups)
+                                     {"band": band, "vtune_v": f"{vtune:.3f}"}, extremes_groups, side_by_side=True)
 
         if args.band is not None:
             band, vtune = args.band, round(args.vtune_fraction * setting.supply, 3)
@@ -208,12 +216,16 @@ def main(argv=None):
             figures += [("check_figures_mhz", max(abs(finest[name] - converged[name]) for name in ("low", "high", "middle")) / 1e6),
                         ("check_largest_group_mhz", largest / 1e6), ("check_groups", count)]
         else:
-            run_template(setting, PRBS_DECK, "prbs", {"band": band, "vtune_v": f"{vtune:.3f}"})
+            pattern_run.finish(band, vtune)
+            print(f"prbs7 run: {pattern_run.run.seconds:.1f} s of CPU, {pattern_run.reruns} reruns", file=sys.stderr)
             figures += post.prbs(setting.folder, Namespace(start_ns=START_NS, bit_ns=BIT_NS, plot=None))
         lines = [format_figure(name, value) for name, value in figures]
     except MeasurementError as error:
         print(f"prbs: error: {error}", file=sys.stderr)
         return 1
+    finally:
+        if pattern_run is not None:
+            pattern_run.stop()
 
     print("\n".join(lines))
     return 0

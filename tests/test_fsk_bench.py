@@ -175,14 +175,15 @@ class FakeRun:
     def wait(self):
         assert not self.stopped
         self.finished = True
-        (self.setting.folder / "fsk_prbs.raw").write_text(f"{self.params}")
+        (self.setting.folder / f"{self.name}.raw").write_text(f"{self.params}")
 
 
 @pytest.fixture
 def pattern_run(monkeypatch, tmp_path):
-    monkeypatch.setattr(fsk_bench, "DeckRun", FakeRun)
+    monkeypatch.setattr(decks, "DeckRun", FakeRun)
     FakeRun.started = []
-    return fsk_bench.PatternRun(decks.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 0))
+    setting = decks.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 0)
+    return decks.PatternRun(setting, fsk_bench.PRBS_DECK, "fsk_prbs", "fsk_prbs.raw", "prbs5")
 
 
 def test_pattern_run_of_a_confirmed_setting_is_not_repeated(pattern_run):

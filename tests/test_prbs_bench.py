@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from outrun_tank import prbs_bench
+from outrun_tank import decks, prbs_bench
 from outrun_tank.converged import Reading
 from outrun_tank.errors import MeasurementError
 from tests.cases import records
@@ -101,6 +101,16 @@ def test_tuning_lands_the_converged_middle_in_its_window(bias):
     assert reading.summary(reading.converged)["middle"] == pytest.approx(middle)
 
 
+@pytest.mark.parametrize("bias", [1.225e6, 1.249e6, 1.344e6, 1.443e6])
+def test_one_converged_pair_serves_the_biases_of_the_drawn_macro(bias):
+    measure, runs = tank()
+    confirm = Confirmations(measure, bias)
+    (band, vtune, middle, reading), confirmations = prbs_bench.tuned_setting(prbs_bench.Search(measure, SUPPLY),
+                                                                             confirm)
+    assert confirmations == 1
+    assert abs(middle - 416e6) <= prbs_bench.TOLERANCE
+
+
 def test_tuning_retargets_with_the_measured_bias():
     # a 2.5 MHz bias is far from the search's first guess, so a second converged run is needed
     measure, runs = tank()
@@ -119,3 +129,69 @@ def test_extremes_groups_of_a_record(tmp_path):
     assert len(times) == len(frequencies) > 10
     assert np.all(np.diff(times) > 0)
     assert frequencies == pytest.approx(np.full(len(frequencies), 417.2e6), abs=0.2e6)
+
+
+class Bench:
+    """Fakes for every simulation of the bench, logging the decks started, stopped and read in order."""
+
+    def __init__(self, monkeypatch, tmp_path, bias):
+        self.events = []
+        self.searched = None
+        measure, _ = tank()
+        confirm = Confirmations(measure, bias)
+        bench = self
+
+        class FakeRun:
+            def __init__(self, setting, template, name, params=None, raw=None):
+                self.folder, self.name, self.place = setting.folder, name, (params["band"], params["vtune_v"])
+                self.stopped = False
+                self.finished = False
+                self.seconds = 1.0
+                bench.events.append(("start", name, self.place))
+
+            def stop(self):
+                if not self.finished and not self.stopped:
+                    self.stopped = True
+                    bench.events.append(("stop", self.name, self.place))
+
+            def wait(self):
+                assert not self.stopped
+                self.finished = True
+                (self.folder / f"{self.name}.raw").write_text("")
+
+        def search_run(setting, template, name, params):
+            self.searched = (params["band"], float(params["vtune_v"]))
+
+        def converged(setting, template, name, raw, params, groups, side_by_side=False):
+            assert side_by_side
+            self.events.append(("converged", name, (params["band"], params["vtune_v"])))
+            return confirm(params["band"], float(params["vtune_v"]))
+
+        setting = decks.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", SUPPLY, 0)
+        monkeypatch.setattr(prbs_bench, "setting_from_environment", lambda: setting)
+        monkeypatch.setattr(decks, "DeckRun", FakeRun)
+        monkeypatch.setattr(prbs_bench, "run_template", search_run)
+        monkeypatch.setattr(prbs_bench, "carrier_range", lambda path: measure(*self.searched))
+        monkeypatch.setattr(prbs_bench, "converged_reading", converged)
+        monkeypatch.setattr(prbs_bench.post, "prbs", lambda folder, options: [("bit_errors", 0)])
+        monkeypatch.setattr(prbs_bench, "run_at", lambda *args: (np.arange(2) * 2.4e-9, np.array([415e6, 417e6])))
+        monkeypatch.setattr(prbs_bench, "check_against", lambda reading, check: (0.01e6, 2))
+
+
+def test_prbs7_runs_beside_each_converged_pair_and_stops_when_the_search_moves(monkeypatch, tmp_path, capsys):
+    bench = Bench(monkeypatch, tmp_path, 2.5e6)
+    assert prbs_bench.main([]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    first, second = [place for kind, name, place in bench.events if kind == "converged"]
+    assert first != second
+    assert bench.events == [("start", "prbs", first), ("converged", "prbs_extremes", first), ("stop", "prbs", first),
+                            ("start", "prbs", second), ("converged", "prbs_extremes", second)]
+    assert (int(figures["tuned_band"]), f"{float(figures['tuned_vtune_v']):.3f}") == second
+    assert figures["bit_errors"] == "0"
+
+
+def test_check_runs_no_prbs7(monkeypatch, tmp_path, capsys):
+    bench = Bench(monkeypatch, tmp_path, 1.3e6)
+    assert prbs_bench.main(["--band", "5", "--check"]) == 0
+    assert [kind for kind, _, _ in bench.events] == ["converged"]
+    assert "check_groups = 2" in capsys.readouterr().out
