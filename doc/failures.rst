@@ -200,6 +200,16 @@ PRBS5 deck paced through its idle
 
 The step pacer through the 1 us idle before mode rises saved 6.6% of the PRBS5 deck's points and 7.7 s of CPU at tt, against about 50 s estimated, and it moved the tones' amplitude step from 0.4265 to 0.4788%, 12% of its value, against the step rule's 1%. The pacer itself moves nothing: a deck with a 55 ps ceiling throughout reads 0.4762%, the paced deck at 60 ps 0.4676%. The amplitude step is therefore not converged at 40 points a cycle, and it depends on the step's exact value. The deck keeps its 60 ps ceiling throughout (``signoff sim`` of the fsk bench at tt with each deck, 2026-12-25). The PRBS5 run now starts beside the converged tones runs instead, which takes 92 to 181 s off the fsk bench's wall time at the three corners with every figure the same.
 
+Amplitude over mismatch at the high sheet resistance of the loop wiring
+-----------------------------------------------------------------------
+
+The fixture carries the loop wiring at the kit's typical sheet and via resistances, 39.6 mOhm a side, at every corner, because the kit's wcs and bcs corners move the resistors and not the metals. At the high sheet and via resistances of the kit's Magic extraction rules the same count gives 54.9 mOhm a side (0.110 Ohm for the loop), and the 20 mismatch samples at ss_cold, band 15 and vtune high then span 296.8 to 365.4 mV, the lowest under the 300 mV row (``signoff sim signoff/outrun_tank.toml amplitude --corner ss_cold --samples 20`` on a copy of commit c92b9ce with the fixture's trunks at 54.9 mOhm, 2026-12-25). At the typical sheets the lowest sample is 302.2 mV. Every 10 mOhm of loop costs about 1.8 mV there. Keeping the lowest sample at 300 mV at the high sheets needs about 33 mOhm a side at typical, so the macro's buses and via fields (25.9 mOhm a side of the 39.6) would have to lose about a quarter of their resistance. This was not drawn in release 6 and stands in signoff/pending (crossings).
+
+FSK search that never ended at the ss crossing
+----------------------------------------------
+
+At ss, 85 C and 1.08 V with wcs passives the fsk bench's search read band 2 2.7 MHz above its aim and band 3 2.8 MHz below it. The band step rounds each of those to one band, so the search stepped from one band to the other on runs that it had already made, made no new run and so never reached its run limit, and the bench ran for 15 minutes on one core before it was stopped (``budget/run.sh crossing_ss``, 2026-12-25). The prbs bench's search has the same band loop. Both searches now leave the band loop when the next band has already been run and go on with vtune, and their vtune loops count their passes as well as their runs. Tests with the two bands of the crossing hang on the old searches and pass on the new.
+
 Magic's netlist writer stalled on one via
 -----------------------------------------
 

@@ -91,13 +91,16 @@ class Search:
         while not self.done(value):
             step = int(round((value - self.target) / BAND_STEP))
             following = min(max(band + step, BANDS[0]), BANDS[-1])
-            if following == band:
+            if following == band or (following, self.middle_vtune) in self.tried:
                 break
             band, vtune = following, self.middle_vtune
             value = self.middle(band, vtune)
 
-        # then vtune by secant over every run of the band, moving one band where the target lies past an end
-        while not self.done(value):
+        # then vtune by secant over every run of the band, moving one band where the target lies past an end;
+        # a pass that only revisits earlier runs makes no new one, so the passes are counted too
+        for _ in range(2 * self.max_runs):
+            if self.done(value):
+                break
             guess = self.vtune_guess(band)
             if guess is None:
                 break

@@ -59,6 +59,9 @@ class Search:
         self.max_runs = max_runs
         self.tried = []
 
+    def has_run(self, band, vtune):
+        return any(tried_band == band and abs(tried_vtune - vtune) < 1e-3 for tried_band, tried_vtune, _ in self.tried)
+
     def middle(self, band, vtune):
         for tried_band, tried_vtune, value in self.tried:
             if tried_band == band and abs(tried_vtune - vtune) < 1e-3:
@@ -102,15 +105,18 @@ class Search:
         while not self.done(value, target, tolerance):
             step = int(round((value - target) / BAND_STEP))
             following = min(max(band + step, BANDS[0]), BANDS[-1])
-            if following == band:
+            if following == band or self.has_run(following, middle_vtune):
                 break
             band, vtune = following, middle_vtune
             value = self.middle(band, vtune)
 
-        # then vtune by secant, moving one band where the target lies past an end of vtune
+        # then vtune by secant, moving one band where the target lies past an end of vtune; a pass that
+        # only revisits earlier runs makes no new one, so the passes are counted too
         points = [(tried_vtune, tried_value) for tried_band, tried_vtune, tried_value in self.tried
                   if tried_band == band]
-        while not self.done(value, target, tolerance):
+        for _ in range(2 * self.max_runs):
+            if self.done(value, target, tolerance):
+                break
             guess = self.vtune_guess(points, target)
             if guess is None:
                 break

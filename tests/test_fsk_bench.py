@@ -204,3 +204,21 @@ def test_pattern_run_left_by_the_search_is_stopped_and_rerun_if_it_wins(pattern_
     assert pattern_run.reruns == 1
     assert [params["vtune_v"] for params in FakeRun.started] == ["0.628", "0.400", "0.628"]
     assert "0.628" in path.read_text()
+
+
+def test_search_ends_when_the_band_step_would_swing_between_two_run_bands():
+    # read at the ss crossing: band 2 lay 2.7 MHz above the aim and band 3 2.8 MHz below, so
+    # stepping by bands alone would swing between them on cached runs and never end
+    readings = {2: 416.909e6, 3: 411.439e6}
+
+    def measure(band, vtune):
+        runs.append((band, vtune))
+        middle = readings.get(band, 400.766e6 + (5 - band) * 5.4e6) - (vtune - 0.54) * 25e6
+        return middle - DEVIATION, middle + DEVIATION
+
+    runs = []
+    search = fsk_bench.Search(measure, 1.08, 414.2e6)
+    band, vtune, value = search.run(band=5, vtune=0.54)
+    assert abs(value - 414.2e6) <= fsk_bench.SEARCH_TOLERANCE
+    assert band in (2, 3)
+    assert len(runs) == len(set(runs)) <= fsk_bench.MAX_RUNS

@@ -195,3 +195,20 @@ def test_check_runs_no_prbs7(monkeypatch, tmp_path, capsys):
     assert prbs_bench.main(["--band", "5", "--check"]) == 0
     assert [kind for kind, _, _ in bench.events] == ["converged"]
     assert "check_groups = 2" in capsys.readouterr().out
+
+
+def test_search_ends_when_the_band_step_would_swing_between_two_run_bands():
+    # two bands straddle the aim by more than half a band step's rounding, each a cached run
+    # when the search comes back to it
+    readings = {2: 417.7e6, 3: 412.2e6}
+
+    def measure(band, vtune):
+        runs.append((band, vtune))
+        middle = readings.get(band, 401.0e6 + (5 - band) * 5.4e6) - (vtune - 0.6) * 25e6
+        return middle - 1e6, middle + 1e6
+
+    runs = []
+    band, vtune, middle = prbs_bench.Search(measure, SUPPLY).run(target=415.0e6, tolerance=0.15e6)
+    assert abs(middle - 415.0e6) <= 0.15e6
+    assert band in (2, 3)
+    assert len(runs) == len(set(runs)) <= prbs_bench.MAX_RUNS
