@@ -20,7 +20,7 @@ With mode high the macro sends binary continuous-phase FSK at 4 Mb/s on the same
      band[3:0] ------------------- cap_bank -------+               )
      vtune ----------------------- varactor -------+------ antn --+
 
-Figures are marked by their source: *extracted* is a transistor simulation of the drawn macro ook_tx from its own extraction (Magic's flat extraction of the whole macro with the fingers merged, so the wiring between the eight cells is in it), or, for a block bench, of its cell's own extraction. *schematic* is the same with every cell from its schematic, and *model* is the envelope model, whose parameters come from block simulations of the extracted cells at the same corner. The data and mode buffers of the benches, the kit's ``sg13g2_buf_2`` standing for the chip's digital core, are simulated from the kit's layout, extracted. Unless a row names another run, a figure is from the CI run of ``.ci/run`` in a clean clone on 2026-12-25 at commit c867591. The figures of the prbs bench (the PRBS7 rows, the converged carrier rows and their spread, the energy per bit at the tuned setting and the settings that the prbs search chose) are still those of the CI run at commit b973acb of release 5, made on the SPICE top over the cells' extractions with the pad trunks alone (13.7 mOhm a side) in place of the loop wiring below. Runs named *budget* were made by ``make budget`` on 2026-12-24 on the circuit of release 3, before the varactor's gate divider (Rtp, Rtn), the 28-finger tail and fsk_unit, as listed in the error budget (Runs), and were not repeated. The corners are tt (typical devices and passives, 1.2 V, 27 C), ss_cold (slow devices, wcs passives, 1.08 V, 0 C) and ff_hot (fast devices, bcs passives, 1.32 V, 85 C).
+Figures are marked by their source: *extracted* is a transistor simulation of the drawn macro ook_tx from its own extraction (Magic's flat extraction of the whole macro with the fingers merged, so the wiring between the eight cells is in it), or, for a block bench, of its cell's own extraction. *schematic* is the same with every cell from its schematic, and *model* is the envelope model, whose parameters come from block simulations of the extracted cells at the same corner. The data and mode buffers of the benches, the kit's ``sg13g2_buf_2`` standing for the chip's digital core, are simulated from the kit's layout, extracted. Unless a row names another run, a figure is from the CI run of ``.ci/run`` in a clean clone on 2026-12-25 at commit c867591. The figures of the prbs bench (the PRBS7 rows, the converged carrier rows and their spread, the energy per bit at the tuned setting and the settings that the prbs search chose) are from the CI run at commit 5135008 on the same day, with the same circuits, after the searches' band loop was mended (design failures, FSK search that never ended at the ss crossing). Runs named *budget* were made by ``make budget`` on 2026-12-24 on the circuit of release 3, before the varactor's gate divider (Rtp, Rtn), the 28-finger tail and fsk_unit, as listed in the error budget (Runs), and were not repeated. The corners are tt (typical devices and passives, 1.2 V, 27 C), ss_cold (slow devices, wcs passives, 1.08 V, 0 C) and ff_hot (fast devices, bcs passives, 1.32 V, 85 C).
 
 Pins
 ----
@@ -210,7 +210,7 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
      - Mb/s
      - extracted
    * - PRBS7 bit errors at 16 Mb/s
-     - one period after 1 us of idle, at the tuned setting: band 5, 3 and 8 with vtune 0.611, 0.599 and 0.516 V at tt, ss_cold and ff_hot
+     - one period after 1 us of idle, at the tuned setting: band 5, 3 and 8 with vtune 0.600, 0.589 and 0.486 V at tt, ss_cold and ff_hot
      - 
      - 0
      - 0
@@ -218,23 +218,23 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
      - extracted
    * - PRBS7 eye height at 16 Mb/s
      - as above, best sampling phase, in % of the steady amplitude
-     - 100.02 (tt)
-     - 100.02
-     - 100.13 (ff_hot)
+     - 99.97 (ff_hot)
+     - 100.05
+     - 100.05 (tt)
      - %
      - extracted
    * - carrier, four-cycle groups, converged
      - at the tuned setting, over the first one after 2 us of idle, the longest one of PRBS7 and single ones after one and six zeros, from 15 ns after each rising edge to 5 ns before each fall, extrapolated from 80 and 160 points a cycle
-     - 413.69 (ff_hot)
-     - 414.72 to 417.72
-     - 418.36 (ff_hot)
+     - 413.84 (ff_hot)
+     - 414.37 to 417.32
+     - 418.42 (ff_hot)
      - MHz
      - extracted
    * - carrier spread over those ones
      - as above, highest less lowest
-     - 2.14 (ss_cold)
-     - 3.00
-     - 4.67 (ff_hot)
+     - 2.05 (ss_cold)
+     - 2.94
+     - 4.59 (ff_hot)
      - MHz
      - extracted
    * - steady differential amplitude, peak
@@ -316,9 +316,9 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
      - extracted
    * - energy per bit, PRBS7 at 16 Mb/s
      - at the tuned setting, vdd and bias
-     - 13.71 (ss_cold)
-     - 17.80
-     - 22.57 (ff_hot)
+     - 13.72 (ss_cold)
+     - 17.82
+     - 22.59 (ff_hot)
      - pJ
      - extracted
    * - current with data held low, every supplied pin
@@ -378,13 +378,13 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
      - uV rms
      - model
 
-The carrier rows are judged where the product runs: the prbs bench first searches, at its own corner, the band and vtune that put the middle of the carrier within 0.3 MHz of 416 MHz on the converged reading (0.216, 0.261 and 0.023 MHz off at tt, ss_cold and ff_hot), then runs PRBS7 there. The carrier spread is the project's own row, with a limit of 3 MHz. It is met at ss_cold and missed at tt (3.0009 MHz) and ff_hot, where the carrier climbs inside each one while the envelope settles from the boost's overshoot (design failures, Carrier spread at the tuned setting). The carrier stays within 413 to 419 MHz at every corner, with 0.69 MHz to spare at ff_hot.
+The carrier rows are judged where the product runs: the prbs bench first searches, at its own corner, the band and vtune that put the middle of the carrier within 0.3 MHz of 416 MHz on the converged reading (0.154, 0.123 and 0.132 MHz off at tt, ss_cold and ff_hot), then runs PRBS7 there. The carrier spread is the project's own row, with a limit of 3 MHz. It is met at tt (2.94 MHz) and ss_cold and missed at ff_hot (4.59 MHz), where the carrier climbs inside each one while the envelope settles from the boost's overshoot (design failures, Carrier spread at the tuned setting). The carrier stays within 413 to 419 MHz at every corner, with 0.58 MHz to spare at ff_hot (418.42 MHz).
 
 The carrier rows and the FSK tones are converged readings: each is run with its step held at 80 and at 160 points a carrier cycle and extrapolated as f160 + (f160 - f80) / 3, which agreed with a run at 320 points a cycle within 0.031 MHz on the row figures (design review, Converged readings). The other frequencies, the tuning range and the carrier at band 7, are read at 40 points a cycle, where the integrator reads the carrier 1.4 to 2.1 MHz low (the integration bias row). The tuning edges therefore lie about that much higher in truth, which leaves the lower edge's margin to 404 MHz slightly smaller and the upper edge's to 428 MHz slightly larger. Amplitudes read about 2% low.
 
 The noise floor is an estimate from a ``.noise`` analysis of the tank with its devices, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's eyes at ss_cold are 95.7 to 95.8% of the steady amplitude at both rates, against 99% or more at tt and ff_hot.
 
-The energy per bit at ff_hot (22.57 pJ at the tuned setting) and at tt with 1.32 V (20.3 pJ, budget run vdd_high, circuit of release 3) is above the 20 pJ that the specification sets as a stretch target at typical. At tt with 1.2 V it is 17.80 pJ.
+The energy per bit at ff_hot (22.59 pJ at the tuned setting) and at tt with 1.32 V (20.3 pJ, budget run vdd_high, circuit of release 3) is above the 20 pJ that the specification sets as a stretch target at typical. At tt with 1.2 V it is 17.82 pJ.
 
 FSK mode
 ~~~~~~~~
@@ -629,7 +629,7 @@ The eight drawn cells, from their GDS:
 Choosing the band and vtune
 ---------------------------
 
-The bank steps the carrier by about 3.5 to 6.3 MHz per band code, and vtune covers about 7.5 to 12 MHz within one band, so the bands overlap at every corner and the carrier can be set anywhere from the lower to the upper tuning edge above. The band that holds 416 MHz moves with process, supply and temperature (tuning bench and the fsk search of the CI run at c867591, prbs search of the CI run at b973acb):
+The bank steps the carrier by about 3.5 to 6.3 MHz per band code, and vtune covers about 7.5 to 12 MHz within one band, so the bands overlap at every corner and the carrier can be set anywhere from the lower to the upper tuning edge above. The band that holds 416 MHz moves with process, supply and temperature (tuning bench and the fsk search of the CI run at c867591, prbs search of the CI run at 5135008):
 
 .. list-table::
    :header-rows: 1
@@ -642,17 +642,17 @@ The bank steps the carrier by about 3.5 to 6.3 MHz per band code, and vtune cove
    * - tt
      - 5, 6
      - 412.4 / 405.4 / 402.5
-     - band 5, vtune 0.611 V
+     - band 5, vtune 0.600 V
      - band 5, vtune 0.600 V
    * - ss_cold
      - 2, 3
      - 397.1 / 394.8 / 387.2
-     - band 3, vtune 0.599 V
+     - band 3, vtune 0.589 V
      - band 3, vtune 0.540 V
    * - ff_hot
      - 8, 9
      - 427.6 / 418.6 / 417.8
-     - band 8, vtune 0.516 V
+     - band 8, vtune 0.486 V
      - band 8, vtune 0.543 V
 
 The bands and the band 7 frequencies in this table are read at 40 points a carrier cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low against 160 points (design review, Step rule and integration bias). The settings of the searches place the converged carrier, or the middle of the converged tones, within 0.3 or 0.4 MHz of 416 MHz. In FSK mode the middle of the tones, not the unswitched tone, is what must be placed at 416 MHz, because the unit lowers only one tone.

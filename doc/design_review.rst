@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work, and again before releases 2, 4, 5 and 6, by reviewers who had no part in it (Design review of the architecture, Review of the release 2 changes, Review of the release 4 and 5 changes, Review of the release 5 and 6 changes, Review of the release 6 and 7 changes). Each of their findings is a row below, numbered as in those records, followed by the faults that the builds themselves found. A row gives the failing case, its severity, the fix or the reason for none, and the run that covers it with its result.
 
-Unless a row names another run, its result comes from the CI run of release 5 (``.ci/run`` in a clean clone with an empty HOME, commit b973acb, 2026-12-25), in which the eight drawn cells are simulated from their extracted layout under the SPICE level above. The rows of release 6 (29 to 33) and the builds' findings of release 6 name the CI run at CIRUN, in which every deck of the whole transmitter simulates the drawn macro's own extraction. Carrier and tone frequencies that place a signal in the band are converged readings, extrapolated from runs at 80 and 160 points a carrier cycle. Every other frequency is read at 40 points a cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low (Step rule and integration bias).
+Unless a row names another run, its result comes from the CI run of release 5 (``.ci/run`` in a clean clone with an empty HOME, commit b973acb, 2026-12-25), in which the eight drawn cells are simulated from their extracted layout under the SPICE level above. The rows of release 6 (29 to 33) and the builds' findings of release 6 name the CI run at commit 5135008 (2026-12-25), in which every deck of the whole transmitter simulates the drawn macro's own extraction. Carrier and tone frequencies that place a signal in the band are converged readings, extrapolated from runs at 80 and 160 points a carrier cycle. Every other frequency is read at 40 points a cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low (Step rule and integration bias).
 
 Findings of the reviews
 -----------------------
@@ -61,7 +61,7 @@ Findings of the reviews
      - The whole sign-off run is about 14 times the PRBS7 run.
      - moderate
      - Each bench takes the step that its figures need, and the mismatch samples run a paced deck of their own (finding 28).
-     - CI time in the README (Simulation time): 37.2 minutes and 196.1 core-minutes, over the specification's 30 minutes and the 90 core-minutes of the architecture. Listed in signoff/pending (ci_core_minutes).
+     - CI time in the README (Simulation time): 35.8 minutes and 222.7 core-minutes in the CI run at 5135008 (37.2 minutes and 196.1 core-minutes in release 5), over the specification's 30 minutes and the 90 core-minutes of the architecture. Listed in signoff/pending (ci_core_minutes).
    * - 10
      - A boost limiter on the tail reference is pulled to vdd in every zero and misses the first half of its pulse.
      - serious
@@ -145,13 +145,13 @@ Findings of the reviews
    * - 26
      - A boost charge set by a reference has no reference on the first edge after the idle.
      - serious
-     - Release 6 sets the charge from a level that forms from vdd during the kick edge. Not built in release 5.
-     - Listed in signoff/pending (carrier_spread, for release 6).
+     - A charge set from a level that forms during the kick edge, moved to release 7 (finding 32). Not built in release 6.
+     - Listed in signoff/pending (carrier_spread, for release 7).
    * - 27
      - On converged readings the carrier spread misses at tt as well as at ff_hot.
      - serious
-     - Release 6 sizes the boost against the converged spread. Not built in release 5.
-     - carrier_spread row on the converged reading: 3.0009, 2.14 and 4.67 MHz at tt, ss_cold and ff_hot, missed at tt and ff_hot (2.97 and 4.64 MHz at 160 points alone).
+     - The boost sized against the converged spread, moved to release 7 (finding 32). Not built in release 6.
+     - carrier_spread row on the converged reading in the CI run at 5135008: 2.94, 2.05 and 4.59 MHz at tt, ss_cold and ff_hot, missed at ff_hot (2.92, 2.04 and 4.56 MHz at 160 points alone); in release 5 3.0009, 2.14 and 4.67 MHz, missed at tt and ff_hot.
    * - 28
      - Release 5 adds about 30 core-minutes to a CI run already over 90.
      - moderate
@@ -161,27 +161,27 @@ Findings of the reviews
      - The command benches and the deck benches would build the SPICE top over the leaves' extractions, and the kit's standard-cell netlist, included ahead of the cells, would shadow an extracted buffer, so no figure would hold the wiring between the leaves.
      - serious
      - The models configuration lists ook_tx with its layout and its own merged extraction, the command benches list ook_tx and sg13g2_buf_2, the buffers take the kit's layout, extracted, and the standard-cell netlist left the includes. The stress post finds the boost under the flat macro's names.
-     - Two ``signoff sim`` runs at tt (standby at ff_hot and prbs, 2026-12-25): in both, ``cells.spice`` defines ook_tx first as the project's extraction and sg13g2_buf_2 as Magic's; the deck bench's run deck holds no other ook_tx and the command bench's log reads "redefinition of .subckt ook_tx, ignored" for the SPICE top included after the cells. The CI run at CIRUN names no cell simulated from its SPICE netlist, and gate_oxide reads 1.433 V at ff_hot on the flat names.
+     - Two ``signoff sim`` runs at tt (standby at ff_hot and prbs, 2026-12-25): in both, ``cells.spice`` defines ook_tx first as the project's extraction and sg13g2_buf_2 as Magic's; the deck bench's run deck holds no other ook_tx and the command bench's log reads "redefinition of .subckt ook_tx, ignored" for the SPICE top included after the cells. The CI run at 5135008 names no cell simulated from its SPICE netlist, and gate_oxide reads 1.433 V at ff_hot on the flat names.
    * - 30
      - The planted circuit faults rebuilt only their leaf and patched only the level above, so they would run on the clean macro and count as no catch.
      - serious
      - Every circuit fault's build remakes the macro's layout and its merged extraction after the leaf, and clamp_on_kick patches ``layout/ook_tx.tcl`` as well as ``spice/ook_tx.spice``.
-     - CI run at CIRUN, on the rebuilt macro: gate_resistor_to_vss caught (741.96 uA), clamp_on_kick_rise caught (rise 55.41, 77.83 and 36.55 ns), kick_from_data caught (model rise 93.30, 129.02 and 84.01 ns), clamp_on_kick a listed miss (1.599 V against 1.65 V) for the reason it had in release 5, the macro's own fault rail_to_both_buses caught by LVS.
+     - CI run at 5135008, on the rebuilt macro: gate_resistor_to_vss caught (741.96 uA), clamp_on_kick_rise caught (rise 55.41, 77.83 and 36.55 ns), kick_from_data caught (model rise 93.30, 129.02 and 84.01 ns), clamp_on_kick a listed miss (1.599 V against 1.65 V) for the reason it had in release 5, the macro's own fault rail_to_both_buses caught by LVS.
    * - 31
      - The 0.15 Ohm loop budget was looser than the amplitude margin, and the fixture carried only the pad trunks.
      - serious
      - The loop is counted in squares and cuts (pad trunks, TopMetal2 buses, via fields, TopMetal1 covers and the bank's straps, each weighted by the square of its share of the tank current at band 15) at 39.6 mOhm a side, 79.1 mOhm for the loop, within 0.10 Ohm, and each trunk resistor of the fixture carries its side. The high corner of the kit's sheet and via resistances gives 54.9 mOhm a side, 0.110 Ohm for the loop.
-     - amplitude_mismatch row in the CI run at CIRUN: 302.2 to 371.7 mV over the 20 samples at ss_cold (mean 338.8 mV, sigma 16.3 mV), against 312.5 mV lowest on the pad trunks alone in release 5. The row holds with 2.2 mV of margin.
+     - amplitude_mismatch row in the CI run at 5135008: 302.2 to 371.7 mV over the 20 samples at ss_cold (mean 338.8 mV, sigma 16.3 mV), against 312.5 mV lowest on the pad trunks alone in release 5. The row holds with 2.2 mV of margin.
    * - 32
      - Release 7's boost had no charge target that closes the carrier spread.
      - serious
      - Release 7 holds the charge at ff_hot within about 1.1 times that at ss_cold. Not built in release 6.
-     - Belongs to release 7. The spread stays in signoff/pending (4.59 MHz at ff_hot in the CI run at CIRUN).
+     - Belongs to release 7. The spread stays in signoff/pending (4.59 MHz at ff_hot in the CI run at 5135008).
    * - 33
      - Running decks side by side cuts wall time and not CPU, and the plan's sum of core-minutes was about 90 short of the measured run.
      - moderate
      - The fsk bench starts PRBS5 beside its converged tones, the model bench runs its block decks four at a time, the prbs bench runs its converged pair side by side and PRBS7 beside it, and the README keeps a table of each bench's time from a whole run. Pacing the PRBS5 idle moved the tones' amplitude step by 12% and was not kept (design failures, PRBS5 deck paced through its idle).
-     - README, Simulation time: CITIMETEXT
+     - README, Simulation time: the CI run at 5135008 took 35.8 minutes and 222.7 core-minutes. Against release 5 the fsk bench's wall time fell from 723 to 779 s to 584 to 633 s and the model bench's from 265 to 368 s to 191 to 302 s, but the run stays over 30 minutes: its 222.7 core-minutes need 27.8 minutes of eight cores at full use, and the cores were busy for 78% of it. Listed in signoff/pending (ci_core_minutes).
 
 The review records also name cases to run outside CI: power-up with data held high and low, an open bias input, and the crossings of the ranges. They are covered under Crossing runs and Power-up and an open bias input.
 
@@ -213,11 +213,11 @@ These were found in the simulations, layouts and CI runs of releases 1 to 5. Whe
    * - The main function was judged at band 7 with vtune at vdd/2, where the carrier lay outside the band at two corners.
      - serious
      - The prbs bench tunes the carrier to 416 MHz at its own corner before PRBS7 (finding 18).
-     - prbs bench at every corner: 0 errors at every corner at band 5 and 0.611 V, band 3 and 0.599 V, and band 8 and 0.516 V, with 17.80, 13.71 and 22.57 pJ a bit.
-   * - The carrier spread at the tuned setting stays over 3 MHz at ff_hot (and on converged readings at tt), because the carrier climbs inside each one while the envelope settles from the boost's overshoot, in the core pair's own capacitance.
+     - prbs bench at every corner in the CI run at 5135008: 0 errors at band 5 and 0.600 V, band 3 and 0.589 V, and band 8 and 0.486 V, with 17.82, 13.72 and 22.59 pJ a bit.
+   * - The carrier spread at the tuned setting stays over 3 MHz at ff_hot (and, in release 5, on converged readings at tt), because the carrier climbs inside each one while the envelope settles from the boost's overshoot, in the core pair's own capacitance.
      - serious
-     - None kept after four attempts of release 4 and three of release 3 (design failures, Carrier spread at the tuned setting). A smaller boost meets ff_hot but breaks the rise at ss_cold. Release 6 takes it up (findings 26 and 27).
-     - carrier_spread row: 3.0009, 2.14 and 4.67 MHz at tt, ss_cold and ff_hot, missed at tt and ff_hot (2.97 and 4.64 MHz at 160 points alone). Listed in signoff/pending.
+     - None kept after four attempts of release 4 and three of release 3 (design failures, Carrier spread at the tuned setting). A smaller boost meets ff_hot but breaks the rise at ss_cold. Release 7 takes it up (findings 26, 27 and 32).
+     - carrier_spread row in the CI run at 5135008: 2.94, 2.05 and 4.59 MHz at tt, ss_cold and ff_hot, missed at ff_hot (3.0009, 2.14 and 4.67 MHz in release 5, missed at tt and ff_hot). Listed in signoff/pending.
    * - The core's small-signal negative conductance is under the 3.5 mS that a loop gain of 3.5 asks, because the tail gives only about 220 uA at ss_cold with 0.19 V of headroom and the pairs' gm/Id is capped at 85 C.
      - moderate
      - None kept after three attempts (design failures, Core loop gain under its budget). The rise that the budget serves is met.
@@ -225,7 +225,7 @@ These were found in the simulations, layouts and CI runs of releases 1 to 5. Whe
    * - The model's rise was 16 to 28% short of the transistors' after the idle, because it took no account of the common mode charging before the NMOS pair conducts.
      - moderate
      - The model takes the NMOS pair's share of the current from a block simulation of the tank cells after one zero, six zeros and the idle.
-     - model_rise_agreement row: 5.37, 4.80 and 2.05% at tt, ss_cold and ff_hot. kick_from_data fault (Planted faults).
+     - model_rise_agreement row: 4.75, 1.94 and 2.17% at tt, ss_cold and ff_hot in the CI run at 5135008 (5.37, 4.80 and 2.05% in release 5). kick_from_data fault (Planted faults).
    * - The lowest amplitude lay about two standard deviations of mismatch above 300 mV.
      - moderate
      - Tail at 28 fingers, 14 times the reference, split evenly about the reference pair.
@@ -269,11 +269,11 @@ These were found in the simulations, layouts and CI runs of releases 1 to 5. Whe
    * - signoff refuses a configuration of kind analog whose one binding row is the layout's area.
      - minor
      - The macro's configuration also holds the standby row on Magic's own extraction of the whole macro.
-     - ook_tx configuration in the CI run at CIRUN: SIGNOFF PASS, area 81,055 um2, standby 0.66 uA at ff_hot.
+     - ook_tx configuration in the CI run at 5135008: SIGNOFF PASS, area 81,055 um2, standby 0.66 uA at ff_hot.
    * - The model's tank decks kept the pad trunks alone when the fixture took the whole loop wiring.
      - minor
      - The four decks carry the fixture's 39.6 mOhm a side.
-     - model_rise_agreement in the CI run at CIRUN: 4.75, 1.94 and 2.17% at tt, ss_cold and ff_hot.
+     - model_rise_agreement in the CI run at 5135008: 4.75, 1.94 and 2.17% at tt, ss_cold and ff_hot.
    * - The tones' amplitude step is not converged at 40 points a cycle: it moves by 12% of its value between 55 and 60 ps.
      - minor
      - The PRBS5 deck keeps its 60 ps ceiling, and the figure is read on it as before. The step is 0.43 to 0.86% against the 5% row.

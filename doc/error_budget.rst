@@ -36,7 +36,7 @@ Runs
      - as above
    * - CI 6
      - every bench of the models configuration at the three corners on the drawn macro's own extraction with the fixture's loop wiring (39.6 mOhm a side), 20 fixed-seed mismatch samples each of the paced edges deck (edges_mismatch) at tt and the amplitude bench at ss_cold, and the block benches of the drawn cells
-     - ``.ci/run`` in a clean clone, 2026-12-25, commit c867591
+     - ``.ci/run`` in a clean clone, 2026-12-25, commit 5135008
    * - top_wiring
      - edges and amplitude benches at tt, once on the SPICE top over the leaves' extractions and once on the drawn macro's extraction, each with the fixture's loop wiring (39.6 mOhm a side) and with the pad trunks alone (13.7 mOhm a side)
      - single ``signoff sim`` runs side by side, 2026-12-25, at commit 06332cb with the fixture of the drawn macro and again with its pad trunks alone
@@ -342,12 +342,12 @@ Supply energy from vdd and the bias input over the PRBS7 run at 16 Mb/s, per bit
      - not modelled
      -
 
-The margin at tt is 2.89 pJ. The mismatch share is taken from the power bench, because no PRBS7 run was made per mismatch sample. Both figures are set by the same tail and boost currents, and PRBS7 has 64 ones in 127 bits against the half of 1010. Supply is the largest share, since the tail current, the boost charge and the driver's switching energy all grow with vdd. At ff_hot and at tt with 1.32 V the figure is over 20 pJ. The row is a stretch target at typical and gates nothing, and it is met there.
+The margin at tt is 2.89 pJ. The mismatch share is taken from the power bench, because no PRBS7 run was made per mismatch sample. Both figures are set by the same tail and boost currents, and PRBS7 has 64 ones in 127 bits against the half of 1010. Supply is the largest share, since the tail current, the boost charge and the driver's switching energy all grow with vdd. At ff_hot and at tt with 1.32 V the figure is over 20 pJ. The row is a stretch target at typical and gates nothing, and it is met there. In the CI run of release 6 (CI 6) the energy per bit at the tuned setting is 17.82 pJ at tt, 2.18 pJ from the limit, and 13.72 and 22.59 pJ at ss_cold and ff_hot; the shares above were not rerun on the circuit of release 6.
 
 Eye at 16 Mb/s
 --------------
 
-The model's eye over one PRBS7 period at band 7 is 99.98% of the steady amplitude at tt, 99.99% at ss_cold and 99.98% at ff_hot, against 99.02%, 99.76% and 99.65% on the extracted transistors (CI, prbs bench). The model's eye is open wider by 0.2 to 1.0 points. Its envelope carries no ripple from the carrier, and its noise floor (about 20 uV) is small against the slicer's half amplitude. Both eyes are far from closing, so this error does not change a decision.
+The model's eye over one PRBS7 period at band 7 is 99.98% of the steady amplitude at tt, 99.99% at ss_cold and 99.98% at ff_hot, against 99.02%, 99.76% and 99.65% on the extracted transistors (CI, prbs bench). The model's eye is open wider by 0.2 to 1.0 points. Its envelope carries no ripple from the carrier, and its noise floor (about 20 uV) is small against the slicer's half amplitude. Both eyes are far from closing, so this error does not change a decision. In the CI run of release 6 (CI 6) the transistors' PRBS7 eye at the tuned setting is 100.05, 100.04 and 99.97% at tt, ss_cold and ff_hot, and the model's eye over 16 PRBS7 periods at band 15 is 99.97, 95.79 and 99.09%.
 
 FSK deviation and the tones' place
 ----------------------------------

@@ -35,9 +35,9 @@ The eight leaves and the macro are drawn by Magic Tcl scripts in `layout/` and c
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25 at commit CIRUN. Every deck of the whole transmitter simulates the drawn macro from its own extraction (Magic's flat extraction of ook_tx with the fingers merged, so the wiring between the leaves is in it), and the kit's `sg13g2_buf_2` buffers that feed data and mode, which stand for the chip's digital core, from the kit's layout, extracted. The model bench's block decks instantiate single leaves and simulate the leaves' own extractions. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
+Every figure below is from the CI run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25 at commit 5135008. Every deck of the whole transmitter simulates the drawn macro from its own extraction (Magic's flat extraction of ook_tx with the fingers merged, so the wiring between the leaves is in it), and the kit's `sg13g2_buf_2` buffers that feed data and mode, which stand for the chip's digital core, from the kit's layout, extracted. The model bench's block decks instantiate single leaves and simulate the leaves' own extractions. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
 
-The prbs bench first searches, at its own corner, the band and vtune that centre the carrier on 416 MHz, and judges PRBS7 there: PRBSSETTINGS. The fsk bench does the same for the middle of its two tones: band 5 at 0.600 V, band 3 at 0.540 V and band 8 at 0.543 V. Frequencies that place the carrier or a tone in the band (the carrier rows, the tones and their band edges) are converged readings, extrapolated from 80 and 160 points a carrier cycle. The tuning range is read at 40 points a cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low (design review, Step rule and integration bias), so its true edges lie about that much higher.
+The prbs bench first searches, at its own corner, the band and vtune that centre the carrier on 416 MHz, and judges PRBS7 there: band 5 at 0.600 V at tt, band 3 at 0.589 V at ss_cold and band 8 at 0.486 V at ff_hot. The fsk bench does the same for the middle of its two tones: band 5 at 0.600 V, band 3 at 0.540 V and band 8 at 0.543 V. Frequencies that place the carrier or a tone in the band (the carrier rows, the tones and their band edges) are converged readings, extrapolated from 80 and 160 points a carrier cycle. The tuning range is read at 40 points a cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low (design review, Step rule and integration bias), so its true edges lie about that much higher.
 
 The benches carry the loop wiring between the antenna pins and the tank capacitance, 39.6 mOhm a side, in series with each pin, since a capacitance-only extraction leaves it out (the fixture's comment gives the count). It cost about 9 mV of amplitude at tt against the pad trunks alone (13.7 mOhm a side) in release 5.
 
@@ -47,20 +47,20 @@ The benches carry the loop wiring between the antenna pins and the tank capacita
 | rise time over 20 fixed-seed mismatch samples, paced deck (ns) | 35 or less | 11.22 | | |
 | fall time, envelope 90% to 10%, worst edge (ns) | 8 or less | 1.66 | 2.14 | 2.10 |
 | 0.75 / (rise + fall), worst edges (Mb/s) | 16 or more | 62.2 | 31.6 | 86.3 |
-| PRBS7 bit errors at 16 Mb/s, at the tuned setting | 0 | PRBSERR |
+| PRBS7 bit errors at 16 Mb/s, at the tuned setting | 0 | 0 | 0 | 0 |
 | steady amplitude, every band and vtune end (mV peak) | 300 to 900 | 408 to 569 | 340 to 536 | 418 to 568 |
 | steady amplitude over 20 mismatch samples, band 15, vtune high (mV) | 300 or more | | 302.2 to 371.7 | |
 | lowest frequency of the range holding 416 MHz (MHz) | 404 or less | 370.0 | 355.4 | 386.0 |
 | highest frequency of the range holding 416 MHz (MHz) | 428 or more | 449.6 | 435.7 | 463.0 |
 | average power, 1010 at 16 Mb/s, bias included (uW) | 750 or less | 379.3 | | |
 | standby current, every supplied pin, bands 0 and 15 (uA) | 2 or less | | | 0.66 |
-| energy per bit on PRBS7 at the tuned setting, stretch (pJ) | 20 or less | PRBSENERGY | | |
+| energy per bit on PRBS7 at the tuned setting, stretch (pJ) | 20 or less | 17.82 | | |
 | largest gate-oxide voltage, the project's own row (V) | 1.65 or less | | | 1.433 |
 | largest envelope over a one against steady, the project's own row | 1.5 or less | 1.279 | 1.185 | 1.459 |
-| carrier spread over the extremes pattern, converged, the project's own row (MHz) | 3 or less | PRBSSPREAD |
-| lowest four-cycle carrier over the extremes pattern, converged (MHz) | 413 or more | PRBSLOW |
-| highest four-cycle carrier over the extremes pattern, converged (MHz) | 419 or less | PRBSHIGH |
-| middle of that carrier against 416 MHz, converged (MHz) | -0.3 to 0.3 | PRBSMIDDLE |
+| carrier spread over the extremes pattern, converged, the project's own row (MHz) | 3 or less | 2.94 | 2.05 | 4.59 (missed) |
+| lowest four-cycle carrier over the extremes pattern, converged (MHz) | 413 or more | 414.37 | 414.86 | 413.84 |
+| highest four-cycle carrier over the extremes pattern, converged (MHz) | 419 or less | 417.32 | 416.90 | 418.42 |
+| middle of that carrier against 416 MHz, converged (MHz) | -0.3 to 0.3 | -0.15 | -0.12 | +0.13 |
 | model rise time against the extracted transistors, band 15 after idle (%) | 15 or less | 4.75 | 1.94 | 2.17 |
 | 20 Mb/s eye on the model, PRBS7 over 16 periods, stretch (%) | 0 or more | 99.97 | 95.68 | 99.05 |
 | model rise, band 15 after idle, the project's own row (ns) | 35 or less | 11.29 | 22.04 | 6.44 |
@@ -73,7 +73,7 @@ The benches carry the loop wiring between the antenna pins and the tank capacita
 | FSK: middle of the tones plus half the 99% width, converged (MHz) | 419 or less | 418.66 | 418.33 | 418.56 |
 | FSK: average power, PRBS5 at 4 Mb/s, bias included (uW) | 750 or less | 371.1 | | |
 
-SPREADTEXT
+The carrier spread over the extremes pattern is met at tt (2.94 MHz, against 3.0009 MHz in release 5 at band 5 and 0.611 V) and at ss_cold (2.05 MHz), and missed at ff_hot (4.59 MHz, against 4.67 MHz in release 5), where the carrier climbs inside each one while the envelope settles from the boost's overshoot; release 7 takes it up, and the row stays in `signoff/pending`. Over PRBS7 at 40 points a cycle the same settings read 3.01, 2.09 and 3.94 MHz. The converged middle of the carrier lies 1.28, 1.28 and 1.40 MHz above the last 40-point search run at the same setting (prbs bench).
 
 The lowest of the 20 mismatch samples is 302.2 mV (mean 338.8 mV, sigma 16.3 mV), against 312.5 mV in release 5. The whole loop wiring in the fixture (79.1 mOhm against 27.4 mOhm) takes about 10 mV off every sample, as the design review's finding 31 foresaw, and leaves 2.2 mV of margin on the 300 mV row.
 
@@ -99,7 +99,7 @@ The extracted wiring of antp to vss is 279.5 fF and of antn 273.9 fF, with 75.2 
 
 The architecture asks for driver edges of 150 ps or less at ss_cold (outrun-tank architecture, Blocks). The edge row of data_driver holds swb on both edges and kick as it falls, which fires the boost. kick rises through a weak pull-up on purpose, to limit the boost gate's overshoot, and takes 10.4 ns at ff_hot, 15.9 ns at tt and 25.5 ns at ss_cold (data_driver bench), while hold falls 3.8 to 10.5 ns ahead of it. That edge is not held to 150 ps and stands in `signoff/pending`.
 
-PRBSEYETEXT On the first one after the idle the tank common mode overshoots its running value by 153 to 165 mV at tt, 146 to 183 mV at ss_cold and 105 to 132 mV at ff_hot (bands 0 and 15), and settles within 20 mV in 18.9 to 33.5 ns (edges bench). A 64 kOhm rppd from each tank pin to its varactor gates (Rtp, Rtn) keeps the carrier from following it at ss_cold (design failures, Carrier spread at the tuned setting). The model's start over the transistors' for the first 40 ns after the edge is a curve of the datasheet.
+At the tuned setting the PRBS7 eye height is 100.05% of the steady amplitude at tt, 100.04% at ss_cold and 99.97% at ff_hot, and the energy per bit is 13.72 pJ at ss_cold and 22.59 pJ at ff_hot (the same run; the row is judged at tt). On the first one after the idle the tank common mode overshoots its running value by 153 to 165 mV at tt, 146 to 183 mV at ss_cold and 105 to 132 mV at ff_hot (bands 0 and 15), and settles within 20 mV in 18.9 to 33.5 ns (edges bench). A 64 kOhm rppd from each tank pin to its varactor gates (Rtp, Rtn) keeps the carrier from following it at ss_cold (design failures, Carrier spread at the tuned setting). The model's start over the transistors' for the first 40 ns after the edge is a curve of the datasheet.
 
 In FSK mode the first zero after mode rises reads its low tone 0.37 MHz under the settled one at tt (0.02 MHz over at ss_cold, 0.17 MHz under at ff_hot), from the PRBS5 record at 40 points a cycle. Every later zero stays within 10% of the tone spacing of its settled value from 350 ns after mode rises at tt and from the first zero (100 ns) at the other corners, and within 0.05 MHz from 1.35 us at tt, 100 ns at ss_cold and 350 ns at ff_hot. The datasheet gives the preamble that this asks (FSK mode).
 
@@ -107,7 +107,7 @@ What stays open is in `signoff/pending` with its cause: the carrier spread at ff
 
 ![PRBS7 envelope at tt](doc/prbs_envelope.png)
 
-The envelope of v(antp) - v(antn) over the PRBS7 period at tt, band 5 and vtune 0.611 V, with data in grey, from the prbs run of the CI run of release 5 (commit b973acb), drawn by the prbs post with `--plot`.
+The envelope of v(antp) - v(antn) over the PRBS7 period at tt, band 5 and vtune 0.600 V, with data in grey, from the prbs run at tt of the CI run at commit 5135008, drawn by the prbs post with `--plot`.
 
 The datasheet in `doc/` (outrun-tank OOK and FSK transmitter) gives the pins, the macro's layout and pin positions, operating conditions, the electrical table over the corners with each figure's source, the FSK mode and the spectrum of both modes, the main curves, and how to choose the band and vtune. The error budget beside it (Error budget) splits the rise, fall, amplitude, carrier, energy per bit and the FSK deviation into the shares of process, supply, temperature, mismatch, extraction and the model; its supply, temperature and mismatch runs were made on the circuit of release 3.
 
@@ -204,34 +204,36 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 
 Every planted circuit fault of the models configuration remakes the macro's layout and its merged extraction after the leaf that it patches (`make -B build/merged/ook_tx.spice`), because every deck of the whole transmitter simulates the macro's extraction.
 
-The figures are from the CI run that the Results name, except hold_to_vss, whose figures are from the CI run of release 5 (the unit is unchanged). Under hold_to_vss the off plates fall to -0.31, -0.38 and -0.22 V at tt, ss_cold and ff_hot, against -0.16, -0.17 and -0.14 V in the unit as drawn.
+The figures are from the CI run that the Results name; hold_to_vss read the same figures in the CI run of release 5 (the unit is unchanged). Under hold_to_vss the off plates fall to -0.31, -0.38 and -0.22 V at tt, ss_cold and ff_hot, against -0.16, -0.17 and -0.14 V in the unit as drawn.
 
 ## Envelope model
 
-`outrun_tank/model.py` integrates the complex envelope of v(antp) - v(antn) (2 C da/dt = (I1/A - 1/R_tank - G_switch) a + the boost edge's kick), with I1 = min(G_neg A, the pair's measured limited drive). `outrun_tank/model_bench.py` is the command bench `model` of the models configuration. At each corner it simulates the drawn cells in `benches/model/` (tank AC over bands 0, 7 and 15 with G_neg over tail and boost current, the pair's describing function over amplitude and boost current, the driver, tail and boost waveforms after an idle, the switch conductance against its gate, a start deck of the tank cells with the tail and boost driven as in the macro after one zero, six zeros and 2 us of idle, from which the model takes the NMOS pair's share of the current while the common mode charges, and a `.noise` floor estimate with the sparse solver) and one transient of the whole macro, and prints the rise against the transistors, after the idle and after a single zero, and the eyes of long PRBS7 (16 periods) and PRBS15 (4095 bits) at 16 and 20 Mb/s. The noise floor (about 20 uV) is an estimate, since ngspice has no periodic noise analysis. The rise agreement is 5.37, 4.80 and 2.05% at tt, ss_cold and ff_hot. After a single zero it is 6.42, 17.31 and 2.93% (not a row); at ss_cold the model rises late there, because its boost current comes from a deck in which the boost fires into a held pair, and the design failures give the analysis (Envelope model after a single zero).
+`outrun_tank/model.py` integrates the complex envelope of v(antp) - v(antn) (2 C da/dt = (I1/A - 1/R_tank - G_switch) a + the boost edge's kick), with I1 = min(G_neg A, the pair's measured limited drive). `outrun_tank/model_bench.py` is the command bench `model` of the models configuration. At each corner it simulates the drawn cells in `benches/model/` (tank AC over bands 0, 7 and 15 with G_neg over tail and boost current, the pair's describing function over amplitude and boost current, the driver, tail and boost waveforms after an idle, the switch conductance against its gate, a start deck of the tank cells with the tail and boost driven as in the macro after one zero, six zeros and 2 us of idle, from which the model takes the NMOS pair's share of the current while the common mode charges, and a `.noise` floor estimate with the sparse solver) and one transient of the whole macro, and prints the rise against the transistors, after the idle and after a single zero, and the eyes of long PRBS7 (16 periods) and PRBS15 (4095 bits) at 16 and 20 Mb/s. The noise floor (about 20 uV) is an estimate, since ngspice has no periodic noise analysis. In the CI run at commit 5135008 the rise agreement is 4.75, 1.94 and 2.17% at tt, ss_cold and ff_hot. After a single zero it is 6.28, 14.72 and 2.98% (not a row); at ss_cold the model rises late there, because its boost current comes from a deck in which the boost fires into a held pair, and the design failures give the analysis (Envelope model after a single zero).
 
-The FSK mode of the model takes the running tank's frequency against fsk_unit's gate voltage from an AC run of the tank cells with the unit at band 7 (`benches/model/fsk_tank.spice`), and the gate's waveform after each data edge from data_driver in FSK mode driving the drawn unit (`benches/model/fsk_drive.spice`). It integrates the phase over 4095 bits of PRBS15 at 4 Mb/s. Its deviation is 0.955, 0.985 and 0.921 MHz at tt, ss_cold and ff_hot, against 1.004, 1.140 and 0.864 MHz on the transistors at the tuned setting, since the model reads its tones at band 7 and vtune at vdd/2. The model bench prints the 99% and -20 dB widths of both modes: 73.9, 63.9 and 76.8 MHz and 9.5, 9.7 and 11.3 MHz for OOK at 16 Mb/s, and 4.64, 4.69 and 4.59 MHz and 5.07, 5.06 and 5.09 MHz for FSK at 4 Mb/s. The OOK widths come from the envelope alone, and its -20 dB width is measured against the carrier line at about 120 kHz of resolution, so it depends on that resolution. The datasheet plots both spectra.
+The FSK mode of the model takes the running tank's frequency against fsk_unit's gate voltage from an AC run of the tank cells with the unit at band 7 (`benches/model/fsk_tank.spice`), and the gate's waveform after each data edge from data_driver in FSK mode driving the drawn unit (`benches/model/fsk_drive.spice`). It integrates the phase over 4095 bits of PRBS15 at 4 Mb/s. Its deviation is 0.955, 0.985 and 0.921 MHz at tt, ss_cold and ff_hot, against 1.011, 1.141 and 0.871 MHz on the transistors at the tuned setting (the same run), since the model reads its tones at band 7 and vtune at vdd/2. The model bench prints the 99% and -20 dB widths of both modes: 73.9, 63.9 and 76.9 MHz and 9.5, 9.7 and 11.3 MHz for OOK at 16 Mb/s, and 4.64, 4.69 and 4.59 MHz and 5.07, 5.06 and 5.09 MHz for FSK at 4 Mb/s. The OOK widths come from the envelope alone, and its -20 dB width is measured against the carrier line at about 120 kHz of resolution, so it depends on that resolution. The datasheet plots both spectra.
 
 `make sheet SHEET_RUN=FOLDER` writes the datasheet's curves into `doc/` from the run folder of a whole signoff run of the models configuration. `make budget` makes the supply, temperature, schematic, mismatch and converged-reading runs behind the error budget and the design review (`budget/run.sh`, up to four runs side by side), outside CI.
 
 ## Simulation time
 
-The time of each bench in the CI run at commit b973acb, read from the times of its run folder (from its first file to its last; each ngspice run is one thread, with runs side by side on eight cores and more runs than cores most of the time, so the wall time of a run exceeds its CPU time), and for the command benches also the CPU time that each deck prints:
+The time of each bench in the CI run at commit 5135008 (2026-12-25), read from the times of its run folder, from its first file to its last. Each ngspice run is one thread, and signoff keeps eight runs going on the eight cores; the prbs, fsk and model benches start runs of their own beside each other, so there are more runs than cores for most of the models configuration and a run's wall time exceeds its CPU time. For the command benches the CPU time that each deck prints is given as well:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| prbs (search runs of 850 ns, the converged pair of the extremes pattern, 9.0 us of PRBS7) | 776 s (4 search runs, 152 s; converged 56 + 102 s; PRBS7 374 s) | 744 s (4 runs, 146 s; 60 + 103 s; PRBS7 348 s) | 978 s (8 runs, 277 s; two converged pairs, 96 + 197 s; PRBS7 318 s) |
-| fsk (search runs of 440 ns, the converged pair of the tones, 8.85 us of PRBS5) | 724 s (3 runs, 70 s; 58 + 117 s; PRBS5 478 s) | 779 s (3 runs, 74 s; 78 + 119 s; PRBS5 507 s) | 723 s (5 runs, 103 s; 62 + 124 s; PRBS5 432 s) |
-| tuning (48 settings of 160 ns) | 539 s | 504 s | 572 s |
-| model (block decks, the start deck, one transient of the macro, the FSK decks, the model's records) | 368 s (start 106 s, macro 59 s) | 348 s (start 74 s, macro 67 s) | 265 s (start 72 s, macro 60 s) |
-| edges (band 0 and band 15, 2.71 us each, 60 ps ceiling) | 211 s | 217 s | 203 s |
-| edges_mismatch, each of 20 samples at tt (paced through the idle) | 113 s on average, 2253 s in all | | |
-| amplitude, each of 20 mismatch samples at ss_cold | | 6 s on average, 111 s in all | |
-| power | 97 s | | |
-| standby (paced) | | | 32 s |
-| stress (paced) | | | 40 s |
+| prbs (search runs of 850 ns, the converged pair of the extremes pattern, 9.0 us of PRBS7), wall; CPU of its decks | 778 s; 699.5 s (2 search runs, 91.9 s; converged 70.0 + 121.3 s; PRBS7 416.3 s) | 797 s; 714.1 s (3 runs, 137.2 s; 71.9 + 118.4 s; PRBS7 386.6 s) | 967 s; 877.4 s (9 runs, 357.9 s; 54.6 + 113.5 s; PRBS7 351.4 s) |
+| fsk (search runs of 440 ns, the converged pair of the tones, 8.85 us of PRBS5 beside the pair), wall; CPU of its decks | 584 s; 763.8 s (1 run, 27.2 s; 61.2 + 132.7 s; PRBS5 542.7 s) | 597 s; 802.0 s (2 runs, 54.2 s; 84.7 + 134.6 s; PRBS5 528.5 s) | 633 s; 799.3 s (7 runs, 173.8 s; 59.1 + 116.4 s; PRBS5 450.0 s) |
+| tuning (48 settings of 160 ns), wall | 781 s | 700 s | 814 s |
+| model (block decks four at a time, the start deck, one transient of the macro, the FSK decks, the model's records), wall; CPU of its decks | 302 s; 301.1 s (start 122.8 s, macro 73.5 s) | 191 s; 249.7 s (start 75.0 s, macro 74.3 s) | 224 s; 253.8 s (start 89.4 s, macro 71.2 s) |
+| edges (band 0 and band 15, 2.71 us each, 60 ps ceiling), wall | 240 s | 258 s | 249 s |
+| edges_mismatch, each of 20 samples at tt (paced through the idle), wall | 126 s on average (100 to 148 s), 2523 s in all | | |
+| amplitude, each of 20 mismatch samples at ss_cold, wall | | 10 s on average, 205 s in all | |
+| power, wall | 174 s | | |
+| standby (paced), wall | | | 46 s |
+| stress (paced), wall | | | 68 s |
 
-The whole run (2026-12-25, clean clone, empty HOME, `/usr/bin/time -v` around `.ci/run`) took 37.2 minutes on eight cores and 196.1 core-minutes of user and system time (11621 s user, 146 s system). The models configuration's rows took 1702 s of it and its planted faults 484 s, most of that the model bench rerun at three corners under kick_from_data; the cells' own configurations ran beside it and had ended before its rows did. A first clean-clone run at b49386c, with the same circuits and benches and every figure the same, ran the configurations one after another and took 40.8 minutes and 184.6 core-minutes. Both are over the specification's 30 minutes and the architecture's 90 core-minutes, and the time stays on signoff/pending (ci_core_minutes). The PRBS7 deck (374 s at tt, the longest) and the PRBS5 deck (507 s at ss_cold) each stay within 10 minutes of one core.
+The whole run (clean clone, empty HOME, `/usr/bin/time -v` around `.ci/run`) took 35.8 minutes (35:49.56) on eight cores and 222.7 core-minutes of user and system time (13192.1 s user, 169.0 s system). The models configuration's rows took 1744 s of it and its planted faults 342 s after them (kick_from_data reruns the model bench and clamp_on_kick_rise the edges bench at three corners, side by side); the cells' configurations ran beside it and had ended before its rows did. The fsk bench started 1099 s after the first run of the rows, when a run of the eight ended, and its ff_hot run ended 1739 s after it, with the rows. The run is over the specification's 30 minutes and the architecture's 90 core-minutes, and the time stays on signoff/pending (ci_core_minutes). The eight cores were busy for 78% of the run (222.7 of 286.6 core-minutes), and 222.7 core-minutes on eight cores cannot end in under 27.8 minutes, so the time is set mostly by the CPU that the benches need and only in part by the order of the runs. The PRBS7 deck (416.3 s at tt, the longest) and the PRBS5 deck (542.7 s at tt) each stay within 10 minutes of one core.
+
+Against the CI run of release 5 (commit b973acb: 37.2 minutes and 196.1 core-minutes), the PRBS5 run beside the converged tones runs took the fsk bench from 723 to 779 s of wall time to 584 to 633 s, and the model's block decks four at a time took the model bench from 265 to 368 s to 191 to 302 s, with every figure the same (design failures, PRBS5 deck paced through its idle). The decks themselves took more CPU than in release 5 (PRBS7 351 to 416 s against 318 to 374 s, PRBS5 450 to 543 s against 432 to 507 s, tuning 700 to 814 s of wall time against 504 to 572 s), with more runs than cores for longer; how much of that is the load and how much the macro's extraction was not measured apart in the CI run; the paired decks below show no cost of the extraction itself. The first CI run of release 6 (commit c867591, with the same circuits, before the searches' band loop changed) took 36.6 minutes and 236.1 core-minutes.
 
 The drawn macro costs no CPU time of its own. Each deck below was run with `ngspice -b` side by side with the same deck on the release 5 level above (the SPICE top over the leaves' extractions), on one machine under the same load, from the run decks of the runs in The drawn macro at tt:
 
@@ -242,5 +244,3 @@ The drawn macro costs no CPU time of its own. Each deck below was run with `ngsp
 | fsk bench's PRBS5 deck, band 5 at 0.600 V | 520.1 s | 522.6 s |
 
 The flat extraction holds 276 wiring capacitors of 1 fF or more, against 279 in the eight leaves' extractions together, and 222 nets against 248, and each pair of decks took the same number of time points within 0.2%. Whole `signoff sim` runs made one after another while other jobs shared the machine differed by up to 13% either way (the model bench's macro deck read 66.7 s on the macro and 75.5 s on the SPICE top in two runs side by side), so only the paired decks compare the netlists. The whole runs on the macro took 699.4 s for prbs (4 search runs, 149.6 s; converged 50.7 + 105.6 s; PRBS7 384.1 s), 761.0 s for fsk (1 search run, 24.7 s; 61.0 + 118.5 s; PRBS5 548.1 s), 337.7 s for model, 171.9 s for edges, 28.9 s for standby at ff_hot and 49.6 s for stress at ff_hot, all of user and system time at tt unless named.
-
-Against release 4 (21.8 minutes and 111.6 core-minutes at e3808d8, 105.5 at efca966) the FSK bench adds about 37 core-minutes and the converged carrier reading about 10 (two pairs at ff_hot), while the paced mismatch samples take 113 s a sample against 211 s for the 60 ps edges deck at tt in the same run, about 33 core-minutes less over the 20. The machine was also slower: the edges bench took 203 to 217 s a corner against 107 to 122 s, and the PRBS7 deck 318 to 374 s against 198 to 256 s, with the load of the FSK benches beside them. signoff starts the runs in the order of the rows, the locked rows first, so the fsk bench, whose rows are the project's own and come last, starts about 15 minutes into the run, and its PRBS5 deck sets the end of the rows.
