@@ -86,7 +86,7 @@ bench: all
 
 # the main job: one PRBS7 period at typical, decoded from the antenna envelope
 demo: setup all
-	@# signoff sim exits non-zero on any missed row (the carrier spread is one); the post below still fails on a missing or broken record
+	@# signoff sim exits non-zero on any missed row; the post below still fails on a missing or broken record
 	-signoff sim $(CONFIG) prbs --corner tt --samples 0
 	$(PYTHON) -m outrun_tank.post prbs --dir $(PRBS_RUN) --start-ns 1000 --bit-ns 62.5 --plot build/prbs_envelope.png
 	@echo "envelope plot: build/prbs_envelope.png"

@@ -119,7 +119,7 @@ Single `signoff sim` runs at tt, made side by side on the same fixture with the 
 
 ## Use
 
-The main job tunes the carrier to 416 MHz at the typical corner and simulates one PRBS7 period at 16 Mb/s there, prints the decoded bits, the error count and the eye height, and writes the envelope to `build/prbs_envelope.png`. It takes about ten minutes of one core, most of it the converged reading of the carrier and the PRBS7 run:
+The main job tunes the carrier to 416 MHz at the typical corner and simulates one PRBS7 period at 16 Mb/s there, prints the decoded bits, the error count and the eye height, and writes the envelope to `build/prbs_envelope.png`. It takes about ten minutes of CPU, most of it the converged reading of the carrier and the PRBS7 run, which run side by side (593.7 s of CPU and 7.6 minutes of wall time in a fresh clone of commit cca4221 with an empty HOME, `/usr/bin/time -v`, 2026-12-25; 0 bit errors at band 5 and 0.600 V, as in the CI run):
 
 ```
 make demo
