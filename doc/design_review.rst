@@ -446,7 +446,7 @@ With the cells of release 1, on the schematic, the supply was ramped from 0 to v
 Planted faults
 --------------
 
-Each fault is a patch that signoff applies to a copy of the project before it reruns the named row at every corner. Results are from the CI run of release 5 (commit b973acb, 2026-12-25).
+Each fault is a patch that signoff applies to a copy of the project before it reruns the named row at every corner. Results are from the CI run at commit 5135008 (2026-12-25), in which every circuit fault's build remakes the drawn macro and its extraction (finding 30); hold_to_vss read the same figures in the CI run of release 5.
 
 .. list-table::
    :header-rows: 1
@@ -458,18 +458,21 @@ Each fault is a patch that signoff applies to a copy of the project before it re
    * - gate_resistor_to_vss: the boost's differentiator resistor returned to vss instead of the mirror diode, in schematic and layout alike
      - standby_current at ff_hot
      - caught: 741.96 uA against 2 uA.
-   * - clamp_on_kick: the boost's hold pin wired to kick in the level above
+   * - clamp_on_kick: the boost's hold pin wired to kick in the level above and in the macro's layout
      - gate_oxide at ff_hot
-     - not caught: 1.5998 V, under 1.65 V, because the mirror boost lifts no gate above vdd. A listed miss in signoff/pending.
+     - not caught: 1.599 V, under 1.65 V, because the mirror boost lifts no gate above vdd. A listed miss in signoff/pending.
    * - clamp_on_kick_rise: the same slip
      - rise_time
-     - caught: 55.21, 77.54 and 36.47 ns at tt, ss_cold and ff_hot.
+     - caught: 55.41, 77.83 and 36.55 ns at tt, ss_cold and ff_hot.
    * - kick_from_data: the kick inverter driven from data_b instead of hold, in schematic and layout alike
      - model_rise
-     - caught: the model rises in 92.97, 127.26 and 83.65 ns at tt, ss_cold and ff_hot, within 19.1, 12.0 and 11.3% of the transistors.
+     - caught: the model rises in 93.30, 129.02 and 84.01 ns at tt, ss_cold and ff_hot, within 19.9, 11.9 and 12.1% of the transistors.
    * - switch_strip_short: the tank switch's via loop one strip short (layout)
      - LVS of tank_switch
      - caught.
+   * - rail_to_both_buses: the extension of the core's antp rail drawn on both sides of the axis in the macro's layout, which straps the antn bus to antp
+     - LVS of ook_tx
+     - caught: "the ports antp and antn are shorted".
    * - hold_to_vss: fsk_unit's hold resistors returned to vss in place of its plates, in schematic and layout alike
      - cap_step of fsk_unit
      - not caught: 70.8 to 70.9, 79.5 and 62.1 to 62.3 fF at tt, ss_cold and ff_hot, inside 56.3 to 84.4 fF. The off pull-downs and the switch rectify the swing and lift the plates within a few cycles, so the step barely moves, and the off plates fall to -0.31, -0.38 and -0.22 V, which no row judges. A listed miss in signoff/pending.
