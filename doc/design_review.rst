@@ -61,7 +61,7 @@ Findings of the reviews
      - The whole sign-off run is about 14 times the PRBS7 run.
      - moderate
      - Each bench takes the step that its figures need, and the mismatch samples run a paced deck of their own (finding 28).
-     - CI time in the README (Simulation time): 35.8 minutes and 222.7 core-minutes in the CI run at 5135008 (37.2 minutes and 196.1 core-minutes in release 5), over the specification's 30 minutes and the 90 core-minutes of the architecture. Listed in signoff/pending (ci_core_minutes).
+     - CI time in the README (Simulation time): 31.4 minutes and 196.5 core-minutes in the final CI run at b50b271, 35.8 minutes and 222.7 core-minutes at 5135008 with the same circuits (37.2 minutes and 196.1 core-minutes in release 5), over the specification's 30 minutes and the 90 core-minutes of the architecture. Listed in signoff/pending (ci_core_minutes).
    * - 10
      - A boost limiter on the tail reference is pulled to vdd in every zero and misses the first half of its pulse.
      - serious
@@ -181,7 +181,7 @@ Findings of the reviews
      - Running decks side by side cuts wall time and not CPU, and the plan's sum of core-minutes was about 90 short of the measured run.
      - moderate
      - The fsk bench starts PRBS5 beside its converged tones, the model bench runs its block decks four at a time, the prbs bench runs its converged pair side by side and PRBS7 beside it, and the README keeps a table of each bench's time from a whole run. Pacing the PRBS5 idle moved the tones' amplitude step by 12% and was not kept (design failures, PRBS5 deck paced through its idle).
-     - README, Simulation time: the CI run at 5135008 took 35.8 minutes and 222.7 core-minutes. Against release 5 the fsk bench's wall time fell from 723 to 779 s to 584 to 633 s and the model bench's from 265 to 368 s to 191 to 302 s, but the run stays over 30 minutes: its 222.7 core-minutes need 27.8 minutes of eight cores at full use, and the cores were busy for 78% of it. Listed in signoff/pending (ci_core_minutes).
+     - README, Simulation time: the final CI run at b50b271 took 31.4 minutes and 196.5 core-minutes, and the run at 5135008, with the same circuits and the same value in every row, 35.8 minutes and 222.7 core-minutes. Against release 5 the fsk bench's wall time fell from 723 to 779 s to 509 to 541 s and the model bench's from 265 to 368 s to 182 to 293 s, but the run stays over 30 minutes: the cores were busy for 78% of it, and the fsk bench, whose rows come last, starts 957 s in and runs its three PRBS5 decks alone for its last 317 s. Listed in signoff/pending (ci_core_minutes).
 
 The review records also name cases to run outside CI: power-up with data held high and low, an open bias input, and the crossings of the ranges. They are covered under Crossing runs and Power-up and an open bias input.
 

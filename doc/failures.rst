@@ -123,7 +123,7 @@ The CI run of release 4 at e3808d8 (2026-12-25, clean clone, empty HOME) is the 
 
 Release 5 moved the 20 mismatch samples to their own deck, edges_mismatch, with the step paced through the idle, whose rises agree with the edges bench within 0.47% at tt; it took 113 s a sample against 211 s for the 60 ps deck in the same run. The FSK bench and the converged carrier reading added more: the first clean-clone CI run of release 5 (commit b49386c, 2026-12-25) took 40.8 minutes and 184.6 core-minutes. The run showed that signoff starts the runs in the order of the rows, the locked rows first, so the fsk bench, whose rows come last, started about 11 minutes in and its PRBS5 deck set the end of the rows, and that the cells' configurations, run one after another before and after it, took about 8 minutes in all. Listing the fsk bench first in the configuration did not move it, and running the cells' configurations beside the models configuration gave 37.2 minutes and 196.1 core-minutes (commit b973acb), every figure the same. ci_core_minutes stays on signoff/pending.
 
-Release 6 ran the fsk bench's PRBS5 deck beside its converged tones runs and the model bench's block decks four at a time, which took the fsk bench from 723 to 779 s of wall time to 584 to 633 s and the model bench from 265 to 368 s to 191 to 302 s. Pacing the PRBS5 deck's idle was tried and not kept (PRBS5 deck paced through its idle). The CI run at commit 5135008 (2026-12-25, clean clone, empty HOME) still took 35.8 minutes and 222.7 core-minutes, against 37.2 and 196.1 in release 5: the decks took more CPU than in release 5 (PRBS7 351 to 416 s against 318 to 374 s, PRBS5 450 to 543 s against 432 to 507 s), with more runs than cores for longer, and the cores were busy for 78% of the run. 222.7 core-minutes need 27.8 minutes of eight cores at full use, so the run can come under 30 minutes only when its CPU falls. How much of the added CPU is the machine's load and how much the drawn macro's extraction was not measured apart in the CI run; paired decks of the two netlists run side by side took the same time within 2% (README, Simulation time). ci_core_minutes stays on signoff/pending.
+Release 6 ran the fsk bench's PRBS5 deck beside its converged tones runs and the model bench's block decks four at a time, which shortened the fsk bench's wall time from 723 to 779 s to 509 to 633 s and the model bench's from 265 to 368 s to 182 to 302 s over the two CI runs below. Pacing the PRBS5 deck's idle was tried and not kept (PRBS5 deck paced through its idle). The CI run at commit 5135008 (2026-12-25, clean clone, empty HOME) took 35.8 minutes and 222.7 core-minutes, and the run at b50b271, one commit of documents later with the same value in every row, 31.4 minutes and 196.5 core-minutes: the same decks took 8 to 17% more CPU in the first run, so the machine varies by about that much from run to run. In the second run the cores were busy for 78% of the time; at full use its 196.5 core-minutes would take 24.6 minutes. The idle lies at the end of the rows: signoff starts the runs in the order of the rows, the locked rows first, so the fsk bench, whose rows come last, starts 957 s in, and its three PRBS5 decks run alone for its last 317 s. The planted faults add 331 s after the rows. ci_core_minutes stays on signoff/pending.
 
 Tuning bench stopped at tt
 --------------------------

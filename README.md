@@ -35,7 +35,7 @@ The eight leaves and the macro are drawn by Magic Tcl scripts in `layout/` and c
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25 at commit 5135008. Every deck of the whole transmitter simulates the drawn macro from its own extraction (Magic's flat extraction of ook_tx with the fingers merged, so the wiring between the leaves is in it), and the kit's `sg13g2_buf_2` buffers that feed data and mode, which stand for the chip's digital core, from the kit's layout, extracted. The model bench's block decks instantiate single leaves and simulate the leaves' own extractions. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
+Every figure below is from the CI run of `.ci/run` in a clean clone with an empty HOME on 2026-12-25 at commit 5135008; the final CI run, at commit b50b271 after documents alone had changed, read the same value in every row. Every deck of the whole transmitter simulates the drawn macro from its own extraction (Magic's flat extraction of ook_tx with the fingers merged, so the wiring between the leaves is in it), and the kit's `sg13g2_buf_2` buffers that feed data and mode, which stand for the chip's digital core, from the kit's layout, extracted. The model bench's block decks instantiate single leaves and simulate the leaves' own extractions. A cell gives the worst value at that corner, or the range where a row has both bounds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, cap and res wcs) and ff_hot (1.32 V, 85 C, cap and res bcs).
 
 The prbs bench first searches, at its own corner, the band and vtune that centre the carrier on 416 MHz, and judges PRBS7 there: band 5 at 0.600 V at tt, band 3 at 0.589 V at ss_cold and band 8 at 0.486 V at ff_hot. The fsk bench does the same for the middle of its two tones: band 5 at 0.600 V, band 3 at 0.540 V and band 8 at 0.543 V. Frequencies that place the carrier or a tone in the band (the carrier rows, the tones and their band edges) are converged readings, extrapolated from 80 and 160 points a carrier cycle. The tuning range is read at 40 points a cycle, where gear integration reads the carrier 1.4 to 2.1 MHz low (design review, Step rule and integration bias), so its true edges lie about that much higher.
 
@@ -216,24 +216,28 @@ The FSK mode of the model takes the running tank's frequency against fsk_unit's 
 
 ## Simulation time
 
-The time of each bench in the CI run at commit 5135008 (2026-12-25), read from the times of its run folder, from its first file to its last. Each ngspice run is one thread, and signoff keeps eight runs going on the eight cores; the prbs, fsk and model benches start runs of their own beside each other, so there are more runs than cores for most of the models configuration and a run's wall time exceeds its CPU time. For the command benches the CPU time that each deck prints is given as well:
+The time of each bench in the final CI run, at commit b50b271 (2026-12-25), read from the times of its run folder, from its first file to its last. Each ngspice run is one thread, and signoff keeps eight runs going on the eight cores; the prbs, fsk and model benches start runs of their own beside each other, so there are more runs than cores for most of the models configuration and a run's wall time exceeds its CPU time. For the command benches the CPU time that each deck prints is given as well:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| prbs (search runs of 850 ns, the converged pair of the extremes pattern, 9.0 us of PRBS7), wall; CPU of its decks | 778 s; 699.5 s (2 search runs, 91.9 s; converged 70.0 + 121.3 s; PRBS7 416.3 s) | 797 s; 714.1 s (3 runs, 137.2 s; 71.9 + 118.4 s; PRBS7 386.6 s) | 967 s; 877.4 s (9 runs, 357.9 s; 54.6 + 113.5 s; PRBS7 351.4 s) |
-| fsk (search runs of 440 ns, the converged pair of the tones, 8.85 us of PRBS5 beside the pair), wall; CPU of its decks | 584 s; 763.8 s (1 run, 27.2 s; 61.2 + 132.7 s; PRBS5 542.7 s) | 597 s; 802.0 s (2 runs, 54.2 s; 84.7 + 134.6 s; PRBS5 528.5 s) | 633 s; 799.3 s (7 runs, 173.8 s; 59.1 + 116.4 s; PRBS5 450.0 s) |
-| tuning (48 settings of 160 ns), wall | 781 s | 700 s | 814 s |
-| model (block decks four at a time, the start deck, one transient of the macro, the FSK decks, the model's records), wall; CPU of its decks | 302 s; 301.1 s (start 122.8 s, macro 73.5 s) | 191 s; 249.7 s (start 75.0 s, macro 74.3 s) | 224 s; 253.8 s (start 89.4 s, macro 71.2 s) |
-| edges (band 0 and band 15, 2.71 us each, 60 ps ceiling), wall | 240 s | 258 s | 249 s |
-| edges_mismatch, each of 20 samples at tt (paced through the idle), wall | 126 s on average (100 to 148 s), 2523 s in all | | |
-| amplitude, each of 20 mismatch samples at ss_cold, wall | | 10 s on average, 205 s in all | |
-| power, wall | 174 s | | |
-| standby (paced), wall | | | 46 s |
-| stress (paced), wall | | | 68 s |
+| prbs (search runs of 850 ns, the converged pair of the extremes pattern, 9.0 us of PRBS7), wall; CPU of its decks | 689 s; 615.2 s (2 search runs, 69.0 s; converged 61.4 + 111.4 s; PRBS7 373.4 s) | 700 s; 628.3 s (3 runs, 105.7 s; 64.1 + 103.6 s; PRBS7 354.9 s) | 863 s; 777.8 s (9 runs, 310.3 s; 54.9 + 104.1 s; PRBS7 308.5 s) |
+| fsk (search runs of 440 ns, the converged pair of the tones, 8.85 us of PRBS5 beside the pair), wall; CPU of its decks | 511 s; 666.6 s (1 run, 22.9 s; 55.4 + 110.9 s; PRBS5 477.4 s) | 509 s; 686.1 s (2 runs, 43.4 s; 74.9 + 113.1 s; PRBS5 454.7 s) | 541 s; 691.3 s (7 runs, 140.9 s; 55.9 + 110.1 s; PRBS5 384.4 s) |
+| tuning (48 settings of 160 ns), wall | 696 s | 605 s | 679 s |
+| model (block decks four at a time, the start deck, one transient of the macro, the FSK decks, the model's records), wall; CPU of its decks | 293 s; 272.6 s (start 112.3 s, macro 67.0 s) | 182 s; 225.2 s (start 67.3 s, macro 68.4 s) | 192 s; 222.5 s (start 77.3 s, macro 61.4 s) |
+| edges (band 0 and band 15, 2.71 us each, 60 ps ceiling), wall | 199 s | 227 s | 197 s |
+| edges_mismatch, each of 20 samples at tt (paced through the idle), wall | 107 s on average (93 to 127 s), 2142 s in all | | |
+| amplitude, each of 20 mismatch samples at ss_cold, wall | | 9 s on average, 181 s in all | |
+| power, wall | 147 s | | |
+| standby (paced), wall | | | 35 s |
+| stress (paced), wall | | | 72 s |
 
-The whole run (clean clone, empty HOME, `/usr/bin/time -v` around `.ci/run`) took 35.8 minutes (35:49.56) on eight cores and 222.7 core-minutes of user and system time (13192.1 s user, 169.0 s system). The models configuration's rows took 1744 s of it and its planted faults 342 s after them (kick_from_data reruns the model bench and clamp_on_kick_rise the edges bench at three corners, side by side); the cells' configurations ran beside it and had ended before its rows did. The fsk bench started 1099 s after the first run of the rows, when a run of the eight ended, and its ff_hot run ended 1739 s after it, with the rows. The run is over the specification's 30 minutes and the architecture's 90 core-minutes, and the time stays on signoff/pending (ci_core_minutes). The eight cores were busy for 78% of the run (222.7 of 286.6 core-minutes), and 222.7 core-minutes on eight cores cannot end in under 27.8 minutes, so the time is set mostly by the CPU that the benches need and only in part by the order of the runs. The PRBS7 deck (416.3 s at tt, the longest) and the PRBS5 deck (542.7 s at tt) each stay within 10 minutes of one core.
+The whole run (clean clone, empty HOME, `/usr/bin/time -v` around `.ci/run`) took 31.4 minutes (31:22.67) on eight cores and 196.5 core-minutes of user and system time (11638.8 s user, 149.3 s system). The models configuration's rows took 1508 s of it and its planted faults 331 s after them (kick_from_data reruns the model bench and clamp_on_kick_rise the edges bench at three corners, side by side); the cells' configurations ran beside it and had ended before its rows did. The run is over the specification's 30 minutes and the architecture's 90 core-minutes, and the time stays on signoff/pending (ci_core_minutes). The PRBS7 deck (373.4 s at tt, the longest) and the PRBS5 deck (477.4 s at tt) each stay within 10 minutes of one core.
 
-Against the CI run of release 5 (commit b973acb: 37.2 minutes and 196.1 core-minutes), the PRBS5 run beside the converged tones runs took the fsk bench from 723 to 779 s of wall time to 584 to 633 s, and the model's block decks four at a time took the model bench from 265 to 368 s to 191 to 302 s, with every figure the same (design failures, PRBS5 deck paced through its idle). The decks themselves took more CPU than in release 5 (PRBS7 351 to 416 s against 318 to 374 s, PRBS5 450 to 543 s against 432 to 507 s, tuning 700 to 814 s of wall time against 504 to 572 s), with more runs than cores for longer; how much of that is the load and how much the macro's extraction was not measured apart in the CI run; the paired decks below show no cost of the extraction itself. The first CI run of release 6 (commit c867591, with the same circuits, before the searches' band loop changed) took 36.6 minutes and 236.1 core-minutes.
+The eight cores were busy for 78% of the run (196.5 of 251.0 core-minutes); at full use 196.5 core-minutes would take 24.6 minutes. The idle lies at the end. signoff starts the runs in the order of the rows, the locked rows first, so the fsk bench, whose rows come last, started 957 s after the first run of the rows, when one of the eight ended; after the prbs bench's ff_hot run ended (1187 s) its three PRBS5 decks ran alone until 1504 s. The planted faults then run a few benches at three corners side by side, and their longest, clamp_on_kick_rise, sets their 331 s.
+
+The CI run at commit 5135008, the same circuits, benches and configurations one commit of documents earlier, read the same value in every row and took 35.8 minutes (35:49.56) and 222.7 core-minutes (13192.1 s user, 169.0 s system), with its rows 1744 s and its faults 342 s; the decks named in the table took 8 to 17% more CPU than in the final run (PRBS7 416.3, 386.6 and 351.4 s; PRBS5 542.7, 528.5 and 450.0 s). The same work thus took 13% more core-minutes in one run than in the other on this machine, and both runs are over 30 minutes.
+
+Against the CI run of release 5 (commit b973acb: 37.2 minutes and 196.1 core-minutes), the PRBS5 run beside the converged tones runs and the model's block decks four at a time shortened the fsk bench's wall time from 723 to 779 s to 509 to 541 s and the model bench's from 265 to 368 s to 182 to 293 s; the fsk bench's figures were the same with the PRBS5 run beside the tones (design failures, PRBS5 deck paced through its idle). The first CI run of release 6 (commit c867591, with the same circuits, before the searches' band loop changed) took 36.6 minutes and 236.1 core-minutes. The paired decks below show no cost of the drawn macro's extraction itself.
 
 The drawn macro costs no CPU time of its own. Each deck below was run with `ngspice -b` side by side with the same deck on the release 5 level above (the SPICE top over the leaves' extractions), on one machine under the same load, from the run decks of the runs in The drawn macro at tt:
 
