@@ -20,7 +20,7 @@ With mode high the macro sends binary continuous-phase FSK at 4 Mb/s on the same
      band[3:0] ------------------- cap_bank -------+               )
      vtune ----------------------- varactor -------+------ antn --+
 
-Figures are marked by their source: *extracted* is a transistor simulation of the drawn macro ook_tx from its own extraction (Magic's flat extraction of the whole macro with the fingers merged, so the wiring between the eight cells is in it), or, for a block bench, of its cell's own extraction. *schematic* is the same with every cell from its schematic, and *model* is the envelope model, whose parameters come from block simulations of the extracted cells at the same corner. The data and mode buffers of the benches, the kit's ``sg13g2_buf_2`` standing for the chip's digital core, are simulated from the kit's layout, extracted. Unless a row names another run, a figure is from the CI run of ``.ci/run`` in a clean clone on 2026-12-25 at commit c867591. The figures of the prbs bench (the PRBS7 rows, the converged carrier rows and their spread, the energy per bit at the tuned setting and the settings that the prbs search chose) are from the CI run at commit 5135008 on the same day, with the same circuits, after the searches' band loop was mended (design failures, FSK search that never ended at the ss crossing). Runs named *budget* were made by ``make budget`` on 2026-12-24 on the circuit of release 3, before the varactor's gate divider (Rtp, Rtn), the 28-finger tail and fsk_unit, as listed in the error budget (Runs), and were not repeated. The corners are tt (typical devices and passives, 1.2 V, 27 C), ss_cold (slow devices, wcs passives, 1.08 V, 0 C) and ff_hot (fast devices, bcs passives, 1.32 V, 85 C).
+Figures are marked by their source: *extracted* is a transistor simulation of the drawn macro ook_tx from its own extraction (Magic's flat extraction of the whole macro with the fingers merged, so the wiring between the eight cells is in it), or, for a block bench, of its cell's own extraction. The merge writes each device as one instance of its fingers (ng), and the kit's model divides the gate fringe capacitance by ng, so this netlist carries less capacitance on the tank than the same extraction simulated one device a finger, and its carrier frequencies, tuning edges, bands and settings read higher than on that netlist, which was not simulated. *schematic* is the same with every cell from its schematic, and *model* is the envelope model, whose parameters come from block simulations of the extracted cells at the same corner. The data and mode buffers of the benches, the kit's ``sg13g2_buf_2`` standing for the chip's digital core, are simulated from the kit's layout, extracted. Unless a row names another run, a figure is from the CI run of ``.ci/run`` in a clean clone on 2026-12-25 at commit c867591. The figures of the prbs bench (the PRBS7 rows, the converged carrier rows and their spread, the energy per bit at the tuned setting and the settings that the prbs search chose) are from the CI run at commit 5135008 on the same day, with the same circuits, after the searches' band loop was mended (design failures, FSK search that never ended at the ss crossing). Runs named *budget* were made by ``make budget`` on 2026-12-24 on the circuit of release 3, before the varactor's gate divider (Rtp, Rtn), the 28-finger tail and fsk_unit, as listed in the error budget (Runs), and were not repeated. The corners are tt (typical devices and passives, 1.2 V, 27 C), ss_cold (slow devices, wcs passives, 1.08 V, 0 C) and ff_hot (fast devices, bcs passives, 1.32 V, 85 C).
 
 Pins
 ----
@@ -57,7 +57,7 @@ Pins
 Layout
 ------
 
-The macro is one drawn cell, ook_tx, 494 um by 164 um (81,055 um2), with a substrate tie ring on vss around it. The antenna edge is on the left. antp and antn run from it as two TopMetal2 buses that mirror each other about the horizontal tank axis, over cap_bank, varactor, fsk_unit and the core. data_driver and tail_mirror sit past the end of the buses at the right. The abstract ``build/lef/ook_tx.lef`` is written from the layout by Magic, with every pin on its own metal and the rest as obstruction. Its picture is written from the built layout by ``make plots``.
+The macro is one drawn cell, ook_tx, 494 um by 164 um (81,055 um2), with a substrate tie ring on vss around it. The antenna edge is on the left. antp and antn run from it as two TopMetal2 buses that mirror each other about the horizontal tank axis, over cap_bank, varactor, fsk_unit and the core. data_driver and tail_mirror sit past the end of the buses at the right. The abstract ``build/lef/ook_tx.lef`` is written from the layout by Magic. It gives each pin every shape of its net inside the macro (GatPoly to TopMetal2 for antp and antn, GatPoly to Metal4 for the band pins and vss, GatPoly to Metal3 for data and mode), holds as obstruction only the other nets' shapes, from GatPoly to TopMetal1 with nothing on TopMetal2, and gives no pin a direction or use, so vdd and vss are not marked as power and ground. Its picture is written from the built layout by ``make plots``.
 
 .. image:: layout_ook_tx.png
 
@@ -380,7 +380,7 @@ Minimum and maximum are taken over the three corners, and the corner is named wh
 
 The carrier rows are judged where the product runs: the prbs bench first searches, at its own corner, the band and vtune that put the middle of the carrier within 0.3 MHz of 416 MHz on the converged reading (0.154, 0.123 and 0.132 MHz off at tt, ss_cold and ff_hot), then runs PRBS7 there. The carrier spread is the project's own row, with a limit of 3 MHz. It is met at tt (2.94 MHz) and ss_cold and missed at ff_hot (4.59 MHz), where the carrier climbs inside each one while the envelope settles from the boost's overshoot (design failures, Carrier spread at the tuned setting). The carrier stays within 413 to 419 MHz at every corner, with 0.58 MHz to spare at ff_hot (418.42 MHz).
 
-The carrier rows and the FSK tones are converged readings: each is run with its step held at 80 and at 160 points a carrier cycle and extrapolated as f160 + (f160 - f80) / 3, which agreed with a run at 320 points a cycle within 0.031 MHz on the row figures (design review, Converged readings). The other frequencies, the tuning range and the carrier at band 7, are read at 40 points a cycle, where the integrator reads the carrier 1.4 to 2.1 MHz low (the integration bias row). The tuning edges therefore lie about that much higher in truth, which leaves the lower edge's margin to 404 MHz slightly smaller and the upper edge's to 428 MHz slightly larger. Amplitudes read about 2% low.
+The carrier rows and the FSK tones are converged readings: each is run with its step held at 80 and at 160 points a carrier cycle and extrapolated as f160 + (f160 - f80) / 3, which agreed with a run at 320 points a cycle within 0.031 MHz on the row figures (design review, Converged readings). The other frequencies, the tuning range and the carrier at band 7, are read at 40 points a cycle, where the integrator reads the carrier 1.4 to 2.1 MHz low (the integration bias row). On the merged netlist the tuning edges therefore lie about that much higher than read, which leaves its lower edge's margin to 404 MHz slightly smaller and its upper edge's to 428 MHz slightly larger; on the same extraction simulated one device a finger, which was not run, the edges would lie lower (the figures' sources, at the head of this datasheet). Amplitudes read about 2% low.
 
 The noise floor is an estimate from a ``.noise`` analysis of the tank with its devices, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's eyes at ss_cold are 95.7 to 95.8% of the steady amplitude at both rates, against 99% or more at tt and ff_hot.
 

@@ -278,6 +278,10 @@ These were found in the simulations, layouts and CI runs of releases 1 to 5. Whe
      - minor
      - The PRBS5 deck keeps its 60 ps ceiling, and the figure is read on it as before. The step is 0.43 to 0.86% against the 5% row.
      - fsk_amplitude_match row; ``signoff sim`` of the fsk bench at tt with the 55 ps and 60 ps decks (design failures, PRBS5 deck paced through its idle).
+   * - Merged devices carry ng fingers, and the kit's model divides the gate fringe by ng, so carrier figures read higher than one device a finger.
+     - moderate
+     - Stated in the datasheet and README.
+     - None; one device a finger not simulated.
 
 Step rule and integration bias
 ------------------------------
